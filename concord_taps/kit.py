@@ -1,0 +1,77 @@
+"""SKY130 layers and placement rules"""
+
+import os
+from pathlib import Path
+
+KITS = ("sky130",)
+
+
+class KitError(ValueError):
+    pass
+
+
+def check_kit(name):
+    """Stop on any kit but the one this library is drawn for."""
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}: concord-taps draws for {', '.join(KITS)} only")
+    return name
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "sky130A").is_dir():
+        raise KitError("PDK_ROOT must name the folder that holds sky130A")
+    return Path(root)
+
+
+def magic_rc():
+    return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def model_folder():
+    return pdk_root() / "sky130A/libs.tech/combined/continuous"
+
+
+# GDS layer and datatype, by the names of the kit's layer table
+LAYERS = {
+    "tap": (65, 44),
+    "psdm": (94, 20),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "rpm": (86, 20),
+}
+
+# Placement rules in um, each under its name in the kit's design rules
+GRID = 0.005                    # x.1b, manufacturing grid
+TAP_WIDTH_MIN = 0.15            # difftap.1_c
+TAP_LICON_ENCLOSURE = 0.12      # licon.7
+PSDM_TAP_ENCLOSURE = 0.125      # psd.5a
+LICON_SIZE = 0.17               # licon.1
+LICON_SPACE = 0.17              # licon.2
+LI_LICON_ENCLOSURE = 0.08       # li.5, on two adjacent edges
+MCON_SIZE = 0.17                # ct.1
+MCON_SPACE = 0.19               # ct.2
+MET1_MCON_ENCLOSURE = 0.06      # m1.5, on two adjacent edges
+MET1_WIDTH = 0.14               # m1.1
+MET1_SPACE = 0.14               # m1.2
+VIA_SIZE = 0.15                 # via.1a
+VIA_MET1_ENCLOSURE = 0.085      # via.5a, on two adjacent edges
+VIA_MET2_ENCLOSURE = 0.085      # m2.5, on two adjacent edges
+MET2_WIDTH = 0.14               # m2.1
+MET2_SPACE = 0.14               # m2.2
+RPM_SPACE = 0.84                # rpm.2
+RES_LENGTH_MIN = 0.5            # lmin of the kit's res_high_po_0p69 device generator
+
+
+def snap(value):
+    """Round a length in um to the manufacturing grid."""
+    return round(round(value / GRID) * GRID, 3)

@@ -1,0 +1,106 @@
+"""Magic device generators in batch"""
+
+import dataclasses
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+
+GENERATORS = {
+    "sky130_fd_pr__res_high_po_0p69": {"guard": 0},
+}
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """A generated device: its cell name, GDS file, and terminal boxes in um."""
+
+    name: str
+    generator: str
+    parameters: tuple
+    gds: Path
+    terminals: tuple
+    box: tuple
+
+
+def cell_name(generator, parameters):
+    """Name a generated cell after its parameters, so that equal names mean equal cells."""
+    words = [generator.removeprefix("sky130_fd_pr__")]
+    for key, value in sorted(parameters.items()):
+        text = f"{value:.3f}" if isinstance(value, float) else str(value)
+        words.append(key + text.replace(".", "p").replace("-", "m"))
+    return "concord_" + "_".join(words)
+
+
+def tcl(generator, parameters, name):
+    """Write the Tcl that draws one device and saves it as GDS under its own name."""
+    settings = GENERATORS[generator] | parameters
+    lines = [
+        f"set params [sky130::{generator}_defaults]",
+        *(f"dict set params {key} {value}" for key, value in sorted(settings.items())),
+        f"load {name}_holder -silent",
+        "box 0 0 0 0",
+        f"magic::gencell sky130::{generator} device {{*}}$params",
+        f"set drawn [lindex [cellname list children {name}_holder] 0]",
+        f"cellname rename $drawn {name}",
+        f"load {name}",
+        f"gds write {name}.gds",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def generate(devices, folder, kit_name="sky130"):
+    """Draw each (generator, parameters) in one Magic run in its own folder; return a Device for each."""
+    kit.check_kit(kit_name)
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    wanted = {}
+    for generator, parameters in devices:
+        if generator not in GENERATORS:
+            raise MagicError(f"no device generator {generator!r}; there are {', '.join(GENERATORS)}")
+        wanted[cell_name(generator, parameters)] = (generator, parameters)
+
+    # Write and run the script
+    script = "".join(tcl(generator, parameters, name) for name, (generator, parameters) in wanted.items()) + "quit -noprompt\n"
+    (folder / "draw.tcl").write_text(script)
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magic_rc()), "draw.tcl"]
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    except FileNotFoundError:
+        raise MagicError("magic is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MagicError(f"magic did not finish within 600 s; see {folder}") from None
+    (folder / "magic.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).split("\n") if re.match(r"\s*(Error|error:)", line)]
+    if done.returncode or errors:
+        raise MagicError(f"magic failed in {folder}: {(errors or ['exit code ' + str(done.returncode)])[0]}")
+
+    # Read back each device
+    return {name: _read(folder / f"{name}.gds", name, generator, parameters) for name, (generator, parameters) in wanted.items()}
+
+
+def _read(path, name, generator, parameters):
+    if not path.is_file():
+        raise MagicError(f"magic wrote no {path.name}; see {path.parent / 'magic.log'}")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    if cell is None:
+        raise MagicError(f"{path} holds no cell {name}")
+    met1 = layout.find_layer(*kit.LAYERS["met1"])
+    boxes = sorted((shape.dbox for shape in cell.shapes(met1).each()), key=lambda box: box.bottom) if met1 is not None else []
+    if len(boxes) != 2:
+        raise MagicError(f"{name} has {len(boxes)} metal 1 terminals, and a resistor has two")
+    box = cell.dbbox()
+    return Device(name, generator, tuple(sorted(parameters.items())), path,
+                  tuple((b.left, b.bottom, b.right, b.top) for b in boxes), (box.left, box.bottom, box.right, box.top))

@@ -1,0 +1,194 @@
+"""Ratioed res_high_po string"""
+
+import dataclasses
+import hashlib
+import math
+
+import klayout.db as db
+
+from .. import geometry, kit, magic
+from ..model import strings
+
+GENERATOR = "sky130_fd_pr__res_high_po_0p69"
+WIDTH = 0.69
+PITCH = 2.2         # rpm.2 holds between neighbours, so their markers never need merging
+WIRE = 0.3
+TRACK = 0.6
+CLEARANCE = 0.5
+TIE_GAP = 1.5       # from the outer dummy's marker to the substrate tie
+TIE_WIDTH = 0.41
+
+
+class StringError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Placed:
+    """One device of the row: its segment (0 for a dummy), side, column, and centre x in um."""
+
+    segment: int
+    side: int
+    column: int
+    x: float
+    length: float
+
+
+class ResistorString:
+    """A string of segments in one row, each segment two devices mirrored about the row's centre.
+
+    Segment i sits in column p(i) on both sides, so a linear gradient of sheet resistance along the row
+    changes every segment alike, and all devices share one centre line, so a gradient across the row does too.
+    With start = "centre" the first node is at the innermost column; with "outside" at the outermost.
+    """
+
+    def __init__(self, ratios, unit_resistance, width=WIDTH, kit_name="sky130", start="centre", resistor=None):
+        kit.check_kit(kit_name)
+        if width != WIDTH:
+            raise StringError(f"{GENERATOR} is drawn {WIDTH} um wide, not {width}")
+        if start not in ("centre", "outside"):
+            raise StringError(f"start is 'centre' or 'outside', not {start!r}")
+        try:
+            strings.check_ratios(ratios)
+            self.lengths = strings.drawn_lengths(list(ratios), unit_resistance, width, devices=2, resistor=resistor)
+        except strings.ModelError as error:
+            raise StringError(str(error)) from None
+        self.ratios = tuple(ratios)
+        self.unit_resistance = unit_resistance
+        self.width = width
+        self.start = start
+        count = len(self.ratios)
+        self.columns = [index + 1 for index in range(count)] if start == "centre" else [count - index for index in range(count)]
+        self.name = "concord_string_" + hashlib.sha1(repr((self.lengths, start)).encode()).hexdigest()[:10]
+
+    @property
+    def segments(self):
+        return len(self.ratios)
+
+    def length_at(self, column):
+        return self.lengths[self.columns.index(column)]
+
+    def placement(self):
+        """Every device with its segment, side and column; dummies are segment 0 in the outermost column plus one."""
+        placed = []
+        for index, column in enumerate(self.columns, start=1):
+            for side in (-1, 1):
+                placed.append(Placed(index, side, column, side * (column - 0.5) * PITCH, self.lengths[index - 1]))
+        outer = self.segments + 1
+        for side in (-1, 1):
+            placed.append(Placed(0, side, outer, side * (outer - 0.5) * PITCH, self.length_at(self.segments)))
+        return placed
+
+    def devices(self):
+        """The (generator, parameters) that Magic must draw."""
+        return [(GENERATOR, {"l": length}) for length in sorted(set(self.lengths))]
+
+    def chain(self):
+        """The path through the string: for segment i, the side it enters on, then leaves on."""
+        sides, side = [], -1
+        for _ in self.ratios:
+            sides.append((side, -side))
+            side = -side
+        return sides
+
+    # Layout
+
+    def draw(self, layout, drawn):
+        """Draw the row into a new cell of layout from Magic's devices; return the cell and the node boxes in um."""
+        cells = {}
+        for name, device in drawn.items():
+            if layout.has_cell(name):
+                cells[name] = layout.cell(name)
+                continue
+            source = db.Layout()
+            source.read(str(device.gds))
+            target = layout.create_cell(name)
+            target.copy_tree(source.cell(name))
+            cells[name] = target
+        by_length = {dict(device.parameters)["l"]: device for device in drawn.values()}
+        if missing := [length for length in self.lengths if length not in by_length]:
+            raise StringError(f"Magic drew no device {missing[0]} um long")
+        if layout.has_cell(self.name):
+            raise StringError(f"the layout already holds a cell {self.name}")
+        top = layout.create_cell(self.name)
+        terminals = {}
+        for placed in self.placement():
+            device = by_length[self.length_at(placed.column) if placed.segment else placed.length]
+            top.insert(db.DCellInstArray(cells[device.name].cell_index(), db.DTrans(placed.x, 0.0)))
+            low, high = device.terminals
+            terminals[placed.segment, placed.side] = tuple((box[0] + placed.x, box[1], box[2] + placed.x, box[3]) for box in (low, high))
+        highest = max(pair[1][3] for pair in terminals.values())
+        lowest = min(pair[0][1] for pair in terminals.values())
+        hop_y = highest + CLEARANCE + WIRE / 2
+        nodes = {}
+
+        def column_x(segment, side):
+            return side * (self.columns[segment - 1] - 0.5) * PITCH
+
+        # Cross each segment under the row, innermost column on the highest track
+        for segment, (enter, leave) in enumerate(self.chain(), start=1):
+            column = self.columns[segment - 1]
+            track = lowest - CLEARANCE - WIRE / 2 - (column - 1) * TRACK
+            for side in (enter, leave):
+                x, bottom = column_x(segment, side), terminals[segment, side][0]
+                geometry.wire(top, "met1", (x, (bottom[1] + bottom[3]) / 2), (x, track), WIRE)
+            geometry.wire(top, "met1", (column_x(segment, enter), track), (column_x(segment, leave), track), WIRE)
+
+        # Join each segment's leaving head to the next one's entering head above the row
+        for segment, (enter, leave) in enumerate(self.chain(), start=1):
+            x = column_x(segment, leave)
+            stub = terminals[segment, leave][1]
+            geometry.wire(top, "met1", (x, (stub[1] + stub[3]) / 2), (x, hop_y), WIRE)
+            if segment < self.segments:
+                after = column_x(segment + 1, leave)
+                geometry.wire(top, "met1", (x, hop_y), (after, hop_y), WIRE)
+                nodes[f"tap{segment}"] = _span(x, after, hop_y)
+            else:
+                nodes["last"] = _span(x, x, hop_y)
+        enter = self.chain()[0][0]
+        x, stub = column_x(1, enter), terminals[1, enter][1]
+        geometry.wire(top, "met1", (x, (stub[1] + stub[3]) / 2), (x, hop_y), WIRE)
+        nodes["first"] = _span(x, x, hop_y)
+        for segment in range(2, self.segments + 1):
+            x, stub = column_x(segment, self.chain()[segment - 1][0]), terminals[segment, self.chain()[segment - 1][0]][1]
+            geometry.wire(top, "met1", (x, (stub[1] + stub[3]) / 2), (x, hop_y), WIRE)
+
+        # Tie the dummies to a substrate tap beyond each end of the row
+        dummy_x = (self.segments + 0.5) * PITCH
+        half = max(device.box[2] for device in drawn.values())
+        tie_left = dummy_x + half + TIE_GAP
+        bottom, height = lowest - CLEARANCE - self.segments * TRACK - 1.0, hop_y + WIRE + 1.0
+        for side in (-1, 1):
+            inner, outer = side * tie_left, side * (tie_left + TIE_WIDTH)
+            geometry.tap_strip(top, min(inner, outer), bottom, max(inner, outer), height)
+            for terminal in terminals[0, side]:
+                y = (terminal[1] + terminal[3]) / 2
+                geometry.wire(top, "met1", (side * dummy_x, y), (inner, y), WIRE)
+            nodes[f"vsub{'_left' if side < 0 else '_right'}"] = (min(inner, outer), bottom, max(inner, outer), height)
+        self.nodes = nodes
+        return top, nodes
+
+    # Netlist
+
+    def node_names(self, first, last, taps):
+        if len(taps) != self.segments - 1:
+            raise StringError(f"a string of {self.segments} segments has {self.segments - 1} inner taps, not {len(taps)}")
+        return [first, *taps, last]
+
+    def spice(self, prefix, first, last, taps, substrate):
+        """Device cards of the string, written from the sizes alone, never from the layout."""
+        nodes = self.node_names(first, last, taps)
+        lines = []
+        for segment, length in enumerate(self.lengths, start=1):
+            middle = f"{prefix}_s{segment}"
+            for half, (a, b) in zip("ab", ((nodes[segment - 1], middle), (middle, nodes[segment]))):
+                lines.append(f"X{prefix}{segment}{half} {a} {b} {substrate} {GENERATOR} l={length:.3f}")
+        dummy = self.length_at(self.segments)
+        for side in "lr":
+            lines.append(f"X{prefix}dummy{side} {substrate} {substrate} {substrate} {GENERATOR} l={dummy:.3f}")
+        return lines
+
+
+def _span(x1, x2, y):
+    half = WIRE / 2
+    return (min(x1, x2) - half, y - half, max(x1, x2) + half, y + half)

@@ -1,0 +1,99 @@
+Design review table
+===================
+
+This table lists each finding of the plan's design review, "Design review of the first release", and each case of "Cases from a second review of the plan". Each row gives the test or run that covers it and its state.
+
+Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limits, errors and mode changes", and rows O1 to O5 from "Ordinary operation". Rows R1 to R3 are the items of the review's closing recount that the strings cover now. Rows S1 to S3 are the cases of the second review, and for a part that is not built yet they give the rule that the part takes along.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 36 20
+
+   * - Label
+     - Finding
+     - Covered by
+     - State
+   * - B1
+     - half_input must fail ``offset_qs5``, so the sweep spans 150 mV either side of VREF
+     - the half_input ``[[fault]]``, and a test that the sweep prints a finite ``vos_qs5_mv`` on its schematic
+     - not run yet, comes with the sweep bench
+   * - B2
+     - Offset sigma at most 1.2 mV and systematic offset at most 0.3 mV, so the worst of twenty offset rows passes
+     - the comparator search's objective and the ``offset_q*`` rows
+     - not run yet, comes with the comparator
+   * - B3
+     - The whole CI run fits 110 core-minutes and 60 minutes on 2 cores
+     - the step times of ``.ci/run``, and a run on 2 cores before the chatter row is closed
+     - open: the CI log prints each step's time; the chatter row is not built yet
+   * - B4
+     - Block current stays within its limit at the fast, hot, high-supply crossing with resistors low
+     - ``idd_ua`` of the edges bench in the crossings study
+     - not run yet, comes with the bias and the crossings study
+   * - B5
+     - Hysteresis centred at 22 mV at 27 °C, with the input pair in weak inversion
+     - the sweep bench at the corners in ``signoff run`` and at the crossings
+     - not run yet, comes with the comparator and the sweep bench
+   * - L1
+     - Bias current at ff and ss, 125 °C, 1.98 V, resistors low, a crossing that the signed-off corners never reach
+     - ``idd_ua`` of the edges bench at those crossings
+     - not run yet, comes with the crossings study
+   * - L2
+     - The input pair keeps at least 4 kT/q of drain-source voltage at ss_hot and at ss, -40 °C, 1.62 V
+     - the comparator search's constraint, and the chatter window at that crossing
+     - not run yet, comes with the comparator
+   * - L3
+     - weak_feedback draws the cross-coupled devices at minimum width and the design's length, so alpha falls below 1
+     - the weak_feedback ``[[fault]]`` and a test of alpha from the kit's models
+     - not run yet, comes with the chatter bench
+   * - L4
+     - A comparator without a threshold prints the sweep's end, so its row fails and the run completes
+     - the half_input ``[[fault]]`` and the sweep test of B1
+     - not run yet, comes with the sweep bench
+   * - L5
+     - The bias must start from 0 V
+     - the own ``startup`` row and the no_startup ``[[fault]]``
+     - not run yet, comes with the bias
+   * - O1
+     - The offset search judges the worst of twenty comparators, on seeds other than signoff's
+     - the search's seed test and the ``offset_q*`` rows
+     - not run yet, comes with the comparator
+   * - O2
+     - weak_feedback has a guard that it can fail chatter, and the chatter bench sets its time limit from its measured time
+     - the alpha test of L3 and the chatter bench's entry in ``signoff/taps.toml``
+     - not run yet, comes with the chatter bench
+   * - O3
+     - The half_input case of B1, with a 60 mV offset failing ``offset_qs5`` while the run completes
+     - the coverage of B1 and that test
+     - not run yet, comes with the sweep bench
+   * - O4
+     - Chatter windows start before the noisy first flip, from a known state, and count every edge
+     - the chatter bench in ``signoff run`` and the weak_feedback ``[[fault]]``
+     - not run yet, comes with the chatter bench
+   * - O5
+     - The CI budget of B3
+     - as B3
+     - open: the CI log prints each step's time; the chatter row is not built yet
+   * - R1
+     - Tap phase sigma of the strings
+     - the ``tap_phase`` row, three corners by 40 samples on the extracted netlist
+     - run in CI
+   * - R2
+     - Head drift over temperature
+     - ``tests/test_strings_model.py::test_temperature_drift``
+     - tested
+   * - R3
+     - The drawn long_segment fault is caught
+     - the long_segment ``[[fault]]`` in ``signoff/taps.toml`` and ``tests/test_strings_model.py::test_long_segment_size``
+     - run in CI
+   * - S1
+     - Least headroom may lie at fs at 1.62 V, cold or hot, which no run reaches
+     - The comparator search adds fs at 1.62 V, at -40 °C and 125 °C, to its headroom and hysteresis checks and to the crossings study.
+     - not built yet, listed in ``signoff/pending`` under ``concord:cell:comparator``
+   * - S2
+     - Hysteresis is not judged over mismatch, where the loads' mismatch can take it below its limit when cold
+     - An own binding row judges hysteresis over mismatch samples at the cold and hot extremes, and the search holds mean ± 3 sigma within 15 mV to 35 mV there.
+     - not built yet, listed under ``concord:cell:comparator``
+   * - S3
+     - The COS output of the transimpedance amplifier drives two strings, while its bench loads it with one
+     - The amplifier's benches load it as COS is loaded, with two strings and 2 pF, and check the single-string load too. The strings are now about 100 kohm each, not 50 kohm, so the load current is about half the case's figure.
+     - not built yet, listed under ``concord:cell:tia``

@@ -1,0 +1,8 @@
+# Sizes file whose shortest device falls below the kit's minimum length
+kit = "sky130"
+
+[strings]
+segments = 10
+step_deg = 9.0
+unit_resistance = 1000.0
+width = 0.69

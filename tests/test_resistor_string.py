@@ -1,0 +1,57 @@
+"""Resistor string primitive"""
+
+import math
+
+import pytest
+
+from concord_taps import kit
+from concord_taps.model import strings
+from concord_taps.primitives.resistor_string import GENERATOR, ResistorString, StringError
+
+
+@pytest.mark.parametrize("ratios", [[1.0], [], [1.0, 0.0], [1.0, -2.0], [1.0, math.nan], [1.0, math.inf], [1.0, "2"], [True, 1.0]])
+def test_bad_ratios_stop(ratios):
+    with pytest.raises(StringError):
+        ResistorString(ratios, 8000.0)
+
+
+def test_length_below_the_minimum_stops():
+    resistor = strings.PolyResistor.from_kit()
+    with pytest.raises(StringError, match="minimum"):
+        ResistorString([1.0, 1.0], 2 * resistor.resistance(kit.RES_LENGTH_MIN - kit.GRID))
+    made = ResistorString([1.0, 1.0], 2 * resistor.resistance(kit.RES_LENGTH_MIN))
+    assert made.lengths == [kit.RES_LENGTH_MIN] * 2
+
+
+@pytest.mark.parametrize("resistance", [0.0, -8000.0, math.nan, "8000"])
+def test_bad_unit_resistance_stops(resistance):
+    with pytest.raises(StringError):
+        ResistorString([1.0, 1.0], resistance)
+
+
+def test_other_widths_and_starts_stop():
+    with pytest.raises(StringError, match="wide"):
+        ResistorString([1.0, 1.0], 8000.0, width=1.41)
+    with pytest.raises(StringError, match="start"):
+        ResistorString([1.0, 1.0], 8000.0, start="middle")
+
+
+def test_halves_are_mirrored():
+    made = ResistorString(strings.ratios(), 8000.0)
+    placed = [device for device in made.placement() if device.segment]
+    for segment in range(1, made.segments + 1):
+        pair = [device for device in placed if device.segment == segment]
+        assert len(pair) == 2 and pair[0].x == -pair[1].x and pair[0].length == pair[1].length
+    dummies = [device for device in made.placement() if not device.segment]
+    assert len(dummies) == 2 and {abs(device.x) for device in dummies} == {max(abs(device.x) for device in made.placement())}
+
+
+def test_netlist_follows_the_sizes():
+    made = ResistorString(strings.ratios(), 8000.0)
+    cards = made.spice("RS", "SIN", "COS", [f"TS{k}" for k in range(1, 10)], "VSUB")
+    assert len(cards) == 2 * 10 + 2
+    assert all(card.split()[4] == GENERATOR for card in cards)
+    assert cards[0].split()[1] == "SIN" and cards[19].split()[2] == "COS"
+    assert [card.split()[5] for card in cards[:2]] == [f"l={made.lengths[0]:.3f}"] * 2
+    with pytest.raises(StringError, match="inner taps"):
+        made.spice("RS", "SIN", "COS", ["TS1"], "VSUB")

@@ -1,0 +1,164 @@
+"""Hand model of the strings"""
+
+import math
+
+import pytest
+
+from concord_taps import kit
+from concord_taps.cells import interp10
+from concord_taps.model import strings
+from concord_taps.primitives.resistor_string import ResistorString
+
+from conftest import CASES, ROOT
+
+TABLE_1 = [1.7265, 1.3702, 1.1656, 1.0515, 1, 1, 1.0515, 1.1656, 1.3702, 1.7265]
+
+
+@pytest.fixture(scope="module")
+def sized():
+    sizes = interp10.read_sizes(ROOT / "design/interp10.toml")
+    return sizes, interp10.build_strings(sizes)
+
+
+def test_table_1_from_the_phase_equation():
+    found = strings.ratios()
+    print("ratios:", " ".join(f"{ratio:.4f}" for ratio in found))
+    assert [round(ratio, 4) for ratio in found] == TABLE_1
+    assert round(strings.first_share(), 6) == 0.136729
+
+
+def test_head_correction_of_one_segment():
+    resistor = strings.PolyResistor.from_kit()
+
+    # Work out one device of the middle segment by hand: 8 kohm over two devices at 27 C
+    head = 345.8312 / (0.689 + 0.1558)
+    body_per_um = 325.0 / 0.689 * (1 + 0.514e-3 * (27 - 30) + 1.22e-6 * (27 - 30) ** 2)
+    by_hand = (4000.0 - head) / body_per_um - 0.247
+    print(f"head {head:.2f} ohm, length by hand {by_hand:.4f} um")
+    assert resistor.head == pytest.approx(head, rel=1e-6)
+    assert resistor.length(4000.0) == pytest.approx(by_hand, abs=1e-6)
+    assert strings.drawn_lengths([1.0, 1.0], 8000.0, devices=2)[0] == kit.snap(by_hand)
+
+    # Check that drawing lengths in proportion would be wrong by more than the head correction leaves
+    proportional = by_hand * 1.7265
+    assert abs(resistor.resistance(proportional) / resistor.resistance(by_hand) - 1.7265) > 0.05
+
+
+def test_worst_tap_in_both_orders():
+    assert strings.worst([0.1, -0.4, 0.3]) == (1, -0.4)
+    assert strings.worst([0.3, -0.4, 0.1][::-1]) == (1, -0.4)
+    assert strings.worst([0.5, -0.2]) == (0, 0.5)
+    assert strings.worst([-0.2, 0.5]) == (1, 0.5)
+
+
+@pytest.mark.parametrize("errors", [[], [0.1, math.nan], [0.2, "0.3"], [math.inf]])
+def test_worst_refuses_garbled_errors(errors):
+    with pytest.raises(strings.ModelError):
+        strings.worst(errors)
+
+
+def test_tap_phases_of_both_strings():
+    resistances = strings.segment_resistances(strings.drawn_lengths(strings.ratios(), 8000.0, devices=2), 2)
+    on_s = strings.tap_phases(resistances, "S")
+    on_c = strings.tap_phases(resistances, "C")
+    assert on_s == pytest.approx([9.0 * k for k in range(1, 10)], abs=0.01)
+    assert on_c == pytest.approx([90.0 + 9.0 * k for k in range(1, 10)], abs=0.01)
+
+    # Check that an equal split sits at 45 degrees, 36 past the first tap's place
+    assert strings.phase_errors([1.0, 1.0], "S") == pytest.approx([36.0])
+    with pytest.raises(strings.ModelError):
+        strings.phase_errors([1.0, 1.0], "X")
+    with pytest.raises(strings.ModelError):
+        strings.tap_phases([1.0, -1.0])
+
+
+def test_length_at_and_below_the_minimum():
+    resistor = strings.PolyResistor.from_kit()
+    at = 2 * resistor.resistance(kit.RES_LENGTH_MIN)
+    below = 2 * resistor.resistance(kit.RES_LENGTH_MIN - kit.GRID)
+    assert strings.drawn_lengths([1.0, 1.0], at, devices=2) == [kit.RES_LENGTH_MIN] * 2
+    with pytest.raises(strings.ModelError, match="below the kit's minimum"):
+        strings.drawn_lengths([1.0, 1.0], below, devices=2)
+
+
+def test_long_segment_size(sized):
+    sizes, rows = sized
+    drawn = strings.worst(strings.fault_errors(rows["S"].lengths))
+    full = strings.worst(strings.fault_errors(rows["S"].lengths, drawn=False))
+    print(f"long_segment: {drawn[1]:.4f} deg as drawn, {full[1]:.4f} deg for the whole resistance")
+
+    # The model's figure of the drawn fault, and the full rise of about 1.25 degrees
+    assert drawn[0] == 2 and drawn[1] == pytest.approx(1.1138, abs=1e-3)
+    assert full[0] == 2 and full[1] == pytest.approx(1.25, abs=0.01)
+    assert 1.0 < drawn[1] < full[1]
+
+
+def test_gradients_cancel_in_the_chosen_order(sized):
+    sizes, rows = sized
+    placed = strings.placed_devices({"S": (rows["S"], 17.0), "C": (rows["C"], -17.0)})
+    for axis in "xy":
+        errors = strings.gradient_errors(placed, 1e-4, axis)
+        print(f"gradient along {axis}: {max(abs(value) for values in errors.values() for value in values):.5f} deg")
+        assert max(abs(value) for values in errors.values() for value in values) < 0.1
+
+    # Place each segment once, in order along the row, to show what the order cancels
+    lengths = rows["S"].lengths
+    in_line = [strings.Device("S", index, index * 2.2, 0.0, length) for index, length in enumerate(lengths, start=1)]
+    in_line += [strings.Device("S", index, 30 + index * 2.2, 0.0, length) for index, length in enumerate(lengths, start=1)]
+    shift = strings.gradient_errors(in_line, 1e-4, "x")["S"]
+    print(f"in-line order: {max(map(abs, shift)):.4f} deg")
+    assert max(map(abs, shift)) > 0.02
+
+
+def test_gradient_needs_every_segment(sized):
+    sizes, rows = sized
+    placed = [device for device in strings.placed_devices({"S": (rows["S"], 0.0)}) if device.segment != 4]
+    with pytest.raises(strings.ModelError, match="lacks a segment"):
+        strings.gradient_errors(placed, 1e-4, "x")
+    with pytest.raises(strings.ModelError):
+        strings.gradient_errors(placed, 1e-4, "z")
+
+
+def test_temperature_drift(sized):
+    sizes, rows = sized
+    drift = strings.temperature_drift(rows["S"].lengths)
+    print(f"drift from -40 C to 125 C: {drift:.4f} deg")
+    assert 0 < drift < 0.1
+
+    # Check the drift picks the larger end in both orders
+    both = strings.temperature_drift(rows["S"].lengths, low=-40, high=125)
+    swapped = strings.temperature_drift(rows["S"].lengths, low=125, high=-40)
+    assert both == swapped
+    cold = strings.temperature_drift(rows["S"].lengths, low=-40, high=27)
+    hot = strings.temperature_drift(rows["S"].lengths, low=27, high=125)
+    assert both == max(cold, hot) and cold != hot
+
+
+def test_mismatch_sigma_of_the_plan(sized):
+    sizes, rows = sized
+    sigmas = strings.mismatch_sigma(rows["S"].lengths)
+    print("sigma per tap:", " ".join(f"{value:.3f}" for value in sigmas))
+    assert max(sigmas) == sigmas[4]
+    assert 0.08 < max(sigmas) < 0.135
+
+
+def test_model_files_must_read(monkeypatch, tmp_path):
+    folder = tmp_path / "sky130A/libs.tech/combined/continuous"
+    folder.mkdir(parents=True)
+    for name in ("models_resistors.spice", "parameters_res_nom.spice", "parameters_fet_tt.spice", "models_global.spice"):
+        (folder / name).write_text((CASES / "garbled_model.spice").read_text())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(strings.ModelError, match="no subcircuit|no value"):
+        strings.PolyResistor.from_kit()
+
+    # Check a missing file stops as clearly
+    (folder / "models_global.spice").unlink()
+    with pytest.raises(strings.ModelError, match="can't read"):
+        strings.PolyResistor.from_kit()
+
+
+def test_unknown_kit():
+    with pytest.raises(kit.KitError, match="nokit"):
+        strings.PolyResistor.from_kit(kit_name="nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        ResistorString(strings.ratios(), 8000.0, kit_name="nokit")

@@ -1,0 +1,82 @@
+# concord-taps
+
+concord-taps is a Python library of SKY130 layout primitives and of the analog blocks built from them. Every cell gives two views from the same sizes, a GDS layout and a SPICE schematic netlist. The netlist is written without reading the layout, so LVS compares two independent descriptions.
+
+The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). As built now, interp10 holds two ratioed strings of res_high_po_0p69 resistors. String S runs from SIN to COS and string C runs from COS to SINB, and their inner taps carry copies of the quadrature inputs shifted in steps of 9 degrees. The comparators, their bias, the deep n-well island and the guard ring come in later steps of the plan ("concord-taps architecture", section "Order of work").
+
+## What you need
+
+These tools must be installed on the machine and found on your PATH.
+
+| Tool | Used for |
+|---|---|
+| Magic | drawing every device with the kit's generators, and the kit's DRC |
+| KLayout | the kit's DRC |
+| ngspice | the benches |
+| netgen | LVS |
+| signoff | the sign-off of the project |
+
+`signoff` is the project's sign-off command. The project needs it, and it is installed on the machine, not kept in this repository. You also need Python 3.11 or newer, make, and the SKY130 kit in the folder that `PDK_ROOT` names.
+
+`make` installs these Python packages from PyPI into `.venv`.
+
+| Package | Used for |
+|---|---|
+| klayout | KLayout's Python module, which places devices and draws wires and labels |
+| numpy | the models and the sizing step |
+| SciPy | the string fit of the sizing step |
+| Optuna | the comparator search of the sizing step |
+| pytest | the tests |
+
+PyPI serves every package that the specification names, so the project uses no substitute.
+
+## Setting up and running
+
+On a fresh machine, two commands do all the set-up:
+
+    make
+    make test
+
+`make` installs the Python dependencies, builds every GDS into `build/gds/` and every schematic netlist into `build/spice/` from source, and runs `signoff run signoff/taps.toml`. `make test` runs the tests.
+
+The last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`. A whole sign-off run takes minutes.
+
+`.ci/run` does all of this on a clean clone and prints the time of each step.
+
+## Folders
+
+| Folder or file | Holds |
+|---|---|
+| `concord_taps/kit.py` | the SKY130 layer map and the few rule values that placement needs, with the rule names of the kit's documentation |
+| `concord_taps/magic.py` | the Tcl writer for Magic's device generators, which runs Magic in batch in a run folder of its own and returns each device's GDS and terminal boxes |
+| `concord_taps/model/` | the hand model of the strings |
+| `concord_taps/primitives/` | one primitive in each file, starting with `resistor_string.py` |
+| `concord_taps/cells/` | one cell in each file, starting with `interp10.py` |
+| `design/` | the chosen sizes of every cell, in TOML |
+| `benches/` | ngspice decks of the specification |
+| `signoff/` | `taps.toml`, the locked `taps.limits.toml`, and the open list `pending` |
+| `tests/` | the pytest tests |
+| `tests/cases/` | the tests' own inputs |
+| `tests/fixtures/` | files taken from elsewhere |
+| `tests/faults/` | the patches of the deliberate faults |
+| `doc/` | the user guide, the datasheet and the design review table |
+
+## Sizes and builds
+
+`design/interp10.toml` holds the sizes of interp10, and both views are built from it alone. With the environment active (`source .venv/bin/activate`), you build them with
+
+    python -m concord_taps.cells.interp10 --gds build/gds/interp10.gds --run build/run/interp10
+    python -m concord_taps.cells.interp10 --spice build/spice/interp10.spice
+
+Magic draws the devices in the run folder that `--run` names, so give each worker its own. `make gds` and `make spice` run the same commands, and rebuild only when the sizes or the sources have changed. A sizes file that is missing or wrong stops the build with a clear error, and nothing is written.
+
+## Ports of interp10
+
+Every port is labelled on metal 1 in the top cell.
+
+| Port | Direction | Description |
+|---|---|---|
+| SIN, COS, SINB | inputs | quadrature inputs, 0.9 V plus or minus 0.4 V. SINB is SIN inverted about the centre. |
+| VSUB | substrate | substrate under the strings |
+| TS1 to TS9 | taps | inner taps of string S, from SIN towards COS |
+| TC1 to TC9 | taps | inner taps of string C, from COS towards SINB |
