@@ -2,11 +2,10 @@
 
 import dataclasses
 import hashlib
-import math
 
 import klayout.db as db
 
-from .. import geometry, kit, magic
+from .. import geometry, kit
 from ..model import strings
 
 GENERATOR = "sky130_fd_pr__res_high_po_0p69"
@@ -134,24 +133,23 @@ class ResistorString:
                 geometry.wire(top, "met1", (x, (bottom[1] + bottom[3]) / 2), (x, track), WIRE)
             geometry.wire(top, "met1", (column_x(segment, enter), track), (column_x(segment, leave), track), WIRE)
 
-        # Join each segment's leaving head to the next one's entering head above the row
+        # Raise every upper head to the level above the row
+        for segment, sides in enumerate(self.chain(), start=1):
+            for side in sides:
+                x, head = column_x(segment, side), terminals[segment, side][1]
+                geometry.wire(top, "met1", (x, (head[1] + head[3]) / 2), (x, hop_y), WIRE)
+
+        # Join each segment's leaving head to the next one's entering head
         for segment, (enter, leave) in enumerate(self.chain(), start=1):
             x = column_x(segment, leave)
-            stub = terminals[segment, leave][1]
-            geometry.wire(top, "met1", (x, (stub[1] + stub[3]) / 2), (x, hop_y), WIRE)
             if segment < self.segments:
                 after = column_x(segment + 1, leave)
                 geometry.wire(top, "met1", (x, hop_y), (after, hop_y), WIRE)
                 nodes[f"tap{segment}"] = _span(x, after, hop_y)
             else:
                 nodes["last"] = _span(x, x, hop_y)
-        enter = self.chain()[0][0]
-        x, stub = column_x(1, enter), terminals[1, enter][1]
-        geometry.wire(top, "met1", (x, (stub[1] + stub[3]) / 2), (x, hop_y), WIRE)
+        x = column_x(1, self.chain()[0][0])
         nodes["first"] = _span(x, x, hop_y)
-        for segment in range(2, self.segments + 1):
-            x, stub = column_x(segment, self.chain()[segment - 1][0]), terminals[segment, self.chain()[segment - 1][0]][1]
-            geometry.wire(top, "met1", (x, (stub[1] + stub[3]) / 2), (x, hop_y), WIRE)
 
         # Tie the dummies to a substrate tap beyond each end of the row
         dummy_x = (self.segments + 0.5) * PITCH
