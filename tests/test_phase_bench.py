@@ -1,6 +1,7 @@
 """Phase bench against the hand model"""
 
 import re
+import statistics
 import subprocess
 
 import pytest
@@ -14,21 +15,42 @@ from conftest import ROOT, need
 TOLERANCE = 0.05
 
 
-def phase_run(copy, netlist):
-    """Run the phase bench at tt on this schematic netlist; return the 18 printed errors, TS1 first."""
+def phase_runs(copy, netlist, *options):
+    """Run the phase bench at tt on this schematic netlist; return {run folder: the 18 printed errors, TS1 first}."""
     need("signoff", "ngspice")
     (copy / "build/spice").mkdir(parents=True, exist_ok=True)
     (copy / "build/spice/interp10.spice").write_text(netlist)
-    command = ["signoff", "sim", "signoff/taps.toml", "phase", "--schematic", "--corner", "tt", "--samples", "0"]
+    command = ["signoff", "sim", "signoff/taps.toml", "phase", "--schematic", "--corner", "tt", *options]
     print("running", " ".join(command))
     done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     print(done.stdout)
     assert done.returncode == 0, done.stdout + done.stderr
-    logs = list(copy.glob("build/signoff/*/spec/phase/tt/run.log"))
-    assert len(logs) == 1, f"expected one run log, found {logs}"
-    found = re.findall(r"(?m)^phase_err_deg = (\S+)$", logs[0].read_text())
-    assert len(found) == 18, f"the bench printed {len(found)} tap errors, not 18"
-    return [float(value) for value in found]
+    found = {}
+    for log in sorted(copy.glob("build/signoff/*/spec/phase/*/run.log")):
+        values = re.findall(r"(?m)^phase_err_deg = (\S+)$", log.read_text())
+        assert len(values) == 18, f"{log} holds {len(values)} tap errors, not 18"
+        found[log.parent.name] = [float(value) for value in values]
+    assert found, "the bench left no run log"
+    return found
+
+
+def phase_run(copy, netlist):
+    runs = phase_runs(copy, netlist, "--samples", "0")
+    assert list(runs) == ["tt"]
+    return runs["tt"]
+
+
+def scaled(netlist, scales):
+    """The netlist with each named device's body resistance scaled, by redrawing its length."""
+    resistor = strings.PolyResistor.from_kit()
+
+    def redraw(match):
+        length = (float(match[2]) + resistor.body_dl) * scales[match[1]] - resistor.body_dl
+        return f"{match[1]}{match[0][len(match[1]):match.start(2) - match.start()]}{length:.6f}"
+
+    changed = re.sub(r"(?m)^(X\S+) .* l=(\S+)$", lambda match: redraw(match) if match[1] in scales else match[0], netlist)
+    assert sum(line.split()[0] in scales for line in changed.split("\n") if line) == len(scales)
+    return changed
 
 
 @pytest.fixture(scope="module")
@@ -65,3 +87,58 @@ def test_drawn_fault_against_the_bench(project_copy, sized):
     assert bench_worst[0] == model_worst[0] == 2
     assert bench_worst[1] == pytest.approx(model_worst[1], abs=TOLERANCE)
     assert printed[9:] == pytest.approx(strings.phase_errors(strings.segment_resistances(lengths, 2), "C"), abs=TOLERANCE)
+
+
+def test_temperature_drift_against_the_bench(project_copy, sized):
+    sizes, rows = sized
+    runs = phase_runs(project_copy, interp10.spice(sizes), "--samples", "0", "--at", "temp=-40,27,125")
+    resistances = {temp: strings.segment_resistances(rows["S"].lengths, 2, temp=temp) for temp in (-40, 27, 125)}
+    model = {temp: strings.phase_errors(values, "S") for temp, values in resistances.items()}
+    for temp, folder in ((-40, "tt_temp_-40.0"), (125, "tt_temp_125.0")):
+        bench = [high - low for high, low in zip(runs[folder][:9], runs["tt_temp_27.0"][:9])]
+        hand = [high - low for high, low in zip(model[temp], model[27])]
+        print(f"{temp} C: bench drift {max(map(abs, bench)):.5f} deg, model {max(map(abs, hand)):.5f} deg")
+        assert bench == pytest.approx(hand, abs=0.002)
+    assert strings.temperature_drift(rows["S"].lengths) == pytest.approx(
+        max(abs(high - low) for temp in (-40, 125) for high, low in zip(model[temp], model[27])))
+
+
+def test_gradient_against_the_bench(project_copy, sized):
+    sizes, rows = sized
+    gradient = 1e-4
+
+    # Give each segment's two devices the places of an in-line order, where a gradient does not cancel
+    lengths = rows["S"].lengths
+    places = {f"XRS{segment}{half}": offset + segment * 2.2 for segment in range(1, 11) for half, offset in (("a", 0.0), ("b", 30.0))}
+    in_line = [strings.Device("S", int(name[3:-1]), x, 0.0, lengths[int(name[3:-1]) - 1]) for name, x in places.items()]
+    hand = strings.gradient_errors(in_line, gradient, "x")["S"]
+    netlist = interp10.spice(sizes)
+    flat = phase_run(project_copy, netlist)
+    sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * x for name, x in places.items()}))
+    bench = [high - low for high, low in zip(sloped[:9], flat[:9])]
+    print(f"in-line order: bench {max(map(abs, bench)):.5f} deg, model {max(map(abs, hand)):.5f} deg")
+    assert max(map(abs, hand)) > 0.02
+    assert bench == pytest.approx(hand, abs=0.002)
+
+    # Check the chosen order, each segment's devices mirrored about the centre
+    chosen = {f"XRS{device.segment}{'a' if device.side == enter else 'b'}": device.x
+              for device in rows["S"].placement() if device.segment
+              for enter in [rows["S"].chain()[device.segment - 1][0]]}
+    placed = strings.placed_devices({"S": (rows["S"], 0.0)})
+    hand = strings.gradient_errors(placed, gradient, "x")["S"]
+    sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * x for name, x in chosen.items()}))
+    bench = [high - low for high, low in zip(sloped[:9], flat[:9])]
+    print(f"chosen order: bench {max(map(abs, bench)):.5f} deg, model {max(map(abs, hand)):.5f} deg")
+    assert bench == pytest.approx(hand, abs=0.002)
+
+
+def test_mismatch_sigma_against_the_bench(project_copy, sized):
+    sizes, rows = sized
+    runs = phase_runs(project_copy, interp10.spice(sizes), "--samples", "40")
+    assert len(runs) == 40
+    samples = list(runs.values())
+    bench = [statistics.stdev(sample[tap] for sample in samples) for tap in range(18)]
+    hand = strings.mismatch_sigma(rows["S"].lengths) * 2
+    ratios = [high / low for high, low in zip(bench, hand)]
+    print("bench over model, tap by tap:", " ".join(f"{ratio:.2f}" for ratio in ratios))
+    assert 0.8 < statistics.fmean(ratios) < 1.25
