@@ -8,6 +8,8 @@ from concord_taps import kit
 from concord_taps.model import strings
 from concord_taps.primitives.resistor_string import GENERATOR, ResistorString, StringError
 
+from conftest import need
+
 
 @pytest.mark.parametrize("ratios", [[1.0], [], [1.0, 0.0], [1.0, -2.0], [1.0, math.nan], [1.0, math.inf], [1.0, "2"], [True, 1.0]])
 def test_bad_ratios_stop(ratios):
@@ -55,3 +57,18 @@ def test_netlist_follows_the_sizes():
     assert [card.split()[5] for card in cards[:2]] == [f"l={made.lengths[0]:.3f}"] * 2
     with pytest.raises(StringError, match="inner taps"):
         made.spice("RS", "SIN", "COS", ["TS1"], "VSUB")
+
+
+def test_string_on_its_own(tmp_path):
+    need("magic")
+    made = ResistorString([1.0, 2.0, 1.0], 8000.0)
+    layout = made.layout(tmp_path / "run", "three")
+    top = layout.cell("three")
+    label = layout.find_layer(*kit.LAYERS["met1.label"])
+    texts = sorted(shape.text_string for shape in top.shapes(label).each() if shape.is_text())
+    assert texts == sorted(made.ports()) == ["FIRST", "LAST", "T1", "T2", "VSUB"]
+
+    # Check the netlist's ports and that each segment has its two devices and the row its dummies
+    netlist = made.netlist("three")
+    assert netlist.split("\n")[0] == ".subckt three FIRST LAST VSUB T1 T2"
+    assert sum(line.startswith("X") for line in netlist.split("\n")) == 3 * 2 + 2

@@ -2,10 +2,11 @@
 
 import dataclasses
 import hashlib
+from pathlib import Path
 
 import klayout.db as db
 
-from .. import geometry, kit
+from .. import geometry, kit, magic
 from ..model import strings
 
 GENERATOR = "sky130_fd_pr__res_high_po_0p69"
@@ -52,6 +53,7 @@ class ResistorString:
             self.lengths = strings.drawn_lengths(list(ratios), unit_resistance, width, devices=2, resistor=resistor)
         except strings.ModelError as error:
             raise StringError(str(error)) from None
+        self.kit_name = kit_name
         self.ratios = tuple(ratios)
         self.unit_resistance = unit_resistance
         self.width = width
@@ -166,7 +168,30 @@ class ResistorString:
         self.nodes = nodes
         return top, nodes
 
+    def ports(self):
+        """Port names of the string on its own: its two ends, its inner taps and the substrate."""
+        return ["FIRST", "LAST", "VSUB", *(f"T{k}" for k in range(1, self.segments))]
+
+    def layout(self, run_folder, name="resistor_string"):
+        """The string on its own: Magic draws the devices in run_folder, and every node is labelled on metal 1 in the top cell."""
+        drawn = magic.generate(self.devices(), Path(run_folder) / "magic", self.kit_name)
+        target = db.Layout()
+        target.dbu = 0.001
+        top = target.create_cell(name)
+        row, nodes = self.draw(target, drawn)
+        top.insert(db.DCellInstArray(row.cell_index(), db.DTrans()))
+        names = {"FIRST": "first", "LAST": "last", "VSUB": "vsub_left"} | {f"T{k}": f"tap{k}" for k in range(1, self.segments)}
+        for text, key in names.items():
+            geometry.label(top, "met1", text, *nodes[key])
+        return target
+
     # Netlist
+
+    def netlist(self, name="resistor_string"):
+        """The schematic of the string on its own, with the ports of ports()."""
+        taps = [f"T{k}" for k in range(1, self.segments)]
+        cards = self.spice("R", "FIRST", "LAST", taps, "VSUB")
+        return "\n".join([f".subckt {name} {' '.join(self.ports())}", *cards, f".ends {name}"]) + "\n"
 
     def node_names(self, first, last, taps):
         if len(taps) != self.segments - 1:

@@ -70,6 +70,23 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 
 Magic draws the devices in the run folder that `--run` names, so give each worker its own. `make gds` and `make spice` run the same commands, and rebuild only when the sizes or the sources have changed. A sizes file that is missing or wrong stops the build with a clear error, and nothing is written.
 
+## The string primitive and its model
+
+`concord_taps.primitives.resistor_string.ResistorString` draws one string from its segment ratios and the resistance of a ratio of 1. Each segment is two res_high_po_0p69 devices, one on each side of the row's centre, so a linear gradient of sheet resistance changes every segment alike. The drawn lengths include the heads' resistance, read from the kit's model files under `PDK_ROOT`, and are rounded to the 5 nm grid. A dummy device stands at each end of the row.
+
+    from concord_taps.model import strings
+    from concord_taps.primitives.resistor_string import ResistorString
+
+    row = ResistorString(strings.ratios(), 8000.0)
+    row.layout("build/run/mine").write("mine.gds")
+    open("mine.spice", "w").write(row.netlist())
+
+The layout labels every node on metal 1 in its top cell, and the netlist is written from the sizes alone. Input that can't be drawn stops with a clear error before anything is written, such as fewer than two ratios, a ratio that is not a positive finite number, a device shorter than the kit's minimum, or a kit other than sky130.
+
+The hand model in `concord_taps.model.strings` recomputes the ratios from the phase equation and predicts each tap's phase from a list of segment resistances. To print its figures for the sized strings, you run
+
+    python -m concord_taps.model.strings
+
 ## Ports of interp10
 
 Every port is labelled on metal 1 in the top cell.
