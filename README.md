@@ -18,17 +18,17 @@ These tools must be installed on the machine and found on your PATH.
 
 `signoff` is the project's sign-off command. The project needs it, and it is installed on the machine, not kept in this repository. You also need Python 3.11 or newer, make, and the SKY130 kit in the folder that `PDK_ROOT` names.
 
-`make` installs these Python packages from PyPI into `.venv`.
+The project uses these Python packages from PyPI.
 
-| Package | Used for |
-|---|---|
-| klayout | KLayout's Python module, which places devices and draws wires and labels |
-| numpy | the models and the sizing step |
-| SciPy | the string fit of the sizing step |
-| Optuna | the comparator search of the sizing step |
-| pytest | the tests |
+| Package | Used for | Installed by |
+|---|---|---|
+| klayout | KLayout's Python module, which places devices and draws wires and labels | `make` |
+| pytest | the tests | `make` |
+| numpy | the sizing step | the extra `sizing` |
+| SciPy | the string fit of the sizing step | the extra `sizing` |
+| Optuna | the comparator search of the sizing step | the extra `sizing` |
 
-PyPI serves every package that the specification names, so the project uses no substitute.
+`make` installs klayout and pytest into `.venv`. The sizing step is not built yet, so nothing imports numpy, SciPy or Optuna, and `make` installs them only once that step does. PyPI serves every package that the specification names, so the project uses no substitute.
 
 ## Setting up and running
 
