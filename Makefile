@@ -37,7 +37,7 @@ signoff: gds spice
 	signoff run signoff/taps.toml
 
 test: install
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -v
 
 # Clean
 clean:

@@ -36,10 +36,10 @@ def label(cell, metal, text, left, bottom, right, top):
 def via(cell, x, y):
     """A via from metal 1 to metal 2 at (x, y) with its pads."""
     half = kit.VIA_SIZE / 2
-    pad = half + kit.VIA_MET1_ENCLOSURE
     box(cell, "via", x - half, y - half, x + half, y + half)
-    box(cell, "met1", x - pad, y - pad, x + pad, y + pad)
-    box(cell, "met2", x - pad, y - pad, x + pad, y + pad)
+    for metal, enclosure in (("met1", kit.VIA_MET1_ENCLOSURE), ("met2", kit.VIA_MET2_ENCLOSURE)):
+        pad = half + enclosure
+        box(cell, metal, x - pad, y - pad, x + pad, y + pad)
 
 
 def _cuts(start, stop, size, space):
@@ -56,7 +56,7 @@ def tap_strip(cell, left, bottom, right, top):
     """A p+ substrate tap along x or y with contacts up to metal 1; the tap's box in um."""
     vertical = (top - bottom) > (right - left)
     width = min(right - left, top - bottom)
-    needed = kit.LICON_SIZE + 2 * kit.TAP_LICON_ENCLOSURE
+    needed = max(kit.LICON_SIZE + 2 * kit.TAP_LICON_ENCLOSURE, kit.MCON_SIZE + 2 * kit.MET1_MCON_ENCLOSURE)
     if width < needed:
         raise ValueError(f"a tap strip needs {needed:.3f} um of width, not {width:.3f}")
     box(cell, "tap", left, bottom, right, top)

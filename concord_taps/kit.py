@@ -52,22 +52,17 @@ LAYERS = {
 
 # Placement rules in um, each under its name in the kit's design rules
 GRID = 0.005                    # x.1b, manufacturing grid
-TAP_WIDTH_MIN = 0.15            # difftap.1_c
 TAP_LICON_ENCLOSURE = 0.12      # licon.7
-PSDM_TAP_ENCLOSURE = 0.125      # psd.5a
+PSDM_TAP_ENCLOSURE = 0.125      # psd.5b
 LICON_SIZE = 0.17               # licon.1
 LICON_SPACE = 0.17              # licon.2
-LI_LICON_ENCLOSURE = 0.08       # li.5, on two adjacent edges
 MCON_SIZE = 0.17                # ct.1
 MCON_SPACE = 0.19               # ct.2
 MET1_MCON_ENCLOSURE = 0.06      # m1.5, on two adjacent edges
-MET1_WIDTH = 0.14               # m1.1
 MET1_SPACE = 0.14               # m1.2
 VIA_SIZE = 0.15                 # via.1a
 VIA_MET1_ENCLOSURE = 0.085      # via.5a, on two adjacent edges
 VIA_MET2_ENCLOSURE = 0.085      # m2.5, on two adjacent edges
-MET2_WIDTH = 0.14               # m2.1
-MET2_SPACE = 0.14               # m2.2
 RPM_SPACE = 0.84                # rpm.2
 RES_LENGTH_MIN = 0.5            # lmin of the kit's res_high_po_0p69 device generator
 
