@@ -2,7 +2,6 @@
 
 import dataclasses
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import klayout.db as db
 
 from . import kit
 
+# Draw resistors without a guard ring of their own: the string ties the substrate once for its row.
 GENERATORS = {
     "sky130_fd_pr__res_high_po_0p69": {"guard": 0},
 }
@@ -61,14 +61,19 @@ def generate(devices, folder, kit_name="sky130"):
     """Draw each (generator, parameters) in one Magic run in its own folder; return a Device for each."""
     kit.check_kit(kit_name)
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     wanted = {}
     for generator, parameters in devices:
         if generator not in GENERATORS:
             raise MagicError(f"no device generator {generator!r}; there are {', '.join(GENERATORS)}")
+        for key, value in parameters.items():
+            if not re.fullmatch(r"[a-z]\w*", key) or isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+                raise MagicError(f"{generator}: parameter {key} = {value!r} is not a number that Magic can take")
         wanted[cell_name(generator, parameters)] = (generator, parameters)
+
+    # Clear what an earlier run in this folder left, and nothing else
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in [*(f"{cell}.gds" for cell in wanted), "draw.tcl", "magic.log"]:
+        (folder / name).unlink(missing_ok=True)
 
     # Write and run the script
     script = "".join(tcl(generator, parameters, name) for name, (generator, parameters) in wanted.items()) + "quit -noprompt\n"
@@ -81,7 +86,8 @@ def generate(devices, folder, kit_name="sky130"):
     except subprocess.TimeoutExpired:
         raise MagicError(f"magic did not finish within 600 s; see {folder}") from None
     (folder / "magic.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).split("\n") if re.match(r"\s*(Error|error:)", line)]
+    # Count the generators' parameter checks as errors: they only warn, and then draw a device of other sizes
+    errors = [line for line in (done.stdout + done.stderr).split("\n") if re.match(r"\s*(Error|error:)|.* (must|can't) be ", line)]
     if done.returncode or errors:
         raise MagicError(f"magic failed in {folder}: {(errors or ['exit code ' + str(done.returncode)])[0]}")
 
@@ -101,6 +107,10 @@ def _read(path, name, generator, parameters):
     boxes = sorted((shape.dbox for shape in cell.shapes(met1).each()), key=lambda box: box.bottom) if met1 is not None else []
     if len(boxes) != 2:
         raise MagicError(f"{name} has {len(boxes)} metal 1 terminals, and a resistor has two")
+    body = layout.find_layer(*kit.LAYERS["poly.res"])
+    drawn = cell.dbbox_per_layer(body).height() if body is not None else 0.0
+    if abs(drawn - parameters["l"]) > kit.GRID / 2:
+        raise MagicError(f"{name} has a body {drawn:.3f} um long, not the {parameters['l']} um asked for")
     box = cell.dbbox()
     return Device(name, generator, tuple(sorted(parameters.items())), path,
                   tuple((b.left, b.bottom, b.right, b.top) for b in boxes), (box.left, box.bottom, box.right, box.top))

@@ -39,7 +39,14 @@ def test_one_device(tmp_path):
     assert device.gds.is_file()
 
 
+@pytest.mark.parametrize("parameters", [{"l": "seven"}, {"l": float("nan")}, {"l 2": 7.4}, {"l": True}])
+def test_garbled_parameters_stop(tmp_path, parameters):
+    with pytest.raises(magic.MagicError, match="not a number"):
+        magic.generate([(RESISTOR, parameters)], tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
 def test_magic_errors_stop(tmp_path):
     need("magic")
-    with pytest.raises(magic.MagicError):
-        magic.generate([(RESISTOR, {"l": "seven"})], tmp_path / "run")
+    with pytest.raises(magic.MagicError, match="magic failed"):
+        magic.generate([(RESISTOR, {"l": -3.0})], tmp_path / "run")

@@ -159,16 +159,15 @@ class ResistorString:
         # Tie the dummies to a substrate tap beyond each end of the row
         dummy_x = (self.segments + 0.5) * PITCH
         half = max(device.box[2] for device in drawn.values())
-        tie_left = dummy_x + half + TIE_GAP
+        tie_inner = dummy_x + half + TIE_GAP
         bottom, height = lowest - CLEARANCE - self.segments * TRACK - 1.0, hop_y + WIRE + 1.0
         for side in (-1, 1):
-            inner, outer = side * tie_left, side * (tie_left + TIE_WIDTH)
+            inner, outer = side * tie_inner, side * (tie_inner + TIE_WIDTH)
             geometry.tap_strip(top, min(inner, outer), bottom, max(inner, outer), height)
             for terminal in terminals[0, side]:
                 y = (terminal[1] + terminal[3]) / 2
                 geometry.wire(top, "met1", (side * dummy_x, y), (inner, y), WIRE)
             nodes[f"vsub{'_left' if side < 0 else '_right'}"] = (min(inner, outer), bottom, max(inner, outer), height)
-        self.nodes = nodes
         return top, nodes
 
     def ports(self):
