@@ -67,7 +67,10 @@ VIA_MET2_ENCLOSURE = 0.085      # m2.5, on two adjacent edges
 RPM_SPACE = 0.84                # rpm.2
 RES_LENGTH_MIN = 0.5            # lmin of the kit's res_high_po_0p69 device generator
 
+# Round resistor lengths to two grid steps: the generator centres the body on its origin, so each half lands on the grid.
+RES_LENGTH_STEP = 2 * GRID
 
-def snap(value):
-    """Round a length in um to the manufacturing grid."""
-    return round(round(value / GRID) * GRID, 3)
+
+def snap(value, step=GRID):
+    """Round a length in um to the manufacturing grid, or to a multiple of it."""
+    return round(round(value / step) * step, 3)

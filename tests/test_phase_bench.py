@@ -74,7 +74,7 @@ def test_model_against_the_bench(project_copy, sized):
 def test_drawn_fault_against_the_bench(project_copy, sized):
     sizes, rows = sized
     lengths = rows["S"].lengths
-    longer = kit.snap(lengths[2] * 1.2)
+    longer = kit.snap(lengths[2] * 1.2, kit.RES_LENGTH_STEP)
 
     # Draw segment 3 of string S 20 % long in the schematic too
     netlist = interp10.spice(sizes)

@@ -20,7 +20,7 @@ def test_bad_ratios_stop(ratios):
 def test_length_below_the_minimum_stops():
     resistor = strings.PolyResistor.from_kit()
     with pytest.raises(StringError, match="minimum"):
-        ResistorString([1.0, 1.0], 2 * resistor.resistance(kit.RES_LENGTH_MIN - kit.GRID))
+        ResistorString([1.0, 1.0], 2 * resistor.resistance(kit.RES_LENGTH_MIN - kit.RES_LENGTH_STEP))
     made = ResistorString([1.0, 1.0], 2 * resistor.resistance(kit.RES_LENGTH_MIN))
     assert made.lengths == [kit.RES_LENGTH_MIN] * 2
 

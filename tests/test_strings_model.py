@@ -37,7 +37,7 @@ def test_head_correction_of_one_segment():
     print(f"head {head:.2f} ohm, length by hand {by_hand:.4f} um")
     assert resistor.head == pytest.approx(head, rel=1e-6)
     assert resistor.length(4000.0) == pytest.approx(by_hand, abs=1e-6)
-    assert strings.drawn_lengths([1.0, 1.0], 8000.0, devices=2)[0] == kit.snap(by_hand)
+    assert strings.drawn_lengths([1.0, 1.0], 8000.0, devices=2)[0] == kit.snap(by_hand, kit.RES_LENGTH_STEP)
 
     # Check that drawing lengths in proportion would be wrong by more than the head correction leaves
     proportional = by_hand * 1.7265
@@ -75,7 +75,7 @@ def test_tap_phases_of_both_strings():
 def test_length_at_and_below_the_minimum():
     resistor = strings.PolyResistor.from_kit()
     at = 2 * resistor.resistance(kit.RES_LENGTH_MIN)
-    below = 2 * resistor.resistance(kit.RES_LENGTH_MIN - kit.GRID)
+    below = 2 * resistor.resistance(kit.RES_LENGTH_MIN - kit.RES_LENGTH_STEP)
     assert strings.drawn_lengths([1.0, 1.0], at, devices=2) == [kit.RES_LENGTH_MIN] * 2
     with pytest.raises(strings.ModelError, match="below the kit's minimum"):
         strings.drawn_lengths([1.0, 1.0], below, devices=2)

@@ -180,14 +180,14 @@ class PolyResistor:
 
 
 def drawn_lengths(string_ratios, unit_resistance, width=0.69, devices=1, resistor=None):
-    """Drawn length of each of the devices of each segment, rounded to the grid, heads included."""
+    """Drawn length of each of the devices of each segment, heads included, rounded to what the generator draws."""
     resistor = resistor or PolyResistor.from_kit(width)
     check_ratios(string_ratios)
     if not (isinstance(devices, int) and devices >= 1):
         raise ModelError(f"a segment needs a whole number of devices, one or more, not {devices!r}")
     if not (isinstance(unit_resistance, (int, float)) and math.isfinite(unit_resistance) and unit_resistance > 0):
         raise ModelError(f"the unit resistance must be a positive finite number, not {unit_resistance!r}")
-    lengths = [kit.snap(resistor.length(ratio * unit_resistance / devices)) for ratio in string_ratios]
+    lengths = [kit.snap(resistor.length(ratio * unit_resistance / devices), kit.RES_LENGTH_STEP) for ratio in string_ratios]
     for index, length in enumerate(lengths, start=1):
         if length < kit.RES_LENGTH_MIN:
             raise ModelError(f"segment {index} would be drawn {length:.3f} um long, below the kit's minimum of {kit.RES_LENGTH_MIN} um")
