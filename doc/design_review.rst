@@ -3,7 +3,7 @@ Design review table
 
 This table lists each finding of the plan's design review, "Design review of the first release", and each case of "Cases from a second review of the plan". Each row gives the test or run that covers it and its state.
 
-Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limits, errors and mode changes", and rows O1 to O5 from "Ordinary operation". Rows R1 to R3 are the items of the review's closing recount that the strings cover now. Rows S1 to S3 are the cases of the second review, and for a part that is not built yet they give the rule that the part takes along.
+Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limits, errors and mode changes", and rows O1 to O5 from "Ordinary operation". Rows R1 to R4 are the items of the review's closing recount, three of which the strings cover now. Rows S1 to S3 are the cases of the second review, and for a part that is not built yet they give the rule that the part takes along.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - B3
      - The whole CI run fits 110 core-minutes and 60 minutes on 2 cores
      - the step times of ``.ci/run``, and a run on 2 cores before the chatter row is closed
-     - open: the CI log prints each step's time; the chatter row is not built yet
+     - open until the chatter row is built. The CI log prints each step's time.
    * - B4
      - Block current stays within its limit at the fast, hot, high-supply crossing with resistors low
      - ``idd_ua`` of the edges bench in the crossings study
@@ -72,19 +72,23 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - O5
      - The CI budget of B3
      - as B3
-     - open: the CI log prints each step's time; the chatter row is not built yet
+     - open until the chatter row is built. The CI log prints each step's time.
    * - R1
      - Tap phase sigma of the strings
-     - the ``tap_phase`` row, three corners by 40 samples on the extracted netlist
+     - the ``tap_phase`` row, three corners by 40 samples on the extracted netlist, and ``tests/test_phase_bench.py::test_mismatch_sigma_against_the_bench``
      - run in CI
    * - R2
      - Head drift over temperature
-     - ``tests/test_strings_model.py::test_temperature_drift``
+     - ``tests/test_strings_model.py::test_temperature_drift`` and ``tests/test_phase_bench.py::test_temperature_drift_against_the_bench``
      - tested
    * - R3
      - The drawn long_segment fault is caught
-     - the long_segment ``[[fault]]`` in ``signoff/taps.toml`` and ``tests/test_strings_model.py::test_long_segment_size``
+     - the long_segment ``[[fault]]`` in ``signoff/taps.toml``, ``tests/test_strings_model.py::test_long_segment_size`` and ``tests/test_phase_bench.py::test_drawn_fault_against_the_bench``
      - run in CI
+   * - R4
+     - The 300 kHz edges arrive in order
+     - the ``order_300k`` row of the edges bench
+     - not run yet, comes with the edges bench
    * - S1
      - Least headroom may lie at fs at 1.62 V, cold or hot, which no run reaches
      - The comparator search adds fs at 1.62 V, at -40 °C and 125 °C, to its headroom and hysteresis checks and to the crossings study.
@@ -95,5 +99,5 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
      - not built yet, listed under ``concord:cell:comparator``
    * - S3
      - The COS output of the transimpedance amplifier drives two strings, while its bench loads it with one
-     - The amplifier's benches load it as COS is loaded, with two strings and 2 pF, and check the single-string load too. The strings are now about 100 kohm each, not 50 kohm, so the load current is about half the case's figure.
+     - The amplifier's benches load it as COS is loaded, with two strings and 2 pF, and check the single-string load too. Each string is now 101 kohm, as ``python -m concord_taps.model.strings`` prints, so COS carries at most 2 A / R, or 7.9 uA, and SIN at most 5.6 uA.
      - not built yet, listed under ``concord:cell:tia``

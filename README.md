@@ -59,7 +59,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `tests/cases/` | the tests' own inputs |
 | `tests/fixtures/` | files taken from elsewhere |
 | `tests/faults/` | the patches of the deliberate faults |
-| `doc/` | the user guide, the datasheet and the design review table |
+| `doc/` | the design review table, and later the user guide and the datasheet |
 
 ## Sizes and builds
 
