@@ -142,3 +142,50 @@ def test_mismatch_sigma_against_the_bench(project_copy, sized):
     ratios = [high / low for high, low in zip(bench, hand)]
     print("bench over model, tap by tap:", " ".join(f"{ratio:.2f}" for ratio in ratios))
     assert 0.8 < statistics.fmean(ratios) < 1.25
+
+
+def test_string_resistance_against_ngspice(tmp_path, sized):
+    need("ngspice")
+    sizes, rows = sized
+    (tmp_path / "interp10.spice").write_text(interp10.spice(sizes))
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    ports = " ".join(interp10.ports(sizes))
+    (tmp_path / "resistance.sp").write_text(f"""* Resistance of string S from SIN to COS
+.lib {library} tt
+.include interp10.spice
+.temp 27
+Vsin SIN 0 1
+Vcos COS 0 0
+Vsub VSUB 0 0
+Xdut {ports} interp10
+.control
+op
+let resistance = -1 / i(Vsin)
+echo "resistance = $&resistance"
+.endc
+.end
+""")
+    print("running ngspice on string S alone")
+    done = subprocess.run(["ngspice", "-b", "resistance.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(r"(?m)^resistance = (\S+)$", done.stdout)
+    assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
+    hand = sum(strings.segment_resistances(rows["S"].lengths, 2))
+    print(f"string S: ngspice {float(found[0]):.1f} ohm, model {hand:.1f} ohm")
+    assert float(found[0]) == pytest.approx(hand, rel=1e-3)
+
+
+def test_full_rise_against_the_bench(project_copy, sized):
+    sizes, rows = sized
+    resistor = strings.PolyResistor.from_kit()
+    length = rows["S"].lengths[2]
+
+    # Raise both devices of segment 3 by 20 %, heads included, through their bodies
+    body = resistor.body(length)
+    scale = (1.2 * resistor.resistance(length) - resistor.head) / body
+    raised = phase_run(project_copy, scaled(interp10.spice(sizes), {"XRS3a": scale, "XRS3b": scale}))
+    bench = strings.worst(raised[:9])
+    hand = strings.worst(strings.fault_errors(rows["S"].lengths, drawn=False))
+    print(f"segment 3 at 120 %: bench {bench[1]:.4f} deg at TS{bench[0] + 1}, model {hand[1]:.4f} deg at TS{hand[0] + 1}")
+    assert bench[0] == hand[0] == 2
+    assert bench[1] == pytest.approx(hand[1], abs=TOLERANCE)
