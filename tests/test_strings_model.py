@@ -9,7 +9,7 @@ from concord_taps.cells import interp10
 from concord_taps.model import strings
 from concord_taps.primitives.resistor_string import ResistorString
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_python
 
 TABLE_1 = [1.7265, 1.3702, 1.1656, 1.0515, 1, 1, 1.0515, 1.1656, 1.3702, 1.7265]
 
@@ -162,3 +162,14 @@ def test_unknown_kit():
         strings.PolyResistor.from_kit(kit_name="nokit")
     with pytest.raises(kit.KitError, match="nokit"):
         ResistorString(strings.ratios(), 8000.0, kit_name="nokit")
+
+
+def test_figures_command():
+    done = run_python("-m", "concord_taps.model.strings")
+    print(done.stdout)
+    assert done.returncode == 0
+    assert "long_segment as drawn, 20 % longer" in done.stdout
+    missing = run_python("-m", "concord_taps.model.strings", "--sizes", str(CASES / "missing_interp10.toml"))
+    assert missing.returncode == 1 and "no such sizes file" in missing.stderr
+    garbled = run_python("-m", "concord_taps.model.strings", "--sizes", str(CASES / "garbled_interp10.toml"))
+    assert garbled.returncode == 1 and "not valid TOML" in garbled.stderr

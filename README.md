@@ -57,7 +57,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `signoff/` | `taps.toml`, the locked `taps.limits.toml`, and the open list `pending` |
 | `tests/` | the pytest tests |
 | `tests/cases/` | the tests' own inputs |
-| `tests/fixtures/` | files taken from elsewhere |
+| `tests/fixtures/` | files taken from elsewhere, once a test needs one |
 | `tests/faults/` | the patches of the deliberate faults |
 | `doc/` | the design review table, and later the user guide and the datasheet |
 
