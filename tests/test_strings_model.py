@@ -173,3 +173,20 @@ def test_figures_command():
     assert missing.returncode == 1 and "no such sizes file" in missing.stderr
     garbled = run_python("-m", "concord_taps.model.strings", "--sizes", str(CASES / "garbled_interp10.toml"))
     assert garbled.returncode == 1 and "not valid TOML" in garbled.stderr
+
+
+def test_heads_with_a_temperature_coefficient_stop(monkeypatch, tmp_path):
+    source = kit.model_folder()
+    folder = tmp_path / "sky130A/libs.tech/combined/continuous"
+    folder.mkdir(parents=True)
+    for name in ("parameters_res_nom.spice", "parameters_fet_tt.spice", "models_global.spice"):
+        (folder / name).symlink_to(source / name)
+
+    # Give the kit's head model a temperature coefficient in a copy
+    text = (source / "models_resistors.spice").read_text()
+    changed = text.replace(".model rhead_model r \n", ".model rhead_model r tc1 = 1e-3\n", 1)
+    assert changed != text
+    (folder / "models_resistors.spice").write_text(changed)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(strings.ModelError, match="temperature coefficient"):
+        strings.PolyResistor.from_kit()

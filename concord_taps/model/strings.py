@@ -9,7 +9,6 @@ from .. import kit
 STEP_DEG = 9.0
 SEGMENTS = 10
 DEVICE = "sky130_fd_pr__res_high_po"
-TNOM_BODY = 30.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -85,6 +84,7 @@ def _subcircuit(text, name):
 
 
 def _number(text, name, where):
+    """A parameter's value, as {value + corner_factor * step}; every section of the kit's library sets corner_factor to 1."""
     found = re.search(rf"\b{re.escape(name)}\s*=\s*\{{?\s*({NUMBER})(?:\s*\+\s*corner_factor\s*\*\s*({NUMBER}))?", text)
     if not found:
         raise ModelError(f"{where} gives no value of {name}")
@@ -111,6 +111,7 @@ class PolyResistor:
     head_dw: float
     tc1: float
     tc2: float
+    tnom: float
     match_body: float
     match_head: float
     process: str = "tt"
@@ -135,11 +136,17 @@ class PolyResistor:
         body = _subcircuit(models, DEVICE)
         where = f"{DEVICE} in models_resistors.spice"
         polycd = _number(process_text, "sw_polycd", f"parameters_fet_{process}.spice")
-        body_dw = _coefficient(body, r"rbody_dw\s*=\s*\{([-+0-9.eE]+)\s*\+\s*sw_polycd\*2e6", where) + polycd * 2e6
+        body_dw = _coefficient(body, rf"rbody_dw\s*=\s*\{{({NUMBER})\s*\+\s*sw_polycd\*2e6", where) + polycd * 2e6
         narrow = _coefficient(body, r"weff\s*=\s*\{w\+rbody_dw-([0-9.eE]+)\*max", where)
         weff = width + body_dw - narrow * max(0.69 - width, 0.0) + 2 * polycd
         tc1 = _number(models, "tc1sky130_fd_pr__res_generic_pobody", "models_resistors.spice")
         tc2 = _number(models, "tc2sky130_fd_pr__res_generic_pobody", "models_resistors.spice")
+        tnom = _coefficient(body, rf"(?s)\.model rbody_model r\b.*?\btnom\s*=\s*({NUMBER})", where)
+
+        # Stop if the heads gain a temperature coefficient, which this law leaves out
+        found = re.search(r"(?s)\.model rhead_model r\b(.*?)(?=\.model|$)", body)
+        if not found or re.search(r"\btc[12]?\s*=", found[1]):
+            raise ModelError(f"{where}: this model reads heads without a temperature coefficient, and the kit's rhead_model differs")
         return cls(
             width=width,
             sheet=_number(passives, "sw_sky130_fd_pr__res_high_po_rs", f"parameters_res_{res}.spice"),
@@ -148,7 +155,7 @@ class PolyResistor:
             body_dl=_coefficient(body, r"leff\s*=\s*\{l\+([0-9.eE]+)\}", where),
             weff=weff,
             head_dw=_coefficient(body, r"rhead r0 rb rhead_model w = \{weff\+([0-9.eE]+)\}", where),
-            tc1=tc1, tc2=tc2,
+            tc1=tc1, tc2=tc2, tnom=tnom,
             match_body=_number(matching, "sw_mm_sky130_fd_pr__res_high_po", "models_global.spice"),
             match_head=_number(matching, "sw_mm_sky130_fd_pr__res_generic_po_head", "models_global.spice"),
             process=process, res=res,
@@ -160,7 +167,7 @@ class PolyResistor:
         return self.head_sheet * self.head_factor / (self.weff + self.head_dw)
 
     def body(self, length, temp=27.0):
-        delta = temp - TNOM_BODY
+        delta = temp - self.tnom
         return self.sheet * (length + self.body_dl) / self.weff * (1 + self.tc1 * delta + self.tc2 * delta ** 2)
 
     def resistance(self, length, temp=27.0):
@@ -168,7 +175,7 @@ class PolyResistor:
 
     def length(self, resistance, temp=27.0):
         """Drawn length, unrounded, of one device of this resistance, heads included."""
-        delta = temp - TNOM_BODY
+        delta = temp - self.tnom
         scale = self.sheet / self.weff * (1 + self.tc1 * delta + self.tc2 * delta ** 2)
         return (resistance - self.head) / scale - self.body_dl
 
