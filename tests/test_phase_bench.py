@@ -189,3 +189,21 @@ def test_full_rise_against_the_bench(project_copy, sized):
     print(f"segment 3 at 120 %: bench {bench[1]:.4f} deg at TS{bench[0] + 1}, model {hand[1]:.4f} deg at TS{hand[0] + 1}")
     assert bench[0] == hand[0] == 2
     assert bench[1] == pytest.approx(hand[1], abs=TOLERANCE)
+
+
+def test_gradient_across_against_the_bench(project_copy, sized):
+    sizes, rows = sized
+
+    # Steepen the gradient tenfold so that the heads' share shows above the bench's resolution
+    gradient, height = 1e-3, 17.0
+    placed = strings.placed_devices({"S": (rows["S"], height), "C": (rows["C"], -height)})
+    hand = strings.gradient_errors(placed, gradient, "y")
+    hand = hand["S"] + hand["C"]
+    netlist = interp10.spice(sizes)
+    names = re.findall(r"(?m)^(XR[SC]\d+[ab]) ", netlist)
+    flat = phase_run(project_copy, netlist)
+    sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * (height if name[2] == "S" else -height) for name in names}))
+    bench = [high - low for high, low in zip(sloped, flat)]
+    print(f"across the array: bench {max(map(abs, bench)):.5f} deg, model {max(map(abs, hand)):.5f} deg")
+    assert max(map(abs, hand)) > 0.002
+    assert bench == pytest.approx(hand, abs=0.0005)
