@@ -17,6 +17,8 @@ PORTS = ["SIN", "COS", "SINB", "VSUB", *(f"TS{k}" for k in range(1, 10)), *(f"TC
     ("nokit_interp10.toml", "unknown kit 'nokit'"),
     ("short_interp10.toml", "below the kit's minimum"),
     ("wrong_values_interp10.toml", "whole number"),
+    ("quarter_turn_interp10.toml", "make 90 degrees"),
+    ("unknown_key_interp10.toml", "unknown keys length"),
 ])
 def test_bad_sizes_stop_and_write_nothing(tmp_path, case, words):
     gds, spice = tmp_path / "interp10.gds", tmp_path / "interp10.spice"

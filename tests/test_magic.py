@@ -50,3 +50,12 @@ def test_magic_errors_stop(tmp_path):
     need("magic")
     with pytest.raises(magic.MagicError, match="magic failed"):
         magic.generate([(RESISTOR, {"l": -3.0})], tmp_path / "run")
+
+
+def test_length_off_the_generators_step_stops(tmp_path):
+    """The generator centres the body, so it draws 7.375 um as 7.380 um: one grid step past what was asked."""
+    need("magic")
+    with pytest.raises(magic.MagicError, match="7.380 um long, not the 7.375"):
+        magic.generate([(RESISTOR, {"l": 7.375})], tmp_path / "run")
+    drawn = magic.generate([(RESISTOR, {"l": 7.38})], tmp_path / "run")
+    assert list(drawn) == ["concord_res_high_po_0p69_l7p380"]

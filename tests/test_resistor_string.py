@@ -4,8 +4,11 @@ import math
 
 import pytest
 
-from concord_taps import kit
+import klayout.db as db
+
+from concord_taps import kit, magic
 from concord_taps.model import strings
+from concord_taps.primitives import resistor_string
 from concord_taps.primitives.resistor_string import GENERATOR, ResistorString, StringError
 
 from conftest import need
@@ -72,3 +75,18 @@ def test_string_on_its_own(tmp_path):
     netlist = made.netlist("three")
     assert netlist.split("\n")[0] == ".subckt three FIRST LAST VSUB T1 T2"
     assert sum(line.startswith("X") for line in netlist.split("\n")) == 3 * 2 + 2
+
+
+def test_pitch_against_rpm_spacing(tmp_path, monkeypatch):
+    need("magic")
+    made = ResistorString([1.0, 1.0], 8000.0)
+    drawn = magic.generate(made.devices(), tmp_path / "run")
+    width = max(device.box[2] - device.box[0] for device in drawn.values())
+
+    # Check one grid step under rpm.2 stops, and rpm.2 itself draws
+    monkeypatch.setattr(resistor_string, "PITCH", kit.snap(width + kit.RPM_SPACE - kit.GRID))
+    with pytest.raises(StringError, match="rpm.2"):
+        made.draw(db.Layout(), drawn)
+    monkeypatch.setattr(resistor_string, "PITCH", kit.snap(width + kit.RPM_SPACE))
+    cell, nodes = made.draw(db.Layout(), drawn)
+    assert sorted(nodes) == ["first", "last", "tap1", "vsub_left", "vsub_right"]

@@ -108,7 +108,7 @@ class ResistorString:
             cells[name] = target
         by_length = {dict(device.parameters)["l"]: device for device in drawn.values()}
         widest = max(device.box[2] - device.box[0] for device in drawn.values())
-        if PITCH - widest < kit.RPM_SPACE or TRACK - WIRE < kit.MET1_SPACE or CLEARANCE < kit.MET1_SPACE:
+        if kit.snap(PITCH - widest) < kit.RPM_SPACE or kit.snap(TRACK - WIRE) < kit.MET1_SPACE or CLEARANCE < kit.MET1_SPACE:
             raise StringError(f"a pitch of {PITCH} um leaves less than rpm.2 or m1.2 asks between devices {widest:.3f} um wide")
         if missing := [length for length in self.lengths if length not in by_length]:
             raise StringError(f"Magic drew no device {missing[0]} um long")

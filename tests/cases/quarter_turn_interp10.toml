@@ -1,0 +1,8 @@
+# Sizes file whose segments and step do not make a quarter turn
+kit = "sky130"
+
+[strings]
+segments = 5
+step_deg = 9.0
+unit_resistance = 8000.0
+width = 0.69
