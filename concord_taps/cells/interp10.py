@@ -34,6 +34,8 @@ def read_sizes(path):
         raise DesignError(f"{path}: can't be read: {error}") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML: {error}") from None
+    if unknown := sorted(set(sizes) - {"kit", "strings"}):
+        raise DesignError(f"{path}: unknown keys {', '.join(unknown)}")
     kit_name = sizes.get("kit")
     if not isinstance(kit_name, str):
         raise DesignError(f"{path}: kit must name the process kit, as kit = \"sky130\"")
@@ -171,16 +173,19 @@ def main(argv=None):
         parser.error("give --gds, --spice or both")
     try:
         sizes = read_sizes(args.sizes)
-        if args.spice:
-            text = spice(sizes)
-            print(f"interp10: writing {args.spice}")
-            _write(args.spice, lambda name: Path(name).write_text(text))
+
+        # Make both views before writing either
+        text = spice(sizes) if args.spice else None
         if args.gds:
             print(f"interp10: drawing devices with Magic in {args.run}")
             drawn = layout(sizes, args.run)
+        if args.spice:
+            print(f"interp10: writing {args.spice}")
+            _write(args.spice, lambda name: Path(name).write_text(text))
+        if args.gds:
             print(f"interp10: writing {args.gds}")
             _write(args.gds, lambda name: drawn.write(name, _gds_options()))
-    except (DesignError, magic.MagicError, kit.KitError) as error:
+    except (DesignError, StringError, magic.MagicError, kit.KitError) as error:
         print(f"interp10: error: {error}", file=sys.stderr)
         return 1
     return 0
