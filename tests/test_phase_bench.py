@@ -45,10 +45,12 @@ def scaled(netlist, scales):
     resistor = strings.PolyResistor.from_kit()
 
     def redraw(match):
-        length = (float(match[2]) + resistor.body_dl) * scales[match[1]] - resistor.body_dl
-        return f"{match[1]}{match[0][len(match[1]):match.start(2) - match.start()]}{length:.6f}"
+        name = match[1].split()[0]
+        if name not in scales:
+            return match[0]
+        return f"{match[1]}{(float(match[2]) + resistor.body_dl) * scales[name] - resistor.body_dl:.6f}"
 
-    changed = re.sub(r"(?m)^(X\S+) .* l=(\S+)$", lambda match: redraw(match) if match[1] in scales else match[0], netlist)
+    changed = re.sub(r"(?m)^(X.* l=)(\S+)$", redraw, netlist)
     assert sum(line.split()[0] in scales for line in changed.split("\n") if line) == len(scales)
     return changed
 
@@ -138,7 +140,9 @@ def test_mismatch_sigma_against_the_bench(project_copy, sized):
     assert len(runs) == 40
     samples = list(runs.values())
     bench = [statistics.stdev(sample[tap] for sample in samples) for tap in range(18)]
-    hand = strings.mismatch_sigma(rows["S"].lengths) * 2
+    # String C has string S's lengths, so its taps share the same sigmas
+    sigmas = strings.mismatch_sigma(rows["S"].lengths)
+    hand = sigmas + sigmas
     ratios = [high / low for high, low in zip(bench, hand)]
     print("bench over model, tap by tap:", " ".join(f"{ratio:.2f}" for ratio in ratios))
     assert 0.8 < statistics.fmean(ratios) < 1.25
