@@ -34,7 +34,10 @@ def model_folder():
 
 # GDS layer and datatype, by the names of the kit's layer table
 LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
     "tap": (65, 44),
+    "nsdm": (93, 44),
     "psdm": (94, 20),
     "poly": (66, 20),
     "poly.res": (66, 13),
@@ -55,6 +58,13 @@ LAYERS = {
 GRID = 0.005                    # x.1b, manufacturing grid
 TAP_LICON_ENCLOSURE = 0.12      # licon.7
 PSDM_TAP_ENCLOSURE = 0.125      # psd.5b
+NSDM_TAP_ENCLOSURE = 0.125      # nsd.5b
+IMPLANT_DIFF_ENCLOSURE = 0.125  # nsd.5a and psd.5a
+DIFF_SPACE = 0.27               # difftap.3
+NWELL_DIFF_ENCLOSURE = 0.18     # difftap.8
+NWELL_TAP_ENCLOSURE = 0.18      # difftap.10
+MOS_WIDTH_MIN = 0.42            # wmin of the kit's nfet_01v8 and pfet_01v8 device generators
+MOS_LENGTH_MIN = 0.15           # lmin of the same generators
 LICON_SIZE = 0.17               # licon.1
 LICON_SPACE = 0.17              # licon.2
 MCON_SIZE = 0.17                # ct.1
@@ -66,6 +76,9 @@ VIA_MET1_ENCLOSURE = 0.085      # via.5a, on two adjacent edges
 VIA_MET2_ENCLOSURE = 0.085      # m2.5, on two adjacent edges
 RPM_SPACE = 0.84                # rpm.2
 RES_LENGTH_MIN = 0.5            # lmin of the kit's res_high_po_0p69 device generator
+
+# The generator sets no greatest length, and Magic puts its boxes out of bounds past 223.7 mm, so stop well short of that.
+RES_LENGTH_MAX = 200000.0
 
 # Round resistor lengths to two grid steps: the generator centres the body on its origin, so each half lands on the grid.
 RES_LENGTH_STEP = 2 * GRID

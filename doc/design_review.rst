@@ -99,5 +99,5 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
      - not built yet, listed under ``concord:cell:comparator``
    * - S3
      - The COS output of the transimpedance amplifier drives two strings, while its bench loads it with one
-     - The amplifier's benches load it as COS is loaded, with two strings and 2 pF, and check the single-string load too. Each string is now 101 kohm, as ``python -m concord_taps.model.strings`` prints, so COS carries at most 2 A / R, or 7.9 uA, and SIN at most 5.6 uA.
+     - The amplifier's benches load it as COS is loaded, with two strings and 2 pF, and check the single-string load too. Each string is now 101 kohm, as ``python -m concord_taps.cells.interp10 --figures`` prints, so COS carries at most 2 A / R, or 7.9 uA, and SIN at most 5.6 uA.
      - not built yet, listed under ``concord:cell:tia``

@@ -28,6 +28,22 @@ def test_length_below_the_minimum_stops():
     assert made.lengths == [kit.RES_LENGTH_MIN] * 2
 
 
+def test_length_past_the_maximum_stops():
+    resistor = strings.PolyResistor.from_kit()
+    with pytest.raises(StringError, match="above the greatest length that Magic draws"):
+        ResistorString([1.0, 1.0], 2 * resistor.resistance(kit.RES_LENGTH_MAX + kit.RES_LENGTH_STEP))
+    made = ResistorString([1.0, 1.0], 2 * resistor.resistance(kit.RES_LENGTH_MAX))
+    assert made.lengths == [kit.RES_LENGTH_MAX] * 2
+
+
+def test_magic_draws_the_longest_device(tmp_path):
+    need("magic")
+    drawn = magic.generate([(GENERATOR, {"l": kit.RES_LENGTH_MAX})], tmp_path / "run")
+    (device,) = drawn.values()
+    print(f"{device.name}: terminals {device.terminals}")
+    assert device.terminals[0][1] == pytest.approx(-(kit.RES_LENGTH_MAX / 2 + resistor_string.HEAD_REACH), abs=kit.GRID / 2)
+
+
 @pytest.mark.parametrize("resistance", [0.0, -8000.0, math.nan, "8000"])
 def test_bad_unit_resistance_stops(resistance):
     with pytest.raises(StringError):
@@ -90,3 +106,20 @@ def test_pitch_against_rpm_spacing(tmp_path, monkeypatch):
     monkeypatch.setattr(resistor_string, "PITCH", kit.snap(width + kit.RPM_SPACE))
     cell, nodes = made.draw(db.Layout(), drawn)
     assert sorted(nodes) == ["first", "last", "tap1", "vsub_left", "vsub_right"]
+
+
+def test_row_bottom_without_magic(tmp_path, monkeypatch):
+    need("magic")
+    made = ResistorString([1.0, 2.0, 1.0], 8000.0)
+    drawn = magic.generate(made.devices(), tmp_path / "run")
+    layout = db.Layout()
+    cell, nodes = made.draw(layout, drawn)
+    print(f"row bottom {cell.dbbox().bottom:.3f} um, worked out {made.bottom():.3f} um")
+    assert cell.dbbox().bottom == pytest.approx(made.bottom(), abs=kit.GRID / 2)
+
+    # Check that a head reach one grid step off stops the drawing
+    reach = resistor_string.HEAD_REACH
+    for step in (kit.GRID, -kit.GRID):
+        monkeypatch.setattr(resistor_string, "HEAD_REACH", kit.snap(reach + step))
+        with pytest.raises(StringError, match="reaches down"):
+            made.draw(db.Layout(), drawn)

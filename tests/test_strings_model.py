@@ -9,7 +9,7 @@ from concord_taps.cells import interp10
 from concord_taps.model import strings
 from concord_taps.primitives.resistor_string import ResistorString
 
-from conftest import CASES, ROOT, run_python
+from conftest import CASES, ROOT
 
 TABLE_1 = [1.7265, 1.3702, 1.1656, 1.0515, 1, 1, 1.0515, 1.1656, 1.3702, 1.7265]
 
@@ -81,6 +81,19 @@ def test_length_at_and_below_the_minimum():
         strings.drawn_lengths([1.0, 1.0], below, devices=2)
 
 
+def test_length_at_and_past_the_maximum():
+    resistor = strings.PolyResistor.from_kit()
+    at = 2 * resistor.resistance(kit.RES_LENGTH_MAX)
+    past = 2 * resistor.resistance(kit.RES_LENGTH_MAX + kit.RES_LENGTH_STEP)
+    assert strings.drawn_lengths([1.0, 1.0], at, devices=2) == [kit.RES_LENGTH_MAX] * 2
+    with pytest.raises(strings.ModelError, match="above the greatest length that Magic draws"):
+        strings.drawn_lengths([1.0, 1.0], past, devices=2)
+
+    # Check that a length too great to round stops as clearly
+    with pytest.raises(strings.ModelError, match="above the greatest length"):
+        strings.drawn_lengths([1.0, 2.0], 1e308, devices=2)
+
+
 def test_long_segment_size(sized):
     sizes, rows = sized
     drawn = strings.worst(strings.fault_errors(rows["S"].lengths))
@@ -95,7 +108,8 @@ def test_long_segment_size(sized):
 
 def test_gradients_cancel_in_the_chosen_order(sized):
     sizes, rows = sized
-    placed = strings.placed_devices({"S": (rows["S"], 17.0), "C": (rows["C"], -17.0)})
+    places = interp10.row_places(rows)
+    placed = strings.placed_devices({name: (row, places[name].disp.y) for name, row in rows.items()})
     for axis in "xy":
         errors = strings.gradient_errors(placed, 1e-4, axis)
         print(f"gradient along {axis}: {max(abs(value) for values in errors.values() for value in values):.5f} deg")
@@ -162,17 +176,6 @@ def test_unknown_kit():
         strings.PolyResistor.from_kit(kit_name="nokit")
     with pytest.raises(kit.KitError, match="nokit"):
         ResistorString(strings.ratios(), 8000.0, kit_name="nokit")
-
-
-def test_figures_command():
-    done = run_python("-m", "concord_taps.model.strings")
-    print(done.stdout)
-    assert done.returncode == 0
-    assert "long_segment as drawn, 20 % longer" in done.stdout
-    missing = run_python("-m", "concord_taps.model.strings", "--sizes", str(CASES / "missing_interp10.toml"))
-    assert missing.returncode == 1 and "no such sizes file" in missing.stderr
-    garbled = run_python("-m", "concord_taps.model.strings", "--sizes", str(CASES / "garbled_interp10.toml"))
-    assert garbled.returncode == 1 and "not valid TOML" in garbled.stderr
 
 
 def test_heads_with_a_temperature_coefficient_stop(monkeypatch, tmp_path):

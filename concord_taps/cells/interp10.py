@@ -1,57 +1,32 @@
 """interp10, the interpolator front end"""
 
 import argparse
-import math
-import os
 import sys
-import tempfile
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import geometry, kit, magic
+from .. import geometry, kit, magic, views
 from ..model import strings
 from ..primitives.resistor_string import ResistorString, StringError
+from ..views import DesignError
 
 NAME = "interp10"
 ROW_GAP = 1.0
 LINK_OFFSET = 0.75
 
 
-class DesignError(ValueError):
-    pass
-
-
 def read_sizes(path):
     """The sizes of interp10 from its TOML file, checked."""
-    path = Path(path)
-    try:
-        sizes = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such sizes file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: can't be read: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML: {error}") from None
+    sizes = views.read_toml(path)
     if unknown := sorted(set(sizes) - {"kit", "strings"}):
         raise DesignError(f"{path}: unknown keys {', '.join(unknown)}")
-    kit_name = sizes.get("kit")
-    if not isinstance(kit_name, str):
-        raise DesignError(f"{path}: kit must name the process kit, as kit = \"sky130\"")
-    try:
-        kit.check_kit(kit_name)
-    except kit.KitError as error:
-        raise DesignError(f"{path}: {error}") from None
+    kit_name = views.check_kit(path, sizes)
     table = sizes.get("strings")
     if not isinstance(table, dict):
         raise DesignError(f"{path}: a [strings] table is needed")
     for key, kind in (("segments", int), ("step_deg", float), ("unit_resistance", float), ("width", float)):
-        value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or kind is int and not isinstance(value, int):
-            raise DesignError(f"{path}: strings.{key} must be a {'whole ' * (kind is int)}number, not {value!r}")
-        if not math.isfinite(value) or value <= 0:
-            raise DesignError(f"{path}: strings.{key} must be positive and finite, not {value!r}")
+        views.number(path, f"strings.{key}", table.get(key), whole=kind is int)
     if unknown := sorted(set(table) - {"segments", "step_deg", "unit_resistance", "width"}):
         raise DesignError(f"{path}: strings has unknown keys {', '.join(unknown)}")
     if table["segments"] < 2 or table["segments"] * table["step_deg"] != 90:
@@ -91,6 +66,12 @@ def spice(sizes):
     return "\n".join(lines) + "\n"
 
 
+def row_places(made):
+    """Where rows S and C go: string C mirrored below string S, ROW_GAP between their drawings, each body centred on its row's line."""
+    shift = made["S"].bottom() - ROW_GAP + made["C"].bottom()
+    return {"S": db.DTrans(0, 0), "C": db.DTrans(db.DTrans.M0, 0, shift)}
+
+
 def layout(sizes, run_folder):
     """The layout of interp10: Magic draws the devices, klayout.db places and wires them."""
     made = build_strings(sizes)
@@ -105,9 +86,7 @@ def layout(sizes, run_folder):
     for name, row in made.items():
         used = {device.name: device for device in drawn.values() if dict(device.parameters)["l"] in row.lengths}
         rows[name] = row.draw(target, used)
-    upper, lower = rows["S"][0].dbbox(), rows["C"][0].dbbox()
-    shift = upper.bottom - ROW_GAP + lower.bottom
-    places = {"S": db.DTrans(0, 0), "C": db.DTrans(db.DTrans.M0, 0, shift)}
+    places = row_places(made)
     nodes = {}
     for name, (cell, found) in rows.items():
         top.insert(db.DCellInstArray(cell.cell_index(), places[name]))
@@ -137,55 +116,63 @@ def layout(sizes, run_folder):
     return target
 
 
+def figures(sizes, gradient=1e-4):
+    """The hand model's figures of the sized strings, as (name, value, unit), with the rows where layout() places them."""
+    made = build_strings(sizes)
+    resistor = strings.PolyResistor.from_kit(sizes["width"], kit_name=sizes["kit"])
+    lengths = made["S"].lengths
+    found = [(f"length of each device of segment {index}", length, "um") for index, length in enumerate(lengths, start=1)]
+    found.append(("string resistance", sum(strings.segment_resistances(lengths, 2, resistor)), "ohm"))
+    found.append(("greatest tap phase error as drawn", strings.worst(strings.phase_errors(strings.segment_resistances(lengths, 2, resistor)))[1], "deg"))
+    found.append(("greatest tap phase sigma from mismatch", max(strings.mismatch_sigma(lengths, 2, resistor)), "deg"))
+    found.append(("long_segment as drawn, 20 % longer", strings.worst(strings.fault_errors(lengths, resistor=resistor))[1], "deg"))
+    found.append(("segment 3 with 20 % more resistance", strings.worst(strings.fault_errors(lengths, resistor=resistor, drawn=False))[1], "deg"))
+
+    # Shift the sheet resistance along and across the rows as layout() places them
+    places = row_places(made)
+    placed = strings.placed_devices({name: (row, places[name].disp.y) for name, row in made.items()})
+    spacing = places["S"].disp.y - places["C"].disp.y
+    for axis, words in (("x", "along"), ("y", "across")):
+        errors = strings.gradient_errors(placed, gradient, axis, resistor)
+        found.append((f"1 % per 100 um gradient {words} the array" + f", rows {spacing:g} um apart" * (axis == "y"), max(abs(strings.worst(values)[1]) for values in errors.values()), "deg"))
+    found.append(("drift from -40 C to 125 C", strings.temperature_drift(lengths, 2, resistor=resistor), "deg"))
+    return found
+
+
 def _moved(trans, box):
     moved = db.DBox(*box).transformed(trans)
     return (moved.left, moved.bottom, moved.right, moved.top)
 
 
-def _gds_options():
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    return options
-
-
-def _write(path, write):
-    """Write through a temporary file beside the target, so a failed run leaves nothing half written."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.stem}.", suffix=path.suffix)
-    os.close(handle)
-    try:
-        write(temporary)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.remove(temporary)
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m concord_taps.cells.interp10", description="Build the layout or the netlist of interp10.")
+    parser = argparse.ArgumentParser(prog="python -m concord_taps.cells.interp10", description="Build the layout or the netlist of interp10, or print the hand model's figures of its strings.")
     parser.add_argument("--sizes", default="design/interp10.toml")
     parser.add_argument("--gds", help="write the layout here")
     parser.add_argument("--spice", help="write the schematic netlist here")
+    parser.add_argument("--figures", action="store_true", help="print the hand model's figures of the sized strings")
     parser.add_argument("--run", default="build/run/interp10", help="run folder of this worker")
     args = parser.parse_args(argv)
-    if not args.gds and not args.spice:
-        parser.error("give --gds, --spice or both")
+    if not (args.gds or args.spice or args.figures):
+        parser.error("give --gds, --spice, --figures or more than one")
     try:
         sizes = read_sizes(args.sizes)
 
-        # Make both views before writing either
+        # Make every view before writing any
+        found = figures(sizes) if args.figures else None
         text = spice(sizes) if args.spice else None
         if args.gds:
             print(f"interp10: drawing devices with Magic in {args.run}")
             drawn = layout(sizes, args.run)
         if args.spice:
             print(f"interp10: writing {args.spice}")
-            _write(args.spice, lambda name: Path(name).write_text(text))
+            views.write(args.spice, lambda name: Path(name).write_text(text))
         if args.gds:
             print(f"interp10: writing {args.gds}")
-            _write(args.gds, lambda name: drawn.write(name, _gds_options()))
-    except (DesignError, StringError, magic.MagicError, kit.KitError) as error:
+            views.write(args.gds, lambda name: drawn.write(name, views.gds_options()))
+        if args.figures:
+            for name, value, unit in found:
+                print(f"{name:62s} {value:12.4f} {unit}")
+    except (DesignError, StringError, strings.ModelError, magic.MagicError, kit.KitError) as error:
         print(f"interp10: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -194,10 +194,18 @@ def drawn_lengths(string_ratios, unit_resistance, width=0.69, devices=1, resisto
         raise ModelError(f"a segment needs a whole number of devices, one or more, not {devices!r}")
     if not (isinstance(unit_resistance, (int, float)) and math.isfinite(unit_resistance) and unit_resistance > 0):
         raise ModelError(f"the unit resistance must be a positive finite number, not {unit_resistance!r}")
-    lengths = [kit.snap(resistor.length(ratio * unit_resistance / devices), kit.RES_LENGTH_STEP) for ratio in string_ratios]
-    for index, length in enumerate(lengths, start=1):
+    lengths = []
+    for index, ratio in enumerate(string_ratios, start=1):
+        length = resistor.length(ratio * unit_resistance / devices)
+
+        # Round only a length near the range, since rounding an endless one overflows
+        if abs(length) < 2 * kit.RES_LENGTH_MAX:
+            length = kit.snap(length, kit.RES_LENGTH_STEP)
         if length < kit.RES_LENGTH_MIN:
             raise ModelError(f"segment {index} would be drawn {length:.3f} um long, below the kit's minimum of {kit.RES_LENGTH_MIN} um")
+        if not length <= kit.RES_LENGTH_MAX:
+            raise ModelError(f"segment {index} would be drawn {length:.10g} um long, above the greatest length that Magic draws, {kit.RES_LENGTH_MAX:g} um")
+        lengths.append(length)
     return lengths
 
 
@@ -296,46 +304,3 @@ def placed_devices(rows):
     """Devices of {string: (ResistorString, y of its row)} at their centres, dummies left out."""
     return [Device(string, device.segment, device.x, y, device.length)
             for string, (row, y) in rows.items() for device in row.placement() if device.segment]
-
-
-def figures(sizes_path="design/interp10.toml", gradient=1e-4, row_spacing=50.0):
-    """The hand model's figures of the sized strings, as (name, value, unit)."""
-    from ..cells import interp10
-
-    sizes = interp10.read_sizes(sizes_path)
-    rows = interp10.build_strings(sizes)
-    resistor = PolyResistor.from_kit(sizes["width"])
-    lengths = rows["S"].lengths
-    found = [(f"length of each device of segment {index}", length, "um") for index, length in enumerate(lengths, start=1)]
-    found.append(("string resistance", sum(segment_resistances(lengths, 2, resistor)), "ohm"))
-    found.append(("greatest tap phase error as drawn", worst(phase_errors(segment_resistances(lengths, 2, resistor)))[1], "deg"))
-    found.append(("greatest tap phase sigma from mismatch", max(mismatch_sigma(lengths, 2, resistor)), "deg"))
-    found.append(("long_segment as drawn, 20 % longer", worst(fault_errors(lengths, resistor=resistor))[1], "deg"))
-    found.append(("segment 3 with 20 % more resistance", worst(fault_errors(lengths, resistor=resistor, drawn=False))[1], "deg"))
-    placed = placed_devices({"S": (rows["S"], row_spacing / 2), "C": (rows["C"], -row_spacing / 2)})
-    for axis, words in (("x", "along"), ("y", "across")):
-        errors = gradient_errors(placed, gradient, axis, resistor)
-        found.append((f"1 % per 100 um gradient {words} the array" + f", rows {row_spacing:g} um apart" * (axis == "y"), max(abs(worst(values)[1]) for values in errors.values()), "deg"))
-    found.append(("drift from -40 C to 125 C", temperature_drift(lengths, 2, resistor=resistor), "deg"))
-    return found
-
-
-def main(argv=None):
-    import argparse
-    import sys
-
-    parser = argparse.ArgumentParser(prog="python -m concord_taps.model.strings", description="Print the hand model's figures of the strings.")
-    parser.add_argument("--sizes", default="design/interp10.toml")
-    args = parser.parse_args(argv)
-    from ..cells.interp10 import DesignError
-    try:
-        for name, value, unit in figures(args.sizes):
-            print(f"{name:58s} {value:12.4f} {unit}")
-    except (ModelError, DesignError, kit.KitError) as error:
-        print(f"strings: error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

@@ -17,6 +17,8 @@ TRACK = 0.6
 CLEARANCE = 0.5
 TIE_GAP = 1.5       # from the outer dummy's marker to the substrate tie
 TIE_WIDTH = 0.41
+TIE_MARGIN = 1.0    # from the lowest track and the hop level to the ends of the substrate tie
+HEAD_REACH = 2.05   # from the body's end to the outer edge of the generator's metal 1 terminal
 
 
 class StringError(ValueError):
@@ -79,6 +81,14 @@ class ResistorString:
         for side in (-1, 1):
             placed.append(Placed(0, side, outer, side * (outer - 0.5) * PITCH, self.length_at(self.segments)))
         return placed
+
+    def bottom(self):
+        """Lowest y of the drawn row, the implant of its substrate ties, worked out without Magic; draw() holds Magic to it."""
+        lowest = -(max(self.lengths) / 2 + HEAD_REACH)
+        return kit.snap(self._tie_bottom(lowest) - kit.PSDM_TAP_ENCLOSURE)
+
+    def _tie_bottom(self, lowest):
+        return lowest - CLEARANCE - self.segments * TRACK - TIE_MARGIN
 
     def devices(self):
         """The (generator, parameters) that Magic must draw."""
@@ -160,7 +170,7 @@ class ResistorString:
         dummy_x = (self.segments + 0.5) * PITCH
         half = max(device.box[2] for device in drawn.values())
         tie_inner = dummy_x + half + TIE_GAP
-        bottom, height = lowest - CLEARANCE - self.segments * TRACK - 1.0, hop_y + WIRE + 1.0
+        bottom, height = self._tie_bottom(lowest), hop_y + WIRE + TIE_MARGIN
         for side in (-1, 1):
             inner, outer = side * tie_inner, side * (tie_inner + TIE_WIDTH)
             geometry.tap_strip(top, min(inner, outer), bottom, max(inner, outer), height)
@@ -168,6 +178,11 @@ class ResistorString:
                 y = (terminal[1] + terminal[3]) / 2
                 geometry.wire(top, "met1", (side * dummy_x, y), (inner, y), WIRE)
             nodes[f"vsub{'_left' if side < 0 else '_right'}"] = (min(inner, outer), bottom, max(inner, outer), height)
+
+        # Check that the row reaches as low as bottom() says, since cells place rows by it
+        reach = top.dbbox().bottom
+        if abs(reach - self.bottom()) > kit.GRID / 2:
+            raise StringError(f"the row reaches down to {reach:.3f} um, not to the {self.bottom():.3f} um that a head reach of {HEAD_REACH} um gives")
         return top, nodes
 
     def ports(self):

@@ -1,0 +1,68 @@
+"""Reading sizes and writing views"""
+
+import math
+import os
+import tempfile
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+
+
+class DesignError(ValueError):
+    pass
+
+
+def read_toml(path):
+    """The table of a sizes file, or a DesignError that names the file."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such sizes file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: can't be read: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML: {error}") from None
+
+
+def check_kit(path, sizes):
+    """The kit that a sizes file names, which must be one this library draws for."""
+    name = sizes.get("kit")
+    if not isinstance(name, str):
+        raise DesignError(f"{path}: kit must name the process kit, as kit = \"sky130\"")
+    try:
+        return kit.check_kit(name)
+    except kit.KitError as error:
+        raise DesignError(f"{path}: {error}") from None
+
+
+def number(path, where, value, whole=False):
+    """A positive finite number from a sizes file, or a DesignError that says where it stands."""
+    if isinstance(value, bool) or not isinstance(value, int if whole else (int, float)):
+        raise DesignError(f"{path}: {where} must be a {'whole ' * whole}number, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise DesignError(f"{path}: {where} must be positive and finite, not {value!r}")
+    return value
+
+
+def gds_options():
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    return options
+
+
+def write(path, writer):
+    """Write through a temporary file beside the target, so a failed run leaves nothing half written."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.stem}.", suffix=path.suffix)
+    os.close(handle)
+    try:
+        writer(temporary)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.remove(temporary)

@@ -72,7 +72,7 @@ Magic draws the devices in the run folder that `--run` names, so give each worke
 
 ## The string primitive and its model
 
-`concord_taps.primitives.resistor_string.ResistorString` draws one string from its segment ratios and the resistance of a ratio of 1. Each segment is two res_high_po_0p69 devices, one on each side of the row's centre, so a linear gradient of sheet resistance changes every segment alike. The drawn lengths include the heads' resistance, read from the kit's model files under `PDK_ROOT`, and are rounded to the 5 nm grid. A dummy device stands at each end of the row.
+`concord_taps.primitives.resistor_string.ResistorString` draws one string from its segment ratios and the resistance of a ratio of 1. Each segment is two res_high_po_0p69 devices, one on each side of the row's centre, so a linear gradient of sheet resistance changes every segment alike. The drawn lengths include the heads' resistance, read from the kit's model files under `PDK_ROOT`, and are rounded to 10 nm, so that each half of a body lands on the 5 nm grid when Magic's generator centres it. A dummy device stands at each end of the row.
 
     from concord_taps.model import strings
     from concord_taps.primitives.resistor_string import ResistorString
@@ -81,11 +81,11 @@ Magic draws the devices in the run folder that `--run` names, so give each worke
     row.layout("build/run/mine").write("mine.gds")
     open("mine.spice", "w").write(row.netlist())
 
-The layout labels every node on metal 1 in its top cell, and the netlist is written from the sizes alone. Input that can't be drawn stops with a clear error before anything is written, such as fewer than two ratios, a ratio that is not a positive finite number, a device shorter than the kit's minimum, or a kit other than sky130.
+The layout labels every node on metal 1 in its top cell, and the netlist is written from the sizes alone. Input that can't be drawn stops with a clear error before anything is written, such as fewer than two ratios, a ratio that is not a positive finite number, a device shorter than the kit's minimum or longer than Magic can draw, or a kit other than sky130.
 
-The hand model in `concord_taps.model.strings` recomputes the ratios from the phase equation and predicts each tap's phase from a list of segment resistances. To print its figures for the sized strings, you run
+The hand model in `concord_taps.model.strings` recomputes the ratios from the phase equation and predicts each tap's phase from a list of segment resistances. To print its figures for the sized strings of interp10, with the rows placed as its layout places them, you run
 
-    python -m concord_taps.model.strings
+    python -m concord_taps.cells.interp10 --figures
 
 ## Ports of interp10
 
