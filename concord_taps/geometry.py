@@ -52,16 +52,18 @@ def _cuts(start, stop, size, space):
     return [kit.snap(first + index * (size + space)) for index in range(count)]
 
 
-def tap_strip(cell, left, bottom, right, top):
-    """A p+ substrate tap along x or y with contacts up to metal 1; the tap's box in um."""
+def tap_strip(cell, left, bottom, right, top, implant="psdm"):
+    """A tap along x or y with contacts up to metal 1: p+ (psdm) for the substrate, n+ (nsdm) for an n-well."""
     vertical = (top - bottom) > (right - left)
     width = min(right - left, top - bottom)
     needed = max(kit.LICON_SIZE + 2 * kit.TAP_LICON_ENCLOSURE, kit.MCON_SIZE + 2 * kit.MET1_MCON_ENCLOSURE)
-    if width < needed:
+    if width < needed - kit.GRID / 2:
         raise ValueError(f"a tap strip needs {needed:.3f} um of width, not {width:.3f}")
+    grow = {"psdm": kit.PSDM_TAP_ENCLOSURE, "nsdm": kit.NSDM_TAP_ENCLOSURE}.get(implant)
+    if grow is None:
+        raise ValueError(f"a tap strip is implanted with psdm or nsdm, not {implant!r}")
     box(cell, "tap", left, bottom, right, top)
-    grow = kit.PSDM_TAP_ENCLOSURE
-    box(cell, "psdm", left - grow, bottom - grow, right + grow, top + grow)
+    box(cell, implant, left - grow, bottom - grow, right + grow, top + grow)
     box(cell, "li", left, bottom, right, top)
     box(cell, "met1", left, bottom, right, top)
 

@@ -65,6 +65,7 @@ NWELL_DIFF_ENCLOSURE = 0.18     # difftap.8
 NWELL_TAP_ENCLOSURE = 0.18      # difftap.10
 MOS_WIDTH_MIN = 0.42            # wmin of the kit's nfet_01v8 and pfet_01v8 device generators
 MOS_LENGTH_MIN = 0.15           # lmin of the same generators
+LATCHUP_TAP_DISTANCE = 15.0     # LU.2 and LU.3, from any diffusion to the nearest tap
 LICON_SIZE = 0.17               # licon.1
 LICON_SPACE = 0.17              # licon.2
 MCON_SIZE = 0.17                # ct.1

@@ -9,10 +9,17 @@ import klayout.db as db
 
 from . import kit
 
+# Draw transistors as one finger with its gate contact on top only: under about 0.3 um the generator moves
+# every other finger's contact of an nf 2 device to the bottom, whatever botc says.
+ONE_FINGER = {"guard": 0, "nf": 1, "topc": 1, "botc": 0}
+
 # Draw resistors without a guard ring of their own: the string ties the substrate once for its row.
 GENERATORS = {
     "sky130_fd_pr__res_high_po_0p69": {"guard": 0},
+    "sky130_fd_pr__nfet_01v8": ONE_FINGER,
+    "sky130_fd_pr__pfet_01v8": ONE_FINGER,
 }
+TRANSISTORS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 
 
 class MagicError(RuntimeError):
@@ -29,6 +36,7 @@ class Device:
     gds: Path
     terminals: tuple
     box: tuple
+    diffusion: tuple = ()
 
 
 def cell_name(generator, parameters):
@@ -103,6 +111,8 @@ def _read(path, name, generator, parameters):
     cell = layout.cell(name)
     if cell is None:
         raise MagicError(f"{path} holds no cell {name}")
+    if generator in TRANSISTORS:
+        return _read_transistor(layout, cell, path, name, generator, parameters)
     met1 = layout.find_layer(*kit.LAYERS["met1"])
     boxes = sorted((shape.dbox for shape in cell.shapes(met1).each()), key=lambda box: box.bottom) if met1 is not None else []
     if len(boxes) != 2:
@@ -114,3 +124,25 @@ def _read(path, name, generator, parameters):
     box = cell.dbbox()
     return Device(name, generator, tuple(sorted(parameters.items())), path,
                   tuple((b.left, b.bottom, b.right, b.top) for b in boxes), (box.left, box.bottom, box.right, box.top))
+
+
+def _read_transistor(layout, cell, path, name, generator, parameters):
+    """Terminals of a one-finger transistor: the two diffusion strips left to right, then the gate contact."""
+    diffusion = layout.find_layer(*kit.LAYERS["diff"])
+    met1 = layout.find_layer(*kit.LAYERS["met1"])
+    if diffusion is None or met1 is None or cell.shapes(diffusion).size() != 1:
+        raise MagicError(f"{name} has no single diffusion box")
+    area = next(cell.shapes(diffusion).each()).dbox
+    if abs(area.height() - parameters["w"]) > kit.GRID / 2:
+        raise MagicError(f"{name} has a channel {area.height():.3f} um wide, not the {parameters['w']} um asked for")
+    boxes = [shape.dbox for shape in cell.shapes(met1).each()]
+    strips = sorted((box for box in boxes if box.bottom <= area.bottom + kit.GRID and box.top <= area.top + kit.GRID),
+                    key=lambda box: box.left)
+    gates = [box for box in boxes if box.bottom > area.top]
+    if len(strips) != 2 or len(gates) != 1 or len(boxes) != 3:
+        raise MagicError(f"{name} has {len(strips)} diffusion strips and {len(gates)} gate contacts on metal 1, "
+                         "and a finger has two and one")
+    box = cell.dbbox()
+    return Device(name, generator, tuple(sorted(parameters.items())), path,
+                  tuple((b.left, b.bottom, b.right, b.top) for b in (*strips, gates[0])),
+                  (box.left, box.bottom, box.right, box.top), (area.left, area.bottom, area.right, area.top))

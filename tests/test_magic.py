@@ -59,3 +59,28 @@ def test_length_off_the_generators_step_stops(tmp_path):
         magic.generate([(RESISTOR, {"l": 7.375})], tmp_path / "run")
     drawn = magic.generate([(RESISTOR, {"l": 7.38})], tmp_path / "run")
     assert list(drawn) == ["concord_res_high_po_0p69_l7p380"]
+
+
+@pytest.mark.parametrize("generator", ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"])
+def test_one_finger_transistor(tmp_path, generator):
+    need("magic")
+    drawn = magic.generate([(generator, {"w": 4.0, "l": 2.0}), (generator, {"w": 0.42, "l": 0.15})], tmp_path / "run")
+    short = generator.removeprefix("sky130_fd_pr__")
+    assert sorted(drawn) == [f"concord_{short}_l0p150_w0p420", f"concord_{short}_l2p000_w4p000"]
+    for name, device in drawn.items():
+        drain, source, gate = device.terminals
+        left, bottom, right, top = device.diffusion
+        parameters = dict(device.parameters)
+        print(f"{name}: strips {drain} and {source}, gate {gate}, diffusion {device.diffusion}")
+
+        # Check the strips cover the channel on each side and the gate contact sits above it
+        assert top - bottom == pytest.approx(parameters["w"])
+        assert right - left == pytest.approx(parameters["l"] + 0.58)
+        assert drain[2] < source[0] and drain[0] > left and source[2] < right
+        assert gate[1] > top
+
+
+def test_transistor_below_the_generators_least_width_stops(tmp_path):
+    need("magic")
+    with pytest.raises(magic.MagicError, match="magic failed|not the 0.3 um"):
+        magic.generate([("sky130_fd_pr__nfet_01v8", {"w": 0.3, "l": 0.15})], tmp_path / "run")
