@@ -2,10 +2,10 @@
 
 PYTHON = .venv/bin/python
 SOURCES = $(wildcard concord_taps/*.py concord_taps/*/*.py)
-SIZES = design/interp10.toml
+CELLS = interp10 comparator
 
-GDS = build/gds/interp10.gds
-SPICE = build/spice/interp10.spice
+GDS = $(CELLS:%=build/gds/%.gds)
+SPICE = $(CELLS:%=build/spice/%.spice)
 
 .PHONY: all install gds spice signoff test clean distclean
 
@@ -21,16 +21,16 @@ install: .venv/.installed
 
 FORCE:
 
-# Layout and netlist
+# Layout and netlist of each cell, from its sizes
 gds: $(GDS)
 
 spice: $(SPICE)
 
-$(GDS): $(SIZES) $(SOURCES) | .venv/.installed
-	$(PYTHON) -m concord_taps.cells.interp10 --gds $@ --run build/run/interp10
+build/gds/%.gds: design/%.toml $(SOURCES) | .venv/.installed
+	$(PYTHON) -m concord_taps.cells.$* --gds $@ --run build/run/$*
 
-$(SPICE): $(SIZES) $(SOURCES) | .venv/.installed
-	$(PYTHON) -m concord_taps.cells.interp10 --spice $@
+build/spice/%.spice: design/%.toml $(SOURCES) | .venv/.installed
+	$(PYTHON) -m concord_taps.cells.$* --spice $@
 
 # Sign-off and tests
 signoff: gds spice

@@ -1,0 +1,26 @@
+# Sizes of the comparator for a test case, valid but for one entry
+
+kit = "sky130"
+
+[input_pair]
+device = "nfet_01v8"
+width = 4.0
+length = 2.0
+fingers = 4
+pattern = "cross"
+
+[tail]
+device = "nfet_01v8"
+width = 2.0
+length = 4.0
+units = 4
+
+[load_diode]
+device = "pfet_01v8"
+width = 4.0
+length = 1.0
+fingers = 4
+pattern = "abba"
+
+[load_cross
+width = 5.0

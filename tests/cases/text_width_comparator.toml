@@ -1,0 +1,49 @@
+# Sizes of the comparator for a test case, valid but for one entry
+
+kit = "sky130"
+
+[input_pair]
+device = "nfet_01v8"
+width = "4 um"
+length = 2.0
+fingers = 4
+pattern = "cross"
+
+[tail]
+device = "nfet_01v8"
+width = 2.0
+length = 4.0
+units = 4
+
+[load_diode]
+device = "pfet_01v8"
+width = 4.0
+length = 1.0
+fingers = 4
+pattern = "abba"
+
+[load_cross]
+device = "pfet_01v8"
+width = 5.0
+length = 1.0
+fingers = 4
+pattern = "abba"
+
+[second_pair]
+device = "pfet_01v8"
+width = 2.0
+length = 1.0
+fingers = 2
+pattern = "abba"
+
+[second_mirror]
+device = "nfet_01v8"
+width = 2.0
+length = 2.0
+ratio = 1
+
+[inverter]
+nfet_width = 0.5
+nfet_length = 0.5
+pfet_width = 1.0
+pfet_length = 0.5

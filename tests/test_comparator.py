@@ -1,0 +1,102 @@
+"""Comparator layout and netlist"""
+
+import copy
+import re
+
+import pytest
+
+from concord_taps import kit
+from concord_taps.cells import comparator
+from concord_taps.views import DesignError
+
+from conftest import CASES, ROOT, run_python
+
+PORTS = ["INP", "INN", "VBN", "VDD", "VSS", "OUT", "VSUB"]
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return comparator.read_sizes(ROOT / "design/comparator.toml")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("missing_comparator.toml", "no such sizes file"),
+    ("garbled_comparator.toml", "not valid TOML"),
+    ("nokit_comparator.toml", "unknown kit 'nokit'"),
+    ("no_tail_comparator.toml", "a [tail] table is needed"),
+    ("unknown_key_comparator.toml", "load_cross has unknown keys alpha"),
+    ("text_width_comparator.toml", "input_pair.width must be a number"),
+    ("pfet_pair_comparator.toml", "input_pair.device must be 'nfet_01v8'"),
+    ("unequal_loads_comparator.toml", "load_cross.length must equal load_diode.length"),
+    ("odd_fingers_comparator.toml", "input_pair"),
+    ("narrow_inverter_comparator.toml", "below the kit's minimum"),
+])
+def test_bad_sizes_stop_and_write_nothing(tmp_path, case, words):
+    gds, spice = tmp_path / "comparator.gds", tmp_path / "comparator.spice"
+    done = run_python("-m", "concord_taps.cells.comparator", "--sizes", str(CASES / case), "--gds", str(gds),
+                      "--spice", str(spice), "--run", str(tmp_path / "run"))
+    print(done.stderr)
+    assert done.returncode == 1
+    assert words in done.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_inverter_at_the_kit_minimum(sizes):
+    smallest = copy.deepcopy(sizes)
+    smallest["inverter"] |= {"nfet_width": kit.MOS_WIDTH_MIN, "nfet_length": kit.MOS_LENGTH_MIN}
+    comparator.build(smallest)
+    smallest["inverter"]["nfet_length"] = kit.MOS_LENGTH_MIN - kit.GRID
+    with pytest.raises(DesignError, match="below the kit's minimum"):
+        comparator.build(smallest)
+
+
+def cards(text):
+    return [line.split() for line in text.split("\n") if line.startswith("X")]
+
+
+def test_netlist_ports_and_fingers(sizes):
+    text = comparator.spice(sizes)
+    header = next(line for line in text.split("\n") if line.startswith(".subckt"))
+    assert header.split()[1:] == ["comparator", *PORTS]
+    assert " m=" not in text.lower() and " nf=" not in text.lower()
+
+    # Count one card a finger in each group, dummies aside
+    found = cards(text)
+    for group, prefix in comparator.PREFIXES.items():
+        mine = [card for card in found if card[0].startswith(f"X{prefix}") and "dummy" not in card[0]]
+        kind = comparator.GROUPS[group][0]
+        wanted = {"pair": 2 * sizes[group].get("fingers", 0), "outputs": sizes[group].get("units", 0),
+                  "mirror": 1 + sizes[group].get("ratio", 0)}[kind]
+        print(f"{group}: {len(mine)} fingers")
+        assert len(mine) == wanted
+        assert all(card[6] == f"w={sizes[group]['width']:.3f}" and card[7] == f"l={sizes[group]['length']:.3f}" for card in mine)
+
+
+def test_dummies_sit_on_the_body(sizes):
+    for card in cards(comparator.spice(sizes)):
+        if "dummy" in card[0]:
+            body = "VSUB" if "nfet" in card[5] else "VDD"
+            assert card[1:5] == [body] * 4 and card[5].startswith("sky130_fd_pr__")
+
+
+def test_load_and_sense_nets(sizes):
+    found = {card[0]: card for card in cards(comparator.spice(sizes))}
+
+    # Check the pair, the cross-coupled load and the second stage by their first fingers
+    assert found["XINA1"][1:4] == ["D1", "INP", "TAIL"] and found["XINB1"][1:4] == ["D2", "INN", "TAIL"]
+    assert found["XLXA1"][1:4] == ["D1", "D2", "VDD"] and found["XLXB1"][1:4] == ["D2", "D1", "VDD"]
+    assert found["XLDA1"][1:3] == ["D1", "D1"] and found["XLDB1"][1:3] == ["D2", "D2"]
+    assert found["XSPA1"][1:3] == ["X", "D1"] and found["XSPB1"][1:3] == ["Y", "D2"]
+    assert found["XI2N"][1:3] == ["OUT", "OB"] and found["XI1N"][1:3] == ["OB", "X"]
+
+
+def test_alpha_is_the_ratio_of_load_widths(sizes):
+    cross, diode = sizes["load_cross"], sizes["load_diode"]
+    by_hand = cross["width"] * cross["fingers"] / (diode["width"] * diode["fingers"])
+    print(f"alpha {comparator.alpha(sizes):.4f}")
+    assert comparator.alpha(sizes) == pytest.approx(by_hand)
+    assert comparator.alpha(sizes) > 1
+    text = comparator.spice(sizes)
+    widths = {prefix: sum(float(re.search(r"w=(\S+)", " ".join(card))[1]) for card in cards(text)
+                          if card[0].startswith(f"X{prefix}A")) for prefix in ("LX", "LD")}
+    assert widths["LX"] / widths["LD"] == pytest.approx(comparator.alpha(sizes), rel=1e-3)
