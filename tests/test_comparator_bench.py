@@ -1,0 +1,206 @@
+"""Comparator benches against the hand figures"""
+
+import math
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from concord_taps import kit
+from concord_taps.cells import comparator
+
+from conftest import ROOT, need
+
+SWEEP = "benches/comparator_sweep.sp"
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return comparator.read_sizes(ROOT / "design/comparator.toml")
+
+
+def copy_of_project(folder):
+    for name in ("signoff", "benches", "design"):
+        shutil.copytree(ROOT / name, folder / name)
+    return folder
+
+
+def sweep(copy, netlist):
+    """Run the sweep bench at tt without mismatch on this schematic; return its figures."""
+    need("signoff", "ngspice")
+    (copy / "build/spice").mkdir(parents=True, exist_ok=True)
+    (copy / "build/spice/comparator.spice").write_text(netlist)
+    command = ["signoff", "sim", "-j", "1", "signoff/taps.toml", "comparator_sweep", "--schematic", "--corner", "tt",
+               "--samples", "0"]
+    print("running", " ".join(command))
+    done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+    print(done.stdout)
+    assert done.returncode == 0, done.stdout + done.stderr
+    logs = sorted(copy.glob("build/signoff/*/spec/comparator_sweep/tt/run.log"))
+    assert len(logs) == 1, f"the sweep left {len(logs)} run logs at tt"
+    text = logs[0].read_text()
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    for name in ("hyst_mv", "vos_mv", "hyst_fast_mv", "vos_fast_mv", "vth_up_mv", "vth_dn_mv", "idd_ua", "vds_pair_mv"):
+        assert name in figures, f"{logs[0]} prints no {name}"
+        assert math.isfinite(figures[name]), f"{name} = {figures[name]}"
+    return figures
+
+
+def bench_parameter(name):
+    found = re.findall(rf"(?m)^\.param {name} = (\S+)$", (ROOT / SWEEP).read_text())
+    assert len(found) == 1, f"{SWEEP} sets {name} {len(found)} times"
+    return found[0]
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory, sizes):
+    return sweep(copy_of_project(tmp_path_factory.mktemp("typical")), comparator.spice(sizes))
+
+
+@pytest.fixture(scope="module")
+def operating_point(tmp_path_factory, sizes):
+    """alpha_eff and n kT/q of the input pair from a DC run of the kit's models at tt, 27 C."""
+    need("ngspice")
+    folder = tmp_path_factory.mktemp("hand")
+    (folder / "comparator.spice").write_text(comparator.spice(sizes))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    tail, diode, cross = sizes["tail"], sizes["load_diode"], sizes["load_cross"]
+
+    # Draw one side's loads finger by finger, their gates on one source
+    loads = [f"XD{k} G G VDD VDD sky130_fd_pr__pfet_01v8 w={diode['width']} l={diode['length']}" for k in range(diode["fingers"])]
+    loads += [f"XC{k} DX G VDD VDD sky130_fd_pr__pfet_01v8 w={cross['width']} l={cross['length']}" for k in range(cross["fingers"])]
+    newline = "\n"
+    (folder / "hand.sp").write_text(f"""* Load ratio and slope factor of the comparator at its balanced operating point
+.lib {library} tt
+.include comparator.spice
+.temp 27
+Iref 0 VBN {bench_parameter("iref")}
+Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w={tail['width']} l={tail['length']}
+Vdd VDD 0 1.8
+Vss VSS 0 0
+Vsub VSUB 0 0
+Vinn INN 0 0.9
+Vinp INP 0 0.9
+Xdut INP INN VBN VDD VSS OUT VSUB comparator
+Vg G 0 1
+Vdx DX 0 1
+{newline.join(loads)}
+.control
+op
+let gate = v(xdut.D1)
+let slope = @m.xdut.xina1.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xina1.msky130_fd_pr__nfet_01v8[gm]
+set gate = "$&gate"
+set slope = "$&slope"
+alter Vg dc = $gate
+alter Vdx dc = $gate
+op
+let ratio = i(Vdx) / i(Vg)
+let slope = $slope
+echo "gate_v = $gate"
+echo "n_ut_v = $&slope"
+echo "alpha_eff = $&ratio"
+.endc
+.end
+""")
+    print("running ngspice on the loads and the pair at the operating point")
+    done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True)
+    found = dict(re.findall(r"(?m)^(gate_v|n_ut_v|alpha_eff) = (\S+)$", done.stdout))
+    assert done.returncode == 0 and len(found) == 3, done.stdout + done.stderr
+    point = {name: float(value) for name, value in found.items()}
+    thermal = BOLTZMANN_OVER_Q * 300.15
+    print(f"gate {point['gate_v']:.4f} V, alpha_eff {point['alpha_eff']:.4f} against {comparator.alpha(sizes):.4f} drawn, "
+          f"n {point['n_ut_v'] / thermal:.3f}")
+    return point
+
+
+def test_hysteresis_against_the_hand_figure(typical, operating_point):
+    hand = 2 * operating_point["n_ut_v"] * math.log(operating_point["alpha_eff"]) * 1e3
+    print(f"hysteresis: bench {typical['hyst_mv']:.2f} mV, hand 2 n kT/q ln(alpha_eff) {hand:.2f} mV")
+    assert operating_point["alpha_eff"] > 1
+    assert typical["hyst_mv"] == pytest.approx(hand, rel=0.25)
+
+
+def test_output_sense(tmp_path, sizes, typical):
+    need("ngspice")
+    (tmp_path / "comparator.spice").write_text(comparator.spice(sizes))
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    tail = sizes["tail"]
+
+    # Drive INP 10 mV beyond each threshold that the sweep found, each way
+    above = 0.9 + (typical["vth_up_mv"] + 10) / 1e3
+    below = 0.9 + (typical["vth_dn_mv"] - 10) / 1e3
+    (tmp_path / "sense.sp").write_text(f"""* Output sense of the comparator
+.lib {library} tt
+.include comparator.spice
+.temp 27
+Iref 0 VBN {bench_parameter("iref")}
+Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w={tail['width']} l={tail['length']}
+Vdd VDD 0 1.8
+Vss VSS 0 0
+Vsub VSUB 0 0
+Vinn INN 0 0.9
+Vinp INP 0 {above}
+Xdut INP INN VBN VDD VSS OUT VSUB comparator
+.control
+op
+let out = v(OUT)
+echo "above = $&out"
+alter Vinp dc = {below}
+op
+let out = v(OUT)
+echo "below = $&out"
+.endc
+.end
+""")
+    print(f"running ngspice with INP at {above:.4f} V and {below:.4f} V")
+    done = subprocess.run(["ngspice", "-b", "sense.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(above|below) = (\S+)$", done.stdout)}
+    assert done.returncode == 0 and len(found) == 2, done.stdout + done.stderr
+    print(f"OUT {found['above']:.3f} V above the upper threshold, {found['below']:.3f} V below the lower")
+    assert typical["vth_dn_mv"] < typical["vth_up_mv"]
+    assert found["above"] > 1.7
+    assert found["below"] < 0.1
+
+
+def test_slow_pass_against_its_slope(tmp_path, sizes, typical):
+    slope = float(bench_parameter("slow_mv_per_us"))
+    copy = copy_of_project(tmp_path)
+
+    # Halve the slow pass's slope in the copy
+    bench = copy / SWEEP
+    bench.write_text(bench.read_text().replace(f".param slow_mv_per_us = {bench_parameter('slow_mv_per_us')}",
+                                               f".param slow_mv_per_us = {slope / 2}"))
+    halved = sweep(copy, comparator.spice(sizes))
+    print(f"hysteresis {typical['hyst_mv']:.3f} mV at {slope} mV/us, {halved['hyst_mv']:.3f} mV at {slope / 2} mV/us")
+    print(f"offset {typical['vos_mv']:.3f} mV slow, {typical['vos_fast_mv']:.3f} mV fast")
+    assert abs(halved["hyst_mv"] - typical["hyst_mv"]) < 0.3
+    assert abs(typical["vos_fast_mv"] - typical["vos_mv"]) < 0.2
+
+
+def test_half_input_cell(tmp_path, sizes, operating_point):
+    netlist = comparator.spice(sizes)
+    width = sizes["input_pair"]["width"]
+
+    # Draw every finger of input device A at half width
+    half = re.sub(r"(?m)^(XINA\d+ D1 INP TAIL VSUB \S+ w=)\S+", lambda match: f"{match[1]}{width / 2:.3f}", netlist)
+    changed = re.findall(rf"(?m)^XINA\d+ .* w={width / 2:.3f} ", half)
+    assert len(changed) == sizes["input_pair"]["fingers"]
+    figures = sweep(copy_of_project(tmp_path), half)
+    hand = operating_point["n_ut_v"] * math.log(2) * 1e3
+    print(f"half_input: bench offset {figures['vos_mv']:.2f} mV, hand n kT/q ln 2 {hand:.2f} mV")
+    assert figures["vos_mv"] != 150
+    assert abs(figures["vos_mv"]) > 6
+    assert figures["vos_mv"] == pytest.approx(hand, rel=0.30)
+
+
+@pytest.mark.parametrize("bench", [SWEEP, "benches/comparator_delay.sp"])
+def test_bench_reference_follows_the_tail(sizes, bench):
+    text = (ROOT / bench).read_text()
+    found = re.findall(r"(?m)^Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+)$", text)
+    print(f"{bench}: reference {found}, tail {sizes['tail']['width']}/{sizes['tail']['length']}")
+    assert found == [(f"{sizes['tail']['width']}", f"{sizes['tail']['length']}")]
+    assert re.findall(r"(?m)^\.param iref = (\S+)$", text) == [bench_parameter("iref")]

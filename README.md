@@ -2,7 +2,7 @@
 
 concord-taps is a Python library of SKY130 layout primitives and of the analog blocks built from them. Every cell gives two views from the same sizes, a GDS layout and a SPICE schematic netlist. The netlist is written without reading the layout, so LVS compares two independent descriptions.
 
-The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). As built now, interp10 holds two ratioed strings of res_high_po_0p69 resistors. String S runs from SIN to COS and string C runs from COS to SINB, and their inner taps carry copies of the quadrature inputs shifted in steps of 9 degrees. The comparators, their bias, the deep n-well island and the guard ring come in later steps of the plan ("concord-taps architecture", section "Order of work").
+The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). As built now, interp10 holds two ratioed strings of res_high_po_0p69 resistors. String S runs from SIN to COS and string C runs from COS to SINB, and their inner taps carry copies of the quadrature inputs shifted in steps of 9 degrees. The comparator with hysteresis that marks each tap's zero crossings is built and signed off as a cell of its own, and its user guide is `doc/comparator.rst`. Twenty comparators, their bias, the deep n-well island and the guard ring join interp10 in later steps of the plan ("concord-taps architecture", section "Order of work").
 
 ## What you need
 
@@ -49,9 +49,10 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 |---|---|
 | `concord_taps/kit.py` | the SKY130 layer map and the few rule values that placement needs, with the rule names of the kit's documentation |
 | `concord_taps/magic.py` | the Tcl writer for Magic's device generators, which runs Magic in batch in a run folder of its own and returns each device's GDS and terminal boxes |
+| `concord_taps/views.py` | reading a sizes file and writing a view without leaving half a file |
 | `concord_taps/model/` | the hand model of the strings |
-| `concord_taps/primitives/` | one primitive in each file, starting with `resistor_string.py` |
-| `concord_taps/cells/` | one cell in each file, starting with `interp10.py` |
+| `concord_taps/primitives/` | one primitive in each file: `resistor_string.py`, `cc_pair.py` and `mirror.py` |
+| `concord_taps/cells/` | one cell in each file: `interp10.py` and `comparator.py` |
 | `design/` | the chosen sizes of every cell, in TOML |
 | `benches/` | ngspice decks of the specification |
 | `signoff/` | `taps.toml`, the locked `taps.limits.toml`, and the open list `pending` |
@@ -59,14 +60,16 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `tests/cases/` | the tests' own inputs |
 | `tests/fixtures/` | files taken from elsewhere, once a test needs one |
 | `tests/faults/` | the patches of the deliberate faults |
-| `doc/` | the design review table, and later the user guide and the datasheet |
+| `doc/` | the comparator's page of the user guide, the design review table, and later the datasheet |
 
 ## Sizes and builds
 
-`design/interp10.toml` holds the sizes of interp10, and both views are built from it alone. With the environment active (`source .venv/bin/activate`), you build them with
+Each cell has one sizes file in `design/`, named after the cell, and both of its views are built from that file alone. With the environment active (`source .venv/bin/activate`), you build the views of interp10 with
 
     python -m concord_taps.cells.interp10 --gds build/gds/interp10.gds --run build/run/interp10
     python -m concord_taps.cells.interp10 --spice build/spice/interp10.spice
+
+The comparator's module, `concord_taps.cells.comparator`, takes the same options and reads `design/comparator.toml`.
 
 Magic draws the devices in the run folder that `--run` names, so give each worker its own. `make gds` and `make spice` run the same commands, and rebuild only when the sizes or the sources have changed. A sizes file that is missing or wrong stops the build with a clear error, and nothing is written.
 
@@ -86,6 +89,22 @@ The layout labels every node on metal 1 in its top cell, and the netlist is writ
 The hand model in `concord_taps.model.strings` recomputes the ratios from the phase equation and predicts each tap's phase from a list of segment resistances. To print its figures for the sized strings of interp10, with the rows placed as its layout places them, you run
 
     python -m concord_taps.cells.interp10 --figures
+
+## The transistor primitives
+
+`concord_taps.primitives.cc_pair.CommonCentroidPair` draws two matched devices A and B of nfet_01v8 or pfet_01v8, each of an even number of equal fingers. With the pattern `abba` the fingers stand in one row, and with `cross` they form a cross-quad in two rows, so in both the centroids of A and B coincide. A dummy finger stands at each end of each row, the source is shared, and the gates and drains of A and B come out on metal 2 tracks. A ring of taps ties the body, p+ for the nfet and n+ in one n-well for the pfet.
+
+`concord_taps.primitives.mirror.Mirror` draws a current mirror from equal unit fingers in one row, with a dummy at each end. It has one diode-connected reference unit and outputs of whole-number ratios, and each ratio is made of that many unit fingers. With `reference=False` the row holds only the outputs and the gate is a port of its own, for a tail whose reference lives in a bias elsewhere.
+
+    from concord_taps.primitives.cc_pair import CommonCentroidPair
+    from concord_taps.primitives.mirror import Mirror
+
+    pair = CommonCentroidPair("nfet_01v8", 4.0, 2.0, 4, "cross")
+    pair.layout("build/run/mine").write("pair.gds")
+    open("pair.spice", "w").write(pair.netlist())
+    mirror = Mirror("nfet_01v8", 2.0, 2.0, [1, 4])
+
+Magic's generator draws every finger as its own device, so each finger is one card in the netlist and no card carries m= or nf. Each dummy has all its terminals on the body net. Input that can't be drawn stops with a clear error before anything is drawn, such as an odd finger count, a width or length below the kit's minimum or off the 10 nm step, an unknown device, a ratio that is not a positive whole number, or a kit other than sky130.
 
 ## Ports of interp10
 
