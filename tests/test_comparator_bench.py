@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+import tomllib
 
 import pytest
 
@@ -27,8 +28,8 @@ def copy_of_project(folder):
     return folder
 
 
-def sweep(copy, netlist):
-    """Run the sweep bench at tt without mismatch on this schematic; return its figures."""
+def run_sweep(copy, netlist):
+    """Run the sweep bench at tt without mismatch on this schematic; return the command's result and its run log."""
     need("signoff", "ngspice")
     (copy / "build/spice").mkdir(parents=True, exist_ok=True)
     (copy / "build/spice/comparator.spice").write_text(netlist)
@@ -37,15 +38,24 @@ def sweep(copy, netlist):
     print("running", " ".join(command))
     done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     print(done.stdout)
-    assert done.returncode == 0, done.stdout + done.stderr
     logs = sorted(copy.glob("build/signoff/*/spec/comparator_sweep/tt/run.log"))
-    assert len(logs) == 1, f"the sweep left {len(logs)} run logs at tt"
-    text = logs[0].read_text()
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    assert len(logs) == 1, f"the sweep left {len(logs)} run logs at tt\n" + done.stdout + done.stderr
+    return done, logs[0]
+
+
+def sweep_figures(log):
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text())}
     for name in ("hyst_mv", "vos_mv", "hyst_fast_mv", "vos_fast_mv", "vth_up_mv", "vth_dn_mv", "idd_ua", "vds_pair_mv"):
-        assert name in figures, f"{logs[0]} prints no {name}"
+        assert name in figures, f"{log} prints no {name}"
         assert math.isfinite(figures[name]), f"{name} = {figures[name]}"
     return figures
+
+
+def sweep(copy, netlist):
+    """Run the sweep bench at tt without mismatch on this schematic; return its figures."""
+    done, log = run_sweep(copy, netlist)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return sweep_figures(log)
 
 
 def bench_parameter(name):
@@ -204,3 +214,111 @@ def test_bench_reference_follows_the_tail(sizes, bench):
     print(f"{bench}: reference {found}, tail {sizes['tail']['width']}/{sizes['tail']['length']}")
     assert found == [(f"{sizes['tail']['width']}", f"{sizes['tail']['length']}")]
     assert re.findall(r"(?m)^\.param iref = (\S+)$", text) == [bench_parameter("iref")]
+
+
+def test_input_pair_in_weak_inversion(tmp_path, sizes):
+    need("ngspice")
+    (tmp_path / "comparator.spice").write_text(comparator.spice(sizes))
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    tail, pair = sizes["tail"], sizes["input_pair"]
+    corners = {corner["name"]: corner for corner in tomllib.loads((ROOT / "signoff/taps.limits.toml").read_text())["corner"]}
+    vref = bench_parameter("vref")
+
+    # Compare each corner's gm/Id of one input finger at balance with the same device's gm/Id deep in weak
+    # inversion, which is q / (n k T). A copy of the finger stands at the finger's drain-source and body
+    # voltages, and a servo on its gate holds its drain there while it carries a thousandth of the current.
+    ratios = {}
+    for name in ("tt", "ss_hot", "ff_cold"):
+        corner = corners[name]
+        deck = f"weak_{name}.sp"
+        (tmp_path / deck).write_text(f"""* Input pair's gm/Id at balance and deep in weak inversion
+.lib {library} {corner['process']}
+.include comparator.spice
+.temp {corner['temp']}
+Iref 0 VBN {bench_parameter("iref")}
+Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w={tail['width']} l={tail['length']}
+Vdd VDD 0 {corner['vdd']}
+Vss VSS 0 0
+Vsub VSUB 0 0
+Vinn INN 0 {vref}
+Vinp INP 0 {vref}
+Xdut INP INN VBN VDD VSS OUT VSUB comparator
+Vdrain DW 0 0.5
+Vbody BW 0 0
+Iweak 0 DS 1n
+Egate GW 0 DS DW 1e4
+Xweak DS GW 0 BW sky130_fd_pr__nfet_01v8 w={pair['width']} l={pair['length']}
+.control
+op
+let id = @m.xdut.xina1.msky130_fd_pr__nfet_01v8[id]
+let gm = @m.xdut.xina1.msky130_fd_pr__nfet_01v8[gm]
+let vds = v(xdut.D1) - v(xdut.TAIL)
+let vbs = v(VSUB) - v(xdut.TAIL)
+set id = "$&id"
+set gm = "$&gm"
+set vds = "$&vds"
+set vbs = "$&vbs"
+let weak = id / 1000
+alter Vdrain dc = $vds
+alter Vbody dc = $vbs
+alter Iweak dc = $&weak
+op
+let id_weak = @m.xweak.msky130_fd_pr__nfet_01v8[id]
+let gm_weak = @m.xweak.msky130_fd_pr__nfet_01v8[gm]
+let balanced = $gm / $id
+let deep = gm_weak / id_weak
+let lower = $id / id_weak
+let vds = $vds * 1e3
+let vds_weak = v(DS) * 1e3
+echo "gm_id_balanced = $&balanced"
+echo "gm_id_weak = $&deep"
+echo "current_lower = $&lower"
+echo "vds_mv = $&vds"
+echo "vds_weak_mv = $&vds_weak"
+.endc
+.end
+""")
+        print(f"running ngspice on the input pair at {name}, {corner['process']}, {corner['vdd']} V, {corner['temp']} C")
+        done = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True)
+        found = dict(re.findall(r"(?m)^(gm_id_balanced|gm_id_weak|current_lower|vds_mv|vds_weak_mv) = (\S+)$", done.stdout))
+        assert done.returncode == 0 and len(found) == 5, done.stdout + done.stderr
+        point = {key: float(value) for key, value in found.items()}
+        assert all(map(math.isfinite, point.values())), f"{name}: {point}"
+        thermal = BOLTZMANN_OVER_Q * (corner["temp"] + 273.15)
+        ratios[name] = point["gm_id_balanced"] / point["gm_id_weak"]
+        print(f"{name}: gm/Id {point['gm_id_balanced']:.2f} per volt at balance, {point['gm_id_weak']:.2f} at "
+              f"{point['current_lower']:.0f} times less current, n {1 / (point['gm_id_weak'] * thermal):.3f}, "
+              f"ratio {ratios[name]:.3f}")
+
+        # Hold the copy to the finger's drain-source voltage and to a thousandth of its current
+        assert abs(point["vds_weak_mv"] - point["vds_mv"]) < 1, f"{name}: {point}"
+        assert point["current_lower"] == pytest.approx(1000, rel=0.01), f"{name}: {point}"
+    assert all(ratio >= 0.7 for ratio in ratios.values()), ratios
+
+
+def test_swapped_pair_prints_the_span_end(tmp_path, sizes):
+    netlist = comparator.spice(sizes)
+    fingers = sizes["input_pair"]["fingers"]
+
+    # Put the A fingers' gate on INN and the B fingers' on INP, so that OUT falls while INP rises
+    swapped = re.sub(r"(?m)^(XINA\d+ D1 )INP ", r"\1INN ", netlist)
+    swapped = re.sub(r"(?m)^(XINB\d+ D2 )INN ", r"\1INP ", swapped)
+    assert len(re.findall(r"(?m)^XINA\d+ D1 INN ", swapped)) == fingers
+    assert len(re.findall(r"(?m)^XINB\d+ D2 INP ", swapped)) == fingers
+    done, log = run_sweep(copy_of_project(tmp_path), swapped)
+
+    # Expect a missed row from whole runs, not a void run
+    summary = re.findall(r"(?m)^comparator_sweep tt: (.*)$", done.stdout)
+    assert len(summary) == 1, done.stdout + done.stderr
+    printed = dict(re.findall(r"(\w+)=([^,\s]+)", summary[0]))
+    assert printed.get("hyst_mv") == "150" and printed.get("vos_mv") == "150", summary[0]
+    assert re.search(r"(?m)^row comparator_hysteresis, missed on the schematic: 150 mV ", done.stdout), done.stdout
+    assert done.returncode == 1, done.stdout + done.stderr
+
+    # Read the span's end from the run log itself
+    figures = sweep_figures(log)
+    print(f"swapped pair: hyst_mv {figures['hyst_mv']:g}, vos_mv {figures['vos_mv']:g} in {log.name}")
+    assert not re.search(r"(?im)^(error|warning)\b", log.read_text())
+    assert figures["hyst_mv"] == 150
+    assert figures["vos_mv"] == 150
