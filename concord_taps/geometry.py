@@ -42,6 +42,15 @@ def via(cell, x, y):
         box(cell, metal, x - pad, y - pad, x + pad, y + pad)
 
 
+def via2(cell, x, y):
+    """A via from metal 2 to metal 3 at (x, y) with its pads."""
+    half = kit.VIA2_SIZE / 2
+    box(cell, "via2", x - half, y - half, x + half, y + half)
+    for metal, enclosure in (("met2", kit.VIA2_MET2_ENCLOSURE), ("met3", kit.VIA2_MET3_ENCLOSURE)):
+        pad = half + enclosure
+        box(cell, metal, x - pad, y - pad, x + pad, y + pad)
+
+
 def _cuts(start, stop, size, space):
     """Centres of contact cuts of this size spread evenly between start and stop."""
     count = int((stop - start - size) // (size + space)) + 1

@@ -51,6 +51,11 @@ LAYERS = {
     "met2": (69, 20),
     "met2.label": (69, 5),
     "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
+    "npc": (95, 20),
     "rpm": (86, 20),
 }
 
@@ -75,6 +80,13 @@ MET1_SPACE = 0.14               # m1.2
 VIA_SIZE = 0.15                 # via.1a
 VIA_MET1_ENCLOSURE = 0.085      # via.5a, on two adjacent edges
 VIA_MET2_ENCLOSURE = 0.085      # m2.5, on two adjacent edges
+VIA2_SIZE = 0.2                 # via2.1a
+VIA2_MET2_ENCLOSURE = 0.085     # via2.4a, on two adjacent edges
+VIA2_MET3_ENCLOSURE = 0.065     # via2.5
+MET3_SPACE = 0.3                # m3.2
+NWELL_SPACE = 1.27              # nwell.2a
+DIFF_NWELL_SPACE = 0.34         # difftap.9, n+ diffusion outside a well
+IMPLANT_SPACE = 0.38            # nsd.2 and psd.2
 RPM_SPACE = 0.84                # rpm.2
 RES_LENGTH_MIN = 0.5            # lmin of the kit's res_high_po_0p69 device generator
 

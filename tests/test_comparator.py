@@ -100,3 +100,34 @@ def test_alpha_is_the_ratio_of_load_widths(sizes):
     widths = {prefix: sum(float(re.search(r"w=(\S+)", " ".join(card))[1]) for card in cards(text)
                           if card[0].startswith(f"X{prefix}A")) for prefix in ("LX", "LD")}
     assert widths["LX"] / widths["LD"] == pytest.approx(comparator.alpha(sizes), rel=1e-3)
+
+
+def test_every_port_is_labelled_on_metal(tmp_path):
+    import klayout.db as db
+    from conftest import need
+
+    need("magic")
+    gds = tmp_path / "comparator.gds"
+    done = run_python("-m", "concord_taps.cells.comparator", "--gds", str(gds), "--run", str(tmp_path / "run"))
+    assert done.returncode == 0, done.stderr
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    assert top.name == "comparator"
+    box = top.dbbox()
+    print(f"comparator: {box.width():.2f} um wide, {box.height():.2f} um high")
+
+    # Gather the labels of each metal in the top cell
+    texts = {}
+    for metal in ("met1", "met2", "met3"):
+        label = layout.find_layer(*kit.LAYERS[f"{metal}.label"])
+        if label is not None:
+            texts |= {shape.text_string: (metal, shape.text_dpos) for shape in top.shapes(label).each() if shape.is_text()}
+    assert sorted(texts) == sorted(PORTS)
+
+    # Check that each label sits on its metal in the flattened layout
+    for name, (metal, where) in texts.items():
+        region = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.LAYERS[metal])))
+        x, y = int(round(where.x / layout.dbu)), int(round(where.y / layout.dbu))
+        assert not (db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)) & region).is_empty(), f"{name} is not on {metal}"
+        print(f"{name} on {metal} at ({where.x:.3f}, {where.y:.3f})")
