@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import geometry, kit, magic, views
-from ..primitives.cc_pair import TAP_WIDTH, CommonCentroidPair
+from ..primitives.cc_pair import CommonCentroidPair
+from ..primitives.fingers import TAP_WIDTH
 from ..primitives.mirror import Mirror
 from ..views import DesignError
 

@@ -4,10 +4,10 @@ import hashlib
 import numbers
 
 from .. import kit
-from .cc_pair import PrimitiveError, Rows, _card_order, _layout, _subckt, card, check_count, check_nets, check_sizes
+from .fingers import FingerPrimitive, PrimitiveError, Rows, card, check_count, check_nets, check_sizes
 
 
-class Mirror:
+class Mirror(FingerPrimitive):
     """A diode-connected reference unit and outputs of whole ratios, interdigitated in one row of equal fingers.
 
     Output j is ratio j unit fingers, each a card of its own. With reference=False the row holds the outputs
@@ -73,18 +73,7 @@ class Mirror:
                     ["S", *(["REF"] if self.reference else []), *(f"D{index}" for index in range(1, len(self.outputs) + 1))],
                     link_after=links)
 
-    def placement(self):
-        """Every finger with its role ("REF", "D1" ... or "dummy") and its gate's centre in um."""
-        return self.rows().fingers()
-
-    def gate_area(self, role):
-        count = sum(1 for finger in self.placement() if finger.role == role)
-        return round(count * self.width * self.length, 6)
-
     # Layout
-
-    def devices(self):
-        return [(self.generator, {"w": self.width, "l": self.length})]
 
     def draw(self, layout, drawn):
         """Draw the mirror into a new cell of layout; return the cell and {port: (metal, box in um)}."""
@@ -96,8 +85,7 @@ class Mirror:
         return cell, {port: nodes[port] for port in self.ports()}
 
     def layout(self, run_folder, name="mirror"):
-        """The mirror on its own: Magic draws the device in run_folder, and every port is labelled on metal in the top cell."""
-        return _layout(self, run_folder, name)
+        return super().layout(run_folder, name)
 
     # Netlist
 
@@ -107,7 +95,7 @@ class Mirror:
         gate = nets["REF" if self.reference else "G"]
         body = nets["BODY"]
         lines = []
-        for finger in _card_order(self.placement()):
+        for finger in self.card_order():
             if finger.role == "dummy":
                 lines.append(card(prefix + finger.name, body, body, body, body, self.generator, self.width, self.length))
             else:
@@ -116,4 +104,4 @@ class Mirror:
         return lines
 
     def netlist(self, name="mirror"):
-        return _subckt(self, name)
+        return super().netlist(name)
