@@ -66,3 +66,13 @@ def write(path, writer):
     finally:
         if os.path.exists(temporary):
             os.remove(temporary)
+
+
+def write_views(cell, spice_path, text, gds_path, drawn):
+    """Write the netlist and the layout that were made, whichever were asked for."""
+    if spice_path:
+        print(f"{cell}: writing {spice_path}")
+        write(spice_path, lambda name: Path(name).write_text(text))
+    if gds_path:
+        print(f"{cell}: writing {gds_path}")
+        write(gds_path, lambda name: drawn.write(name, gds_options()))

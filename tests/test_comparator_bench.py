@@ -64,6 +64,39 @@ def bench_parameter(name):
     return found[0]
 
 
+def comparator_deck(folder, sizes, title, process="tt", temp=27, vdd=1.8, inp="0.9"):
+    """Write the schematic and the ngspice set-up into folder; return a deck's head with the comparator at its bench bias."""
+    need("ngspice")
+    (folder / "comparator.spice").write_text(comparator.spice(sizes))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    tail = sizes["tail"]
+    return f"""* {title}
+.lib {library} {process}
+.include comparator.spice
+.temp {temp}
+Iref 0 VBN {bench_parameter("iref")}
+Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w={tail['width']} l={tail['length']}
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vsub VSUB 0 0
+Vinn INN 0 {bench_parameter("vref")}
+Vinp INP 0 {inp}
+Xdut INP INN VBN VDD VSS OUT VSUB comparator
+"""
+
+
+def run_deck(folder, name, text, figures):
+    """Run one deck with ngspice; return the figures it echoes, each of which must be there and finite."""
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    found = dict(re.findall(rf"(?m)^({'|'.join(figures)}) = (\S+)$", done.stdout))
+    assert done.returncode == 0 and len(found) == len(figures), done.stdout + done.stderr
+    values = {key: float(value) for key, value in found.items()}
+    assert all(map(math.isfinite, values.values())), values
+    return values
+
+
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory, sizes):
     return sweep(copy_of_project(tmp_path_factory.mktemp("typical")), comparator.spice(sizes))
@@ -72,30 +105,16 @@ def typical(tmp_path_factory, sizes):
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory, sizes):
     """alpha_eff and n kT/q of the input pair from a DC run of the kit's models at tt, 27 C."""
-    need("ngspice")
     folder = tmp_path_factory.mktemp("hand")
-    (folder / "comparator.spice").write_text(comparator.spice(sizes))
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    tail, diode, cross = sizes["tail"], sizes["load_diode"], sizes["load_cross"]
+    head = comparator_deck(folder, sizes, "Load ratio and slope factor of the comparator at its balanced operating point")
+    diode, cross = sizes["load_diode"], sizes["load_cross"]
 
     # Draw one side's loads finger by finger, their gates on one source
     loads = [f"XD{k} G G VDD VDD sky130_fd_pr__pfet_01v8 w={diode['width']} l={diode['length']}" for k in range(diode["fingers"])]
     loads += [f"XC{k} DX G VDD VDD sky130_fd_pr__pfet_01v8 w={cross['width']} l={cross['length']}" for k in range(cross["fingers"])]
     newline = "\n"
-    (folder / "hand.sp").write_text(f"""* Load ratio and slope factor of the comparator at its balanced operating point
-.lib {library} tt
-.include comparator.spice
-.temp 27
-Iref 0 VBN {bench_parameter("iref")}
-Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w={tail['width']} l={tail['length']}
-Vdd VDD 0 1.8
-Vss VSS 0 0
-Vsub VSUB 0 0
-Vinn INN 0 0.9
-Vinp INP 0 0.9
-Xdut INP INN VBN VDD VSS OUT VSUB comparator
-Vg G 0 1
+    print("running ngspice on the loads and the pair at the operating point")
+    point = run_deck(folder, "hand.sp", head + f"""Vg G 0 1
 Vdx DX 0 1
 {newline.join(loads)}
 .control
@@ -114,12 +133,7 @@ echo "n_ut_v = $&slope"
 echo "alpha_eff = $&ratio"
 .endc
 .end
-""")
-    print("running ngspice on the loads and the pair at the operating point")
-    done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True)
-    found = dict(re.findall(r"(?m)^(gate_v|n_ut_v|alpha_eff) = (\S+)$", done.stdout))
-    assert done.returncode == 0 and len(found) == 3, done.stdout + done.stderr
-    point = {name: float(value) for name, value in found.items()}
+""", ["gate_v", "n_ut_v", "alpha_eff"])
     thermal = BOLTZMANN_OVER_Q * 300.15
     print(f"gate {point['gate_v']:.4f} V, alpha_eff {point['alpha_eff']:.4f} against {comparator.alpha(sizes):.4f} drawn, "
           f"n {point['n_ut_v'] / thermal:.3f}")
@@ -134,28 +148,12 @@ def test_hysteresis_against_the_hand_figure(typical, operating_point):
 
 
 def test_output_sense(tmp_path, sizes, typical):
-    need("ngspice")
-    (tmp_path / "comparator.spice").write_text(comparator.spice(sizes))
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    tail = sizes["tail"]
-
     # Drive INP 10 mV beyond each threshold that the sweep found, each way
     above = 0.9 + (typical["vth_up_mv"] + 10) / 1e3
     below = 0.9 + (typical["vth_dn_mv"] - 10) / 1e3
-    (tmp_path / "sense.sp").write_text(f"""* Output sense of the comparator
-.lib {library} tt
-.include comparator.spice
-.temp 27
-Iref 0 VBN {bench_parameter("iref")}
-Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w={tail['width']} l={tail['length']}
-Vdd VDD 0 1.8
-Vss VSS 0 0
-Vsub VSUB 0 0
-Vinn INN 0 0.9
-Vinp INP 0 {above}
-Xdut INP INN VBN VDD VSS OUT VSUB comparator
-.control
+    head = comparator_deck(tmp_path, sizes, "Output sense of the comparator", inp=above)
+    print(f"running ngspice with INP at {above:.4f} V and {below:.4f} V")
+    found = run_deck(tmp_path, "sense.sp", head + f""".control
 op
 let out = v(OUT)
 echo "above = $&out"
@@ -165,11 +163,7 @@ let out = v(OUT)
 echo "below = $&out"
 .endc
 .end
-""")
-    print(f"running ngspice with INP at {above:.4f} V and {below:.4f} V")
-    done = subprocess.run(["ngspice", "-b", "sense.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = {name: float(value) for name, value in re.findall(r"(?m)^(above|below) = (\S+)$", done.stdout)}
-    assert done.returncode == 0 and len(found) == 2, done.stdout + done.stderr
+""", ["above", "below"])
     print(f"OUT {found['above']:.3f} V above the upper threshold, {found['below']:.3f} V below the lower")
     assert typical["vth_dn_mv"] < typical["vth_up_mv"]
     assert found["above"] > 1.7
@@ -217,13 +211,8 @@ def test_bench_reference_follows_the_tail(sizes, bench):
 
 
 def test_input_pair_in_weak_inversion(tmp_path, sizes):
-    need("ngspice")
-    (tmp_path / "comparator.spice").write_text(comparator.spice(sizes))
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    tail, pair = sizes["tail"], sizes["input_pair"]
+    pair = sizes["input_pair"]
     corners = {corner["name"]: corner for corner in tomllib.loads((ROOT / "signoff/taps.limits.toml").read_text())["corner"]}
-    vref = bench_parameter("vref")
 
     # Compare each corner's gm/Id of one input finger at balance with the same device's gm/Id deep in weak
     # inversion, which is q / (n k T). A copy of the finger stands at the finger's drain-source and body
@@ -231,20 +220,10 @@ def test_input_pair_in_weak_inversion(tmp_path, sizes):
     ratios = {}
     for name in ("tt", "ss_hot", "ff_cold"):
         corner = corners[name]
-        deck = f"weak_{name}.sp"
-        (tmp_path / deck).write_text(f"""* Input pair's gm/Id at balance and deep in weak inversion
-.lib {library} {corner['process']}
-.include comparator.spice
-.temp {corner['temp']}
-Iref 0 VBN {bench_parameter("iref")}
-Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w={tail['width']} l={tail['length']}
-Vdd VDD 0 {corner['vdd']}
-Vss VSS 0 0
-Vsub VSUB 0 0
-Vinn INN 0 {vref}
-Vinp INP 0 {vref}
-Xdut INP INN VBN VDD VSS OUT VSUB comparator
-Vdrain DW 0 0.5
+        head = comparator_deck(tmp_path, sizes, "Input pair's gm/Id at balance and deep in weak inversion",
+                               corner["process"], corner["temp"], corner["vdd"], bench_parameter("vref"))
+        print(f"running ngspice on the input pair at {name}, {corner['process']}, {corner['vdd']} V, {corner['temp']} C")
+        point = run_deck(tmp_path, f"weak_{name}.sp", head + f"""Vdrain DW 0 0.5
 Vbody BW 0 0
 Iweak 0 DS 1n
 Egate GW 0 DS DW 1e4
@@ -278,13 +257,7 @@ echo "vds_mv = $&vds"
 echo "vds_weak_mv = $&vds_weak"
 .endc
 .end
-""")
-        print(f"running ngspice on the input pair at {name}, {corner['process']}, {corner['vdd']} V, {corner['temp']} C")
-        done = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True)
-        found = dict(re.findall(r"(?m)^(gm_id_balanced|gm_id_weak|current_lower|vds_mv|vds_weak_mv) = (\S+)$", done.stdout))
-        assert done.returncode == 0 and len(found) == 5, done.stdout + done.stderr
-        point = {key: float(value) for key, value in found.items()}
-        assert all(map(math.isfinite, point.values())), f"{name}: {point}"
+""", ["gm_id_balanced", "gm_id_weak", "current_lower", "vds_mv", "vds_weak_mv"])
         thermal = BOLTZMANN_OVER_Q * (corner["temp"] + 273.15)
         ratios[name] = point["gm_id_balanced"] / point["gm_id_weak"]
         print(f"{name}: gm/Id {point['gm_id_balanced']:.2f} per volt at balance, {point['gm_id_weak']:.2f} at "

@@ -479,15 +479,11 @@ def main(argv=None):
 
         # Make both views before writing either
         text = spice(sizes) if args.spice else None
+        drawn = None
         if args.gds:
             print(f"comparator: drawing devices with Magic in {args.run}")
             drawn = layout(sizes, args.run)
-        if args.spice:
-            print(f"comparator: writing {args.spice}")
-            views.write(args.spice, lambda name: Path(name).write_text(text))
-        if args.gds:
-            print(f"comparator: writing {args.gds}")
-            views.write(args.gds, lambda name: drawn.write(name, views.gds_options()))
+        views.write_views("comparator", args.spice, text, args.gds, drawn)
     except (DesignError, magic.MagicError, kit.KitError) as error:
         print(f"comparator: error: {error}", file=sys.stderr)
         return 1

@@ -160,15 +160,11 @@ def main(argv=None):
         # Make every view before writing any
         found = figures(sizes) if args.figures else None
         text = spice(sizes) if args.spice else None
+        drawn = None
         if args.gds:
             print(f"interp10: drawing devices with Magic in {args.run}")
             drawn = layout(sizes, args.run)
-        if args.spice:
-            print(f"interp10: writing {args.spice}")
-            views.write(args.spice, lambda name: Path(name).write_text(text))
-        if args.gds:
-            print(f"interp10: writing {args.gds}")
-            views.write(args.gds, lambda name: drawn.write(name, views.gds_options()))
+        views.write_views("interp10", args.spice, text, args.gds, drawn)
         if args.figures:
             for name, value, unit in found:
                 print(f"{name:62s} {value:12.4f} {unit}")
