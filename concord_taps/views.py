@@ -62,6 +62,9 @@ def write(path, writer):
     os.close(handle)
     try:
         writer(temporary)
+
+        # Give the view the usual permissions, which mkstemp withholds
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     finally:
         if os.path.exists(temporary):

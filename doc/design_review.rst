@@ -32,7 +32,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - B5
      - Hysteresis centred at 22 mV at 27 °C, with the input pair in weak inversion
      - the sweep bench at the corners in ``signoff run`` and at the crossings. On the comparator alone, the ``comparator_hysteresis`` row and the crossings study in doc/comparator.rst
-     - the row is met at the three corners. The crossings miss the search's window of 17 mV to 32 mV at ss, 125 °C and fs, -40 °C, listed under ``concord:sizing:comparator``
+     - met at the three corners, and within the search's window of 17 mV to 32 mV at the crossings of the study
    * - L1
      - Bias current at ff and ss, 125 °C, 1.98 V, resistors low, a crossing that the signed-off corners never reach
      - ``idd_ua`` of the edges bench at those crossings
@@ -92,11 +92,11 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - S1
      - Least headroom may lie at fs at 1.62 V, cold or hot, which no run reaches
      - The comparator search adds fs at 1.62 V, at -40 °C and 125 °C, to its headroom and hysteresis checks and to the crossings study. The crossings study of doc/comparator.rst runs them now.
-     - run at schematic level. Headroom is met, and the hysteresis at fs, -40 °C, 15.6 mV, lies below the search's window. The search comes with ``concord:sizing:comparator``
+     - run at schematic level, with headroom and hysteresis met. The search comes with ``concord:sizing:comparator``
    * - S2
      - Hysteresis is not judged over mismatch, where the loads' mismatch can take it below its limit when cold
      - the own binding row ``comparator_hysteresis_mismatch`` over 40 samples at ss_hot and ff_cold, on the extracted comparator
-     - run in CI and unmet with the hand sizes, listed in ``signoff/pending`` with its best figure
+     - met in CI. The first hand sizes missed it, and moving both load widths into one bin of the pfet model mended it
    * - S3
      - The COS output of the transimpedance amplifier drives two strings, while its bench loads it with one
      - The amplifier's benches load it as COS is loaded, with two strings and 2 pF, and check the single-string load too. Each string is now 101 kohm, as ``python -m concord_taps.cells.interp10 --figures`` prints, so COS carries at most 2 A / R, or 7.9 uA, and SIN at most 5.6 uA.

@@ -131,3 +131,32 @@ def test_every_port_is_labelled_on_metal(tmp_path):
         x, y = int(round(where.x / layout.dbu)), int(round(where.y / layout.dbu))
         assert not (db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)) & region).is_empty(), f"{name} is not on {metal}"
         print(f"{name} on {metal} at ({where.x:.3f}, {where.y:.3f})")
+
+
+def document_sizes():
+    """The rows of the sizes table in the comparator's page of the user guide, as {(group, device): cells}."""
+    text = (ROOT / "doc/comparator.rst").read_text()
+    section = text[text.index("\nSizes\n"):text.index("\nLayout\n")]
+    rows = re.findall(r"(?m)^   \* - ``(\w+)``\n((?:     - .*\n){5})", section)
+    assert rows, "doc/comparator.rst has no sizes table"
+    return {(group, cells.split("\n")[0][len("     - "):]): [cell[len("     - "):] for cell in cells.strip("\n").split("\n")[1:]]
+            for group, cells in rows}
+
+
+def test_document_gives_the_committed_sizes(sizes):
+    found = document_sizes()
+    wanted = {}
+    for group, (kind, device) in comparator.GROUPS.items():
+        if kind == "inverter":
+            for key in ("nfet", "pfet"):
+                wanted[group, f"{key}_01v8"] = [f"{sizes[group][f'{key}_width']:.2f}", f"{sizes[group][f'{key}_length']:.2f}"]
+        else:
+            wanted[group, device] = [f"{sizes[group]['width']:.2f}", f"{sizes[group]['length']:.2f}"]
+    print("document:", found)
+    assert sorted(found) == sorted(wanted)
+    for key, cells in wanted.items():
+        assert found[key][:2] == cells, key
+    for group in ("input_pair", "load_diode", "load_cross", "second_pair"):
+        assert found[group, sizes[group]["device"]][2:] == [f"{sizes[group]['fingers']} fingers each", sizes[group]["pattern"]]
+    assert found["tail", "nfet_01v8"][2] == f"{sizes['tail']['units']} units"
+    assert found["second_mirror", "nfet_01v8"][2] == f"ratio {sizes['second_mirror']['ratio']}"

@@ -193,7 +193,12 @@ def test_half_input_cell(tmp_path, sizes, operating_point):
     half = re.sub(r"(?m)^(XINA\d+ D1 INP TAIL VSUB \S+ w=)\S+", lambda match: f"{match[1]}{width / 2:.3f}", netlist)
     changed = re.findall(rf"(?m)^XINA\d+ .* w={width / 2:.3f} ", half)
     assert len(changed) == sizes["input_pair"]["fingers"]
-    figures = sweep(copy_of_project(tmp_path), half)
+    done, log = run_sweep(copy_of_project(tmp_path), half)
+
+    # Accept a row that the fault misses on the schematic, but not a void run
+    assert re.search(r"(?m)^comparator_sweep tt: hyst_mv=", done.stdout), done.stdout + done.stderr
+    assert done.returncode == 0 or re.search(r"(?m)^row \w+, missed on the schematic: ", done.stdout), done.stdout + done.stderr
+    figures = sweep_figures(log)
     hand = operating_point["n_ut_v"] * math.log(2) * 1e3
     print(f"half_input: bench offset {figures['vos_mv']:.2f} mV, hand n kT/q ln 2 {hand:.2f} mV")
     assert figures["vos_mv"] != 150

@@ -1,0 +1,350 @@
+Comparator
+==========
+
+The comparator marks the zero crossings of one string tap. It compares the tap with VREF and switches with hysteresis, so slow and noisy inputs give one clean edge each way. It follows section 5 of "ASIC with Interpolator for Incremental Optical Encoders", with the hysteresis made by a cross-coupled load. Twenty of them go into interp10 in a later step of the plan. Until then you build, simulate and sign off the comparator as a cell of its own.
+
+Design
+------
+
+The first stage is an nfet input pair in weak inversion with a tail current from a mirror. Its load is a diode-connected pfet pair with a cross-coupled pfet pair beside it, whose width is alpha times the diode's. The switching point is where the pair's current ratio equals the load's effective current ratio, so the hysteresis is 2 n kT/q ln(alpha_eff) and does not depend on the tail current. A second stage of two pfets, whose gates are the diode nodes, drives an nfet mirror. Two inverters then give the rail-to-rail output.
+
+OUT is high while INP is above INN by more than the upper threshold, and low once INP falls below the lower one.
+
+The table lists the schematic by groups of devices. Each group is one primitive, and each finger is one device in the netlist. A dummy finger stands at each end of each row of a primitive, with all its terminals on the body net, VSUB for an nfet and VDD for a pfet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 50
+
+   * - Group
+     - Primitive
+     - Device
+     - Nets
+   * - input pair
+     - cc_pair, cross
+     - nfet_01v8
+     - A has its gate on INP and its drain on D1. B has its gate on INN and its drain on D2. The shared source is TAIL.
+   * - tail
+     - mirror, outputs only
+     - nfet_01v8
+     - gate VBN, drain TAIL, source VSS
+   * - diode load
+     - cc_pair, abba
+     - pfet_01v8
+     - A has its gate and drain on D1, B on D2. The source is VDD.
+   * - cross load
+     - cc_pair, abba
+     - pfet_01v8
+     - A has its gate on D2 and its drain on D1. B has its gate on D1 and its drain on D2. The source is VDD.
+   * - second-stage pair
+     - cc_pair, abba
+     - pfet_01v8
+     - A has its gate on D1 and its drain on X. B has its gate on D2 and its drain on Y. The source is VDD.
+   * - second-stage load
+     - mirror with its reference
+     - nfet_01v8
+     - the reference's gate and drain on Y, the output's drain on X, source VSS
+   * - inverters
+     - single devices
+     - nfet_01v8 and pfet_01v8
+     - X to OB, then OB to OUT
+
+Ports
+-----
+
+Every port is labelled on metal in the top cell, in this order in the netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Description
+   * - INP
+     - input
+     - the tap
+   * - INN
+     - input
+     - VREF, 0.9 V
+   * - VBN
+     - input
+     - gate of the tail's mirror output. The bank's bias drives it in the block. In the benches an ideal current flows into a diode-connected nfet_01v8 of the tail's unit size.
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V
+   * - VSS
+     - ground
+     - sources of the tail and of the nfet mirror and inverters
+   * - OUT
+     - output
+     - high while INP is above INN
+   * - VSUB
+     - body
+     - body of every nfet, tied by p+ taps. It becomes the island's p-well in the block.
+
+Sizes
+-----
+
+All sizes live in ``design/comparator.toml``, which also gives the design equation behind each value. Both views are built from it alone.
+
+    python -m concord_taps.cells.comparator --gds build/gds/comparator.gds --spice build/spice/comparator.spice --run build/run/comparator
+
+The sizes were chosen by hand in this step, and the sizing step of the plan will choose them again. Widths and lengths are in um for one finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 12 12 24 16
+
+   * - Group
+     - Device
+     - Width
+     - Length
+     - Count
+     - Pattern
+   * - ``input_pair``
+     - nfet_01v8
+     - 4.00
+     - 2.00
+     - 4 fingers each
+     - cross
+   * - ``tail``
+     - nfet_01v8
+     - 2.00
+     - 4.00
+     - 4 units
+     - one row
+   * - ``load_diode``
+     - pfet_01v8
+     - 8.00
+     - 2.00
+     - 4 fingers each
+     - abba
+   * - ``load_cross``
+     - pfet_01v8
+     - 11.00
+     - 2.00
+     - 4 fingers each
+     - abba
+   * - ``second_pair``
+     - pfet_01v8
+     - 8.00
+     - 2.00
+     - 2 fingers each
+     - abba
+   * - ``second_mirror``
+     - nfet_01v8
+     - 2.00
+     - 2.00
+     - ratio 1
+     - one row
+   * - ``inverter``
+     - nfet_01v8
+     - 0.42
+     - 0.50
+     - 1
+     - single device
+   * - ``inverter``
+     - pfet_01v8
+     - 0.84
+     - 0.50
+     - 1
+     - single device
+
+The drawn alpha is the cross load's width over the diode's, 11.0 / 8.0 or 1.375. The hysteresis follows the effective ratio of the two devices' currents at the same gate voltage, which a DC run of the kit's models puts at 1.33 at tt. Both load widths lie in the same bin of the kit's pfet model, the one for widths of 7 um and more. With the widths in two different bins the effective ratio fell well below the drawn one and moved with the corner, and the hysteresis spread further between the cold and the hot extreme. ``tests/test_comparator_bench.py::test_hysteresis_against_the_hand_figure`` compares the sweep with 2 n kT/q ln(alpha_eff), taking n and alpha_eff from the DC run. In its run the sweep gave 23.0 mV against 26.3 mV by hand.
+
+Layout
+------
+
+Magic's generators draw every finger, and klayout.db places the primitives in five bands, from top to bottom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Band
+     - Holds
+   * - A
+     - the cross load
+   * - B
+     - the diode load, in one n-well with band A
+   * - C
+     - the second-stage pair, with the second-stage mirror at its right
+   * - D
+     - the input pair, with the two inverters to its right
+   * - E
+     - the tail
+
+Horizontal wires run on metal 2 in the channels between the bands, and vertical wires on metal 3. INP, INN, VBN and VSS are labelled on the primitives' metal 2 tracks, and VDD, VSUB and OUT on metal 1. The block reaches them from above on metal 3.
+
+With the committed sizes the cell is 33.54 um wide and 71.72 um high, as the layout test prints (``tests/test_comparator.py::test_every_port_is_labelled_on_metal``). It does not fit the floorplan's 30 um by 35 um. It is 3.54 um too wide and 36.72 um too tall, and its 2,405.5 um2, the figure ``comparator.area_um2`` of the sign-off run, are 2.3 times the budget's 1,050 um2. The tail and both loads are each wider than 30 um on their own, because every finger stands on its own diffusion and each primitive has its own ring of taps. The loads are 8 um and 11 um wide, which holds the hysteresis over mismatch within its row, and they make most of the height. The sizing step trades the area against the rows.
+
+Benches
+-------
+
+Both benches take the tail's reference from an ideal current into a diode-connected nfet of the tail's unit size, outside the VDD branch. They never void on a comparator that misbehaves. A threshold that is not found within the span prints the span's end, 150 mV, so its row fails and the run completes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - Bench
+     - Method
+     - Prints
+   * - ``benches/comparator_sweep.sp``
+     - INP ramps from VREF - 150 mV to VREF + 150 mV and back, at 1 mV/us within 40 mV of VREF and 20 mV/us outside. A second pass crosses 6 mV either side of each threshold at 0.05 mV/us, because the comparator regenerates slowly near its threshold and the fast pass reads it late.
+     - ``hyst_mv``, ``vos_mv``, ``idd_ua``, ``vds_pair_mv``, and the fast pass's ``hyst_fast_mv`` and ``vos_fast_mv``
+   * - ``benches/comparator_delay.sp``
+     - A slow ramp finds both thresholds. INP then crosses each at the slope of tap 5 at 300 kHz, 0.533 mV/ns, and of tap 0, 0.754 mV/ns.
+     - ``delay_ns`` at the slope of tap 5, ``delay_tap0_ns`` and ``delay_spread_ns``
+
+The delay runs from the input's crossing of the threshold to OUT's mid-swing. The lag that hysteresis adds to an edge, asin(VH / 2A), belongs to the block and is not part of it. ``idd_ua`` is the VDD current with the input 100 mV below VREF. ``vds_pair_mv`` is the input pair's smallest drain-source voltage at the operating points VREF - 40 mV and VREF + 40 mV.
+
+Results
+-------
+
+The figures below come from the sign-off run of ``.ci/run`` on the extracted netlist with wire resistance (``signoff run signoff/taps.toml``, which leaves them in ``build/signoff/taps/spec/values.csv`` and in each run's log under ``build/signoff/taps/spec/``). The rows are the comparator's own in ``signoff/taps.toml``.
+
+.. list-table:: Corners, without mismatch
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - hysteresis, slow pass (mV)
+     - 22.9
+     - 30.0
+     - 18.4
+   * - hysteresis, fast pass (mV)
+     - 27.4
+     - 35.1
+     - 22.3
+   * - offset (mV)
+     - -0.01
+     - -0.01
+     - 0.00
+   * - delay at the slope of tap 5 (ns)
+     - 282.0
+     - 287.3
+     - 278.1
+   * - delay at the slope of tap 0 (ns)
+     - 259.8
+     - 262.1
+     - 258.2
+   * - delay spread (ns)
+     - 22.8
+     - 25.7
+     - 20.5
+   * - VDD current (uA)
+     - 6.99
+     - 6.90
+     - 7.03
+   * - input pair's least drain-source voltage (mV)
+     - 447
+     - 378
+     - 554
+
+.. list-table:: Mismatch, 40 samples
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Corner
+     - Mean
+     - Sigma
+     - Least to greatest
+   * - offset (mV)
+     - tt
+     - -0.26
+     - 1.16
+     - -2.98 to 2.68
+   * - hysteresis (mV)
+     - tt
+     - 23.0
+     - 1.16
+     - 20.8 to 26.2
+   * - hysteresis (mV)
+     - ss_hot
+     - 30.1
+     - 1.20
+     - 27.8 to 33.3
+   * - hysteresis (mV)
+     - ff_cold
+     - 18.5
+     - 1.21
+     - 16.2 to 21.8
+
+The offset row takes \|mean\| + 3 sigma, 3.74 mV against its limit of 6 mV. The hysteresis stays within 15 mV to 35 mV at every corner and in every sample at ss_hot and ff_cold, so the rows ``comparator_hysteresis``, ``comparator_offset`` and ``comparator_hysteresis_mismatch`` are met. Of the stretch rows, the delay is met and the delay spread is not.
+
+The fault half_input_cell draws input device A at half width in the layout only. In the same run it moved the offset to a mean of 42.8 mV, so ``comparator_offset`` failed on it as it must. On the schematic at tt without mismatch the same fault gives 41.3 mV against the hand figure n kT/q ln 2 of 31.9 mV (``tests/test_comparator_bench.py::test_half_input_cell``).
+
+Crossings study
+---------------
+
+The crossings of review row L2 and case 1 of the second review are run outside CI, at schematic level, from their own configuration. You run them with
+
+    signoff sim signoff/crossings.toml comparator_sweep --schematic --samples 0 --at vdd=1.57,1.62
+
+The hysteresis is judged at 1.62 V against the sizing window of 17 mV to 32 mV. The input pair's drain-source voltage is judged with VDD 50 mV low, at 1.57 V, against 4 kT/q, which is 80 mV at -40 °C and 137 mV at 125 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 22 22 20
+
+   * - Crossing
+     - Hysteresis at 1.62 V (mV)
+     - Least drain-source voltage at 1.57 V (mV)
+     - 4 kT/q (mV)
+     - Result
+   * - tt, 27 °C
+     - 22.7
+     - 218
+     - 103
+     - met
+   * - ss, -40 °C
+     - 18.6
+     - 151
+     - 80
+     - met
+   * - ss, 125 °C
+     - 30.1
+     - 329
+     - 137
+     - met
+   * - fs, -40 °C
+     - 18.0
+     - 211
+     - 80
+     - met
+   * - fs, 125 °C
+     - 29.4
+     - 390
+     - 137
+     - met
+
+The tt row is the configuration's typical corner, at 1.62 V and 1.57 V like the others. The sweep's offset stays within 0.03 mV and its current at 6.9 uA to 7.0 uA at every crossing.
+
+The hand sizes that came first put the two load widths in different bins of the pfet model. They gave 15.6 mV at fs, -40 °C and 32.8 mV at ss, 125 °C, outside the window, and their hysteresis over mismatch failed its row at ss_hot. The sizes were mended by moving both widths into one bin, as the section Sizes says.
+
+Open items
+----------
+
+These figures miss what the plan asks of the sizing step. Each stands in ``signoff/pending`` under ``concord:sizing:comparator``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - Plan
+     - Now
+   * - delay spread between the slopes of tap 0 and tap 5
+     - at most 10 ns, a stretch row
+     - 20.5 ns to 25.7 ns
+   * - cell size
+     - 30 um by 35 um
+     - 33.54 um by 71.72 um
+
+The comparator is not yet placed in interp10, so the specification's hysteresis and offset rows of the block are still open. The bias that drives VBN comes in a later step.
