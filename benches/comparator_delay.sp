@@ -117,6 +117,10 @@ end
 set delay5 = 2000
 set delay0 = 2000
 set spread = 2000
+set rise5 = 2000
+set fall5 = 2000
+set rise0 = 2000
+set fall0 = 2000
 if $found
   alterparam slow = 0
   alterparam edge = 1
@@ -167,6 +171,14 @@ if $found
   set delay5 = "$&delay5"
   set delay0 = "$&delay0"
   set spread = "$&spread"
+  let rise5 = delays[0] * 1e9
+  let fall5 = delays[1] * 1e9
+  let rise0 = delays[2] * 1e9
+  let fall0 = delays[3] * 1e9
+  set rise5 = "$&rise5"
+  set fall5 = "$&fall5"
+  set rise0 = "$&rise0"
+  set fall0 = "$&fall0"
 end
 
 * Print the window's length, 2000 ns, for every delay when no threshold was found
@@ -177,5 +189,9 @@ let spread = $spread
 echo "delay_ns = $&delay5"
 echo "delay_tap0_ns = $&delay0"
 echo "delay_spread_ns = $&spread"
+echo "delay_rise_tap5_ns = $rise5"
+echo "delay_fall_tap5_ns = $fall5"
+echo "delay_rise_tap0_ns = $rise0"
+echo "delay_fall_tap0_ns = $fall0"
 .endc
 .end

@@ -35,18 +35,18 @@ def label(cell, metal, text, left, bottom, right, top):
 
 def via(cell, x, y):
     """A via from metal 1 to metal 2 at (x, y) with its pads."""
-    half = kit.VIA_SIZE / 2
-    box(cell, "via", x - half, y - half, x + half, y + half)
-    for metal, enclosure in (("met1", kit.VIA_MET1_ENCLOSURE), ("met2", kit.VIA_MET2_ENCLOSURE)):
-        pad = half + enclosure
-        box(cell, metal, x - pad, y - pad, x + pad, y + pad)
+    _stacked(cell, x, y, "via", kit.VIA_SIZE, (("met1", kit.VIA_MET1_ENCLOSURE), ("met2", kit.VIA_MET2_ENCLOSURE)))
 
 
 def via2(cell, x, y):
     """A via from metal 2 to metal 3 at (x, y) with its pads."""
-    half = kit.VIA2_SIZE / 2
-    box(cell, "via2", x - half, y - half, x + half, y + half)
-    for metal, enclosure in (("met2", kit.VIA2_MET2_ENCLOSURE), ("met3", kit.VIA2_MET3_ENCLOSURE)):
+    _stacked(cell, x, y, "via2", kit.VIA2_SIZE, (("met2", kit.VIA2_MET2_ENCLOSURE), ("met3", kit.VIA2_MET3_ENCLOSURE)))
+
+
+def _stacked(cell, x, y, cut, size, pads):
+    half = size / 2
+    box(cell, cut, x - half, y - half, x + half, y + half)
+    for metal, enclosure in pads:
         pad = half + enclosure
         box(cell, metal, x - pad, y - pad, x + pad, y + pad)
 

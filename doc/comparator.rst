@@ -196,7 +196,7 @@ Both benches take the tail's reference from an ideal current into a diode-connec
      - ``hyst_mv``, ``vos_mv``, ``idd_ua``, ``vds_pair_mv``, and the fast pass's ``hyst_fast_mv`` and ``vos_fast_mv``
    * - ``benches/comparator_delay.sp``
      - A slow ramp finds both thresholds. INP then crosses each at the slope of tap 5 at 300 kHz, 0.533 mV/ns, and of tap 0, 0.754 mV/ns.
-     - ``delay_ns`` at the slope of tap 5, ``delay_tap0_ns`` and ``delay_spread_ns``
+     - ``delay_ns`` at the slope of tap 5, ``delay_tap0_ns``, ``delay_spread_ns``, and each edge's delay at each slope
 
 The delay runs from the input's crossing of the threshold to OUT's mid-swing. The lag that hysteresis adds to an edge, asin(VH / 2A), belongs to the block and is not part of it. ``idd_ua`` is the VDD current with the input 100 mV below VREF. ``vds_pair_mv`` is the input pair's smallest drain-source voltage at the operating points VREF - 40 mV and VREF + 40 mV.
 

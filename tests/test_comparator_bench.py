@@ -300,3 +300,46 @@ def test_swapped_pair_prints_the_span_end(tmp_path, sizes):
     assert not re.search(r"(?im)^(error|warning)\b", log.read_text())
     assert figures["hyst_mv"] == 150
     assert figures["vos_mv"] == 150
+
+
+def delay_figures(copy, netlist):
+    """Run the delay bench at tt without mismatch on this schematic; return the figures of its run log."""
+    need("signoff", "ngspice")
+    (copy / "build/spice").mkdir(parents=True, exist_ok=True)
+    (copy / "build/spice/comparator.spice").write_text(netlist)
+    command = ["signoff", "sim", "-j", "1", "signoff/taps.toml", "comparator_delay", "--schematic", "--corner", "tt",
+               "--samples", "0"]
+    print("running", " ".join(command))
+    done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
+    print(done.stdout)
+    assert re.search(r"(?m)^comparator_delay tt: delay_ns=", done.stdout), done.stdout + done.stderr
+    logs = sorted(copy.glob("build/signoff/*/spec/comparator_delay/tt/run.log"))
+    assert len(logs) == 1, f"the delay bench left {len(logs)} run logs at tt"
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", logs[0].read_text())}
+    names = ["delay_ns", "delay_tap0_ns", "delay_spread_ns", *(f"delay_{edge}_tap{tap}_ns" for tap in (5, 0) for edge in ("rise", "fall"))]
+    for name in names:
+        assert name in figures and math.isfinite(figures[name]), f"{logs[0]} prints no finite {name}"
+    return figures
+
+
+def test_delay_bench_keeps_the_worst_edge(tmp_path, sizes):
+    found = delay_figures(copy_of_project(tmp_path), comparator.spice(sizes))
+    rise5, fall5, rise0, fall0 = (found[f"delay_{edge}_tap{tap}_ns"] for tap in (5, 0) for edge in ("rise", "fall"))
+    print(f"tap 5's slope: rise {rise5:.1f} ns, fall {fall5:.1f} ns; tap 0's slope: rise {rise0:.1f} ns, fall {fall0:.1f} ns")
+
+    # Check the printed figures are the worst edge and the worst spread
+    assert found["delay_ns"] == pytest.approx(max(rise5, fall5), abs=0.01)
+    assert found["delay_tap0_ns"] == pytest.approx(max(rise0, fall0), abs=0.01)
+    assert found["delay_spread_ns"] == pytest.approx(max(abs(rise5 - rise0), abs(fall5 - fall0)), abs=0.01)
+
+    # Expect the slower slope of tap 5 to read later on both edges, so that swapped slopes show
+    assert rise5 > rise0 and fall5 > fall0
+    assert max(rise5, fall5) < 2000
+
+
+def test_delay_bench_without_a_threshold_prints_its_window(tmp_path, sizes):
+    swapped = re.sub(r"(?m)^(XINA\d+ D1 )INP ", r"\1INN ", comparator.spice(sizes))
+    swapped = re.sub(r"(?m)^(XINB\d+ D2 )INN ", r"\1INP ", swapped)
+    found = delay_figures(copy_of_project(tmp_path), swapped)
+    print(f"swapped pair: delay_ns {found['delay_ns']:g}, delay_spread_ns {found['delay_spread_ns']:g}")
+    assert found["delay_ns"] == found["delay_tap0_ns"] == found["delay_spread_ns"] == 2000
