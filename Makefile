@@ -7,7 +7,7 @@ CELLS = interp10 comparator
 GDS = $(CELLS:%=build/gds/%.gds)
 SPICE = $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all install gds spice signoff test clean distclean
+.PHONY: all install gds spice signoff check-rules test clean distclean
 
 all: install gds spice signoff
 
@@ -32,9 +32,16 @@ build/gds/%.gds: design/%.toml $(SOURCES) | .venv/.installed
 build/spice/%.spice: design/%.toml $(SOURCES) | .venv/.installed
 	$(PYTHON) -m concord_taps.cells.$* --spice $@
 
+# interp10 places the comparator drawn from its own sizes
+build/gds/interp10.gds: design/comparator.toml
+
 # Sign-off and tests
 signoff: gds spice
 	signoff run signoff/taps.toml
+
+# Own layout rules
+check-rules: $(GDS)
+	$(PYTHON) -m concord_taps.rules.guard_ring --island interp10 $(GDS)
 
 test: install
 	$(PYTHON) -m pytest -v

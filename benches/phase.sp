@@ -1,16 +1,22 @@
 * Tap phase of interp10 from two operating points
 
-* The strings draw nothing from VDD; the source is here for the comparator bank that joins the block
-* later, and it makes the deck follow each corner's supply.
+* Tail reference, one unit of a tail's size fed from an ideal source until the bias joins the block
+.param iref = 1.25u
+Iref 0 VBN {iref}
 .param vref = 0.9
 .param amp = 0.4
-Vdd vdd 0 {vdd}
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vref VREF 0 {vref}
 Vsin SIN 0 {vref + amp}
 Vcos COS 0 {vref}
 Vsinb SINB 0 {vref - amp}
 Vsub VSUB 0 0
 
-Xdut SIN COS SINB VSUB TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 TC9 interp10
+Xref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=4.0
+
+Xdut VDD VSS VSUB VREF VBN SIN COS SINB QS0 QS1 QS2 QS3 QS4 QS5 QS6 QS7 QS8 QS9 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9
++ TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 TC9 interp10
 
 .control
 * Weigh each tap by sine, with SIN at VREF + A and COS at VREF

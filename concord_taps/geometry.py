@@ -43,6 +43,11 @@ def via2(cell, x, y):
     _stacked(cell, x, y, "via2", kit.VIA2_SIZE, (("met2", kit.VIA2_MET2_ENCLOSURE), ("met3", kit.VIA2_MET3_ENCLOSURE)))
 
 
+def via3(cell, x, y):
+    """A via from metal 3 to metal 4 at (x, y) with its pads."""
+    _stacked(cell, x, y, "via3", kit.VIA3_SIZE, (("met3", kit.VIA3_MET3_ENCLOSURE), ("met4", kit.VIA3_MET4_ENCLOSURE)))
+
+
 def _stacked(cell, x, y, cut, size, pads):
     half = size / 2
     box(cell, cut, x - half, y - half, x + half, y + half)

@@ -34,6 +34,7 @@ def model_folder():
 
 # GDS layer and datatype, by the names of the kit's layer table
 LAYERS = {
+    "dnwell": (64, 18),
     "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
@@ -55,6 +56,10 @@ LAYERS = {
     "met3": (70, 20),
     "met3.label": (70, 5),
     "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
     "npc": (95, 20),
     "rpm": (86, 20),
 }
@@ -84,8 +89,22 @@ VIA2_SIZE = 0.2                 # via2.1a
 VIA2_MET2_ENCLOSURE = 0.085     # via2.4a, on two adjacent edges
 VIA2_MET3_ENCLOSURE = 0.065     # via2.5
 MET3_SPACE = 0.3                # m3.2
+MET3_WIDTH = 0.3                # m3.1
+VIA3_SIZE = 0.2                 # via3.1
+VIA3_SPACE = 0.2                # via3.2
+VIA3_MET3_ENCLOSURE = 0.09      # via3.5, on two adjacent edges
+VIA3_MET4_ENCLOSURE = 0.065     # m4.3
+MET4_WIDTH = 0.3                # m4.1
+MET4_SPACE = 0.3                # m4.2
 NWELL_SPACE = 1.27              # nwell.2a
 DIFF_NWELL_SPACE = 0.34         # difftap.9, n+ diffusion outside a well
+TAP_NWELL_SPACE = 0.13          # difftap.11, p+ tap outside a well
+LI_SPACE = 0.17                 # li.3
+DNWELL_WIDTH = 3.0              # dnwell.2
+DNWELL_SPACE = 6.3              # dnwell.3
+NWELL_DNWELL_OVERLAP = 0.4      # nwell.5, n-well over the deep n-well's edge, outside it
+DNWELL_HOLE_ENCLOSURE = 1.03    # nwell.6, the n-well's hole inside the deep n-well's edge
+DNWELL_NWELL_SPACE = 4.5        # nwell.7, to an n-well of another net
 IMPLANT_SPACE = 0.38            # nsd.2 and psd.2
 RPM_SPACE = 0.84                # rpm.2
 RES_LENGTH_MIN = 0.5            # lmin of the kit's res_high_po_0p69 device generator

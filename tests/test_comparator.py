@@ -119,11 +119,17 @@ def test_every_port_is_labelled_on_metal(tmp_path):
 
     # Gather the labels of each metal in the top cell
     texts = {}
-    for metal in ("met1", "met2", "met3"):
+    for metal in ("met1", "met2", "met3", "met4"):
         label = layout.find_layer(*kit.LAYERS[f"{metal}.label"])
         if label is not None:
             texts |= {shape.text_string: (metal, shape.text_dpos) for shape in top.shapes(label).each() if shape.is_text()}
     assert sorted(texts) == sorted(PORTS)
+
+    # Check that every port is a metal 4 stub that ends on the top edge (INP and VDD) or the bottom edge
+    for name, (metal, where) in texts.items():
+        assert metal == "met4", f"{name} is labelled on {metal}"
+        edge = box.top if name in ("INP", "VDD") else box.bottom
+        assert abs(where.y - edge) <= 1.0, f"{name} is labelled {abs(where.y - edge):.2f} um from its edge"
 
     # Check that each label sits on its metal in the flattened layout
     for name, (metal, where) in texts.items():

@@ -1,14 +1,18 @@
 """interp10 layout and netlist"""
 
+import shutil
+import subprocess
+
 import klayout.db as db
 import pytest
 
 from concord_taps import kit
-from concord_taps.cells import interp10
+from concord_taps.cells import comparator, interp10
 
 from conftest import CASES, ROOT, need, run_python
 
-PORTS = ["SIN", "COS", "SINB", "VSUB", *(f"TS{k}" for k in range(1, 10)), *(f"TC{k}" for k in range(1, 10))]
+PORTS = ["VDD", "VSS", "VSUB", "VREF", "VBN", "SIN", "COS", "SINB", *(f"QS{k}" for k in range(10)), *(f"QC{k}" for k in range(10)),
+         *(f"TS{k}" for k in range(1, 10)), *(f"TC{k}" for k in range(1, 10))]
 
 
 @pytest.mark.parametrize("case, words", [
@@ -46,15 +50,19 @@ def test_each_view_alone_refuses_devices_too_long_to_draw(tmp_path):
 
 
 def test_figures_command(tmp_path):
-    done = run_python("-m", "concord_taps.cells.interp10", "--figures")
+    need("magic")
+    done = run_python("-m", "concord_taps.cells.interp10", "--figures", "--run", str(tmp_path / "run"))
     print(done.stdout)
-    assert done.returncode == 0
+    assert done.returncode == 0, done.stderr
     assert "long_segment as drawn, 20 % longer" in done.stdout
 
     # Check that the figures place the rows as the layout does
     sizes = interp10.read_sizes(ROOT / "design/interp10.toml")
-    spacing = -interp10.row_places(interp10.build_strings(sizes))["C"].disp.y
+    _, rows = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), tmp_path / "again")
+    spacing = kit.snap(rows["S"] - rows["C"])
     assert spacing > 0 and f"rows {spacing:g} um apart" in done.stdout
+    shutil.rmtree(tmp_path / "run")
+    shutil.rmtree(tmp_path / "again")
 
     # Check that a bad sizes file stops the figures too, and that they write nothing
     missing = run_python("-m", "concord_taps.cells.interp10", "--figures", "--sizes", str(CASES / "missing_interp10.toml"))
@@ -69,7 +77,8 @@ def test_netlist_ports_and_devices():
     text = interp10.spice(interp10.read_sizes(ROOT / "design/interp10.toml"))
     header = next(line for line in text.split("\n") if line.startswith(".subckt"))
     assert header.split()[2:] == PORTS
-    assert sum(line.startswith("X") for line in text.split("\n")) == 2 * (2 * 10 + 2)
+    assert sum(line.startswith("XR") for line in text.split("\n")) == 2 * (2 * 10 + 2)
+    assert sum(line.startswith("XQ") and line.split()[-1] == "comparator" for line in text.split("\n")) == 20
     assert " m=" not in text.lower()
 
 
@@ -83,18 +92,57 @@ def test_every_port_is_labelled_on_metal(tmp_path):
     top = layout.top_cell()
     assert top.name == "interp10"
 
-    # Check that rows S and C sit where the figures place them
-    places = interp10.row_places(interp10.build_strings(interp10.read_sizes(ROOT / "design/interp10.toml")))
-    found = sorted((instance.dcplx_trans.disp.y, instance.dcplx_trans.is_mirror()) for instance in top.each_inst())
-    assert found == sorted((places[name].disp.y, places[name].is_mirror()) for name in "SC")
-    label = layout.find_layer(*kit.LAYERS["met1.label"])
-    metal = layout.find_layer(*kit.LAYERS["met1"])
-    texts = {shape.text_string: shape.text_dpos for shape in top.shapes(label).each() if shape.is_text()}
-    assert sorted(texts) == sorted(PORTS)
+    # Check that rows S and C sit where the figures place them, S mirrored so that its taps face the island
+    sizes = interp10.read_sizes(ROOT / "design/interp10.toml")
+    _, rows = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), tmp_path / "again")
+    strings = [instance for instance in top.each_inst() if instance.cell.name.startswith("concord_string_")]
+    found = sorted((instance.dcplx_trans.disp.y, instance.dcplx_trans.is_mirror()) for instance in strings)
+    assert found == sorted([(rows["C"], False), (rows["S"], True)])
+    assert sum(instance.cell.name == "comparator" for instance in top.each_inst()) == 20
 
-    # Check that each label sits on metal 1 of the flattened layout
-    region = db.Region(top.begin_shapes_rec(metal))
-    for name, where in texts.items():
+    # Check that each port is labelled once, on the metal of its label's layer
+    texts = {}
+    for metal in ("met1", "met2", "met3", "met4"):
+        label = layout.find_layer(*kit.LAYERS[f"{metal}.label"])
+        if label is None:
+            continue
+        for shape in top.shapes(label).each():
+            if shape.is_text():
+                assert shape.text_string not in texts, f"{shape.text_string} is labelled twice"
+                texts[shape.text_string] = (metal, shape.text_dpos)
+    assert sorted(texts) == sorted(PORTS)
+    for name, (metal, where) in texts.items():
+        region = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.LAYERS[metal])))
         spot = db.Box(int(round(where.x / layout.dbu)) - 1, int(round(where.y / layout.dbu)) - 1,
                       int(round(where.x / layout.dbu)) + 1, int(round(where.y / layout.dbu)) + 1)
-        assert not (db.Region(spot) & region).is_empty(), f"{name} is not on metal 1"
+        assert not (db.Region(spot) & region).is_empty(), f"{name} is not on {metal}"
+
+
+def test_island_pwell_is_its_own_net(tmp_path):
+    need("magic", "signoff")
+    for name in ("signoff", "design"):
+        shutil.copytree(ROOT / name, tmp_path / name)
+    (tmp_path / "build/spice").mkdir(parents=True)
+    for cell in ("interp10", "comparator"):
+        done = run_python("-m", f"concord_taps.cells.{cell}", "--gds", str(tmp_path / f"build/gds/{cell}.gds"),
+                          "--spice", str(tmp_path / f"build/spice/{cell}.spice"), "--run", str(tmp_path / f"build/run/{cell}"),
+                          *(["--sizes", str(ROOT / "design/interp10.toml"), "--comparator", str(ROOT / "design/comparator.toml")]
+                            if cell == "interp10" else ["--sizes", str(ROOT / "design/comparator.toml")]))
+        assert done.returncode == 0, done.stderr
+
+    # Extract the block and gather the body net of each kind of device
+    print("extracting interp10 with signoff")
+    done = subprocess.run(["signoff", "extract", "signoff/taps.toml", "interp10"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    bodies = {}
+    for line in (tmp_path / "build/extracted/interp10.spice").read_text().split("\n"):
+        words = line.split()
+        model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+        if words and words[0].startswith("X") and model is not None:
+            bodies.setdefault(words[model], set()).add(words[model - 1])
+    print("bodies:", bodies)
+
+    # Check that the nfets sit in the island's p-well, tied to VSS, apart from the substrate under the strings
+    assert bodies["sky130_fd_pr__nfet_01v8"] == {"VSS"}
+    assert bodies["sky130_fd_pr__pfet_01v8"] == {"VDD"}
+    assert bodies["sky130_fd_pr__res_high_po_0p69"] == {"VSUB"}

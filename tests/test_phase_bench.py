@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from concord_taps import kit
-from concord_taps.cells import interp10
+from concord_taps.cells import comparator, interp10
 from concord_taps.model import strings
 
 from conftest import ROOT, need
@@ -20,6 +20,7 @@ def phase_runs(copy, netlist, *options):
     need("signoff", "ngspice")
     (copy / "build/spice").mkdir(parents=True, exist_ok=True)
     (copy / "build/spice/interp10.spice").write_text(netlist)
+    (copy / "build/spice/comparator.spice").write_text(comparator_netlist())
     command = ["signoff", "sim", "signoff/taps.toml", "phase", "--schematic", "--corner", "tt", *options]
     print("running", " ".join(command))
     done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
@@ -32,6 +33,10 @@ def phase_runs(copy, netlist, *options):
         found[log.parent.name] = [float(value) for value in values]
     assert found, "the bench left no run log"
     return found
+
+
+def comparator_netlist():
+    return comparator.spice(comparator.read_sizes(ROOT / "design/comparator.toml"))
 
 
 def phase_run(copy, netlist):
@@ -152,16 +157,22 @@ def test_string_resistance_against_ngspice(tmp_path, sized):
     need("ngspice")
     sizes, rows = sized
     (tmp_path / "interp10.spice").write_text(interp10.spice(sizes))
+    (tmp_path / "comparator.spice").write_text(comparator_netlist())
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
     ports = " ".join(interp10.ports(sizes))
     (tmp_path / "resistance.sp").write_text(f"""* Resistance of string S from SIN to COS
 .lib {library} tt
 .include interp10.spice
+.include comparator.spice
 .temp 27
 Vsin SIN 0 1
 Vcos COS 0 0
 Vsub VSUB 0 0
+Vdd VDD 0 1.8
+Vss VSS 0 0
+Vref VREF 0 0.9
+Vbn VBN 0 0
 Xdut {ports} interp10
 .control
 op

@@ -150,6 +150,10 @@ RISER_PITCH = 0.7
 RISER_STEP = 0.05
 RISERS_BESIDE = 3       # VDD, VSS and VSUB pass the inverters, beside I1's input
 TRACK_CLEARANCE = 0.3   # from a tap ring's inner edge to where a track may be lengthened
+STUB = 0.4             # metal 4 port stubs, all vertical
+STUB_PITCH = 0.8
+STUB_LENGTH_MIN = 0.8   # keeps a stub's metal 4 above m4.4a's least area
+PORT_PAD = (kit.VIA3_SIZE + 2 * kit.VIA3_MET3_ENCLOSURE, 0.7)   # metal 3 under a port's via3, sized for m3.6
 LANDING = kit.VIA2_SIZE / 2 + kit.VIA2_MET2_ENCLOSURE
 PAD = kit.VIA_SIZE / 2 + kit.VIA_MET1_ENCLOSURE
 
@@ -278,8 +282,11 @@ class Inverters:
         geometry.box(top, "nwell", left - grow, y + self.well_bottom, right + grow, ntap[1] + grow)
         out = (x + self.pitch + self.bracket[0], y + self.nfet_strips[1].bottom,
                x + self.pitch + self.bracket[1], y + self.pfet_strips[1].top)
+        drain = self.nfet_strips[1]
+        out_strip = (x + self.pitch + drain.left, y + drain.bottom, x + self.pitch + self.bracket[1], y + drain.top)
         return {"X": (kit.snap(x + self.via_x), stub), "VSS": (left, rail[0], right, rail[1]), "VSUB": (left, ptap[0], right, ptap[1]),
-                "VDD": (left, ntap[0], right, ntap[1]), "OUT": tuple(kit.snap(value) for value in out)}
+                "VDD": (left, ntap[0], right, ntap[1]), "OUT": tuple(kit.snap(value) for value in out),
+                "OUT_STRIP": tuple(kit.snap(value) for value in out_strip)}
 
 
 class Risers:
@@ -305,6 +312,35 @@ class Risers:
                     self._draw(net, x, bottom, upper, landings)
                     return x
         raise DesignError(f"the comparator's {net} finds no room for its metal 3 riser between x = {low:.2f} and {high:.2f} um")
+
+    def port(self, net, landing, end, stubs, bounds):
+        """Draw a via stack from one landing up to metal 4 and a metal 4 stub from it to the cell's edge at y = end; return the stub's box.
+
+        The metal 3 pad under the via stack stays within bounds, the cell's lowest and highest y, so that the stubs keep the cell's outline.
+        """
+        kind, (low, high), y, box = landing
+        half = PORT_PAD[1] / 2
+        start = kit.snap((low + high) / 2)
+        for step in range(int((high - low) / RISER_STEP) + 2):
+            for x in (start - step * RISER_STEP, start + step * RISER_STEP):
+                x = kit.snap(x)
+                clear = all(abs(x - other) >= STUB_PITCH for other in stubs)
+                if low - 1e-9 <= x <= high + 1e-9 and clear and self._free(x, y - half, y + half):
+                    self.placed.append((x, y - half, y + half))
+                    if kind == "track":
+                        geometry.box(self.top, "met2", min(box[0], x - LANDING), box[1], max(box[2], x + LANDING), box[3])
+                    elif kind == "strip":
+                        geometry.via(self.top, x, y)
+                    geometry.via2(self.top, x, y)
+                    geometry.box(self.top, "met3", x - PORT_PAD[0] / 2, max(y - half, bounds[0]), x + PORT_PAD[0] / 2, min(y + half, bounds[1]))
+                    geometry.via3(self.top, x, y)
+                    inner = y - STUB_LENGTH_MIN if end > y else y + STUB_LENGTH_MIN
+                    reach = (min(end, inner, y - STUB / 2), max(end, inner, y + STUB / 2))
+                    stubs.append(x)
+                    stub = (kit.snap(x - STUB / 2), kit.snap(reach[0]), kit.snap(x + STUB / 2), kit.snap(reach[1]))
+                    geometry.box(self.top, "met4", *stub)
+                    return stub
+        raise DesignError(f"the comparator's {net} finds no room for its port's via stack between x = {low:.2f} and {high:.2f} um")
 
     def _free(self, x, bottom, upper):
         margin = kit.MET3_SPACE
@@ -455,13 +491,20 @@ def layout(sizes, run_folder):
     for (low, high), level in (((vss_left, vss_right), ground_vss), ((vsub_left, vsub_right), ground_vsub)):
         geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
 
-    # Label every port on metal in the top cell
-    labels = {"INP": ("met2", ports["input_pair"]["GA"]), "INN": ("met2", ports["input_pair"]["GB"]),
-              "VBN": ("met2", ports["tail"]["G"]), "VDD": ("met1", ports["load_cross"]["BODY"]),
-              "VSS": ("met2", ports["tail"]["S"]), "OUT": ("met1", inverter_nodes["OUT"]),
-              "VSUB": ("met1", ports["tail"]["BODY"])}
-    for text, (metal, box) in labels.items():
-        geometry.label(top, metal, text, *box)
+    # Bring every port to a metal 4 stub on the cell's top or bottom edge, INP and VDD up and the rest down
+    outline = top.dbbox()
+    stubs = []
+    landings = {"INP": ("up", track("input_pair", "GA")), "VDD": ("up", ring("load_cross", "top")),
+                "INN": ("down", track("input_pair", "GB")), "VBN": ("down", track("tail", "G")),
+                "VSS": ("down", track("tail", "S")), "VSUB": ("down", ring("tail", "bottom")),
+                "OUT": ("down", _strip(*inverter_nodes["OUT_STRIP"]))}
+    for text, (side, landing) in landings.items():
+        end = outline.top if side == "up" else outline.bottom
+        stub = risers.port(text, landing, end, stubs, (outline.bottom, outline.top))
+
+        # Label the port on the stub's last micrometre at the edge
+        edge = (stub[1], stub[1] + 1.0) if side == "down" else (stub[3] - 1.0, stub[3])
+        geometry.label(top, "met4", text, stub[0], edge[0], stub[2], edge[1])
     return target
 
 
