@@ -2,7 +2,7 @@
 
 concord-taps is a Python library of SKY130 layout primitives and of the analog blocks built from them. Every cell gives two views from the same sizes, a GDS layout and a SPICE schematic netlist. The netlist is written without reading the layout, so LVS compares two independent descriptions.
 
-The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). As built now, interp10 holds two ratioed strings of res_high_po_0p69 resistors. String S runs from SIN to COS and string C runs from COS to SINB, and their inner taps carry copies of the quadrature inputs shifted in steps of 9 degrees. The comparator with hysteresis that marks each tap's zero crossings is built and signed off as a cell of its own, and its user guide is `doc/comparator.rst`. Twenty comparators, their bias, the deep n-well island and the guard ring join interp10 in later steps of the plan ("concord-taps architecture", section "Order of work").
+The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). Two ratioed strings of res_high_po_0p69 resistors shift the quadrature inputs. String S runs from SIN to COS and string C runs from COS to SINB, and their taps carry copies of the inputs shifted in steps of 9 degrees. Twenty comparators with hysteresis, one on each tap, mark the zero crossings against VREF. The comparators sit in one deep n-well island, and a p+ guard ring surrounds the island and both strings. The comparator is also signed off as a cell of its own, and its user guide is `doc/comparator.rst`. The bias of the comparator bank joins interp10 in the next step of the plan ("concord-taps architecture", section "Order of work"). Until then the tails take their gate voltage from the port VBN.
 
 ## What you need
 
@@ -37,7 +37,7 @@ On a fresh machine, two commands do all the set-up:
     make
     make test
 
-`make` installs the Python dependencies, builds every GDS into `build/gds/` and every schematic netlist into `build/spice/` from source, and runs `signoff run signoff/taps.toml`. `make test` runs the tests.
+`make` installs the Python dependencies, builds every GDS into `build/gds/` and every schematic netlist into `build/spice/` from source, and runs `signoff run signoff/taps.toml`. `make test` runs the tests, and `make check-rules` runs the project's own layout rules on every built GDS.
 
 The last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`. A whole sign-off run takes minutes.
 
@@ -51,7 +51,8 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `concord_taps/magic.py` | the Tcl writer for Magic's device generators, which runs Magic in batch in a run folder of its own and returns each device's GDS and terminal boxes |
 | `concord_taps/views.py` | reading a sizes file and writing a view without leaving half a file |
 | `concord_taps/model/` | the hand model of the strings |
-| `concord_taps/primitives/` | one primitive in each file: `resistor_string.py`, `cc_pair.py` and `mirror.py` |
+| `concord_taps/primitives/` | one primitive in each file: `resistor_string.py`, `cc_pair.py`, `mirror.py`, `guard_ring.py` and `dnw_island.py` |
+| `concord_taps/rules/` | the project's own layout rules, run by `make check-rules` |
 | `concord_taps/cells/` | one cell in each file: `interp10.py` and `comparator.py` |
 | `design/` | the chosen sizes of every cell, in TOML |
 | `benches/` | ngspice decks of the specification |
@@ -69,7 +70,7 @@ Each cell has one sizes file in `design/`, named after the cell, and both of its
     python -m concord_taps.cells.interp10 --gds build/gds/interp10.gds --run build/run/interp10
     python -m concord_taps.cells.interp10 --spice build/spice/interp10.spice
 
-The comparator's module, `concord_taps.cells.comparator`, takes the same options and reads `design/comparator.toml`.
+The comparator's module, `concord_taps.cells.comparator`, takes the same options and reads `design/comparator.toml`. The layout of interp10 draws its comparators from that file too, which `--comparator` can change.
 
 Magic draws the devices in the run folder that `--run` names, so give each worker its own. `make gds` and `make spice` run the same commands, and rebuild only when the sizes or the sources have changed. A sizes file that is missing or wrong stops the build with a clear error, and nothing is written.
 
@@ -106,13 +107,40 @@ The hand model in `concord_taps.model.strings` recomputes the ratios from the ph
 
 Magic's generator draws every finger as its own device, so each finger is one card in the netlist and no card carries m= or nf. Each dummy has all its terminals on the body net. Input that can't be drawn stops with a clear error before anything is drawn, such as an odd finger count, a width or length below the kit's minimum or off the 10 nm step, an unknown device, a ratio that is not a positive whole number, or a kit other than sky130.
 
+## The guard ring and the island
+
+`concord_taps.primitives.guard_ring.GuardRing` draws a closed ring of p+ tap around a box, at a clearance that you give, with contacts, local interconnect and metal 1 over its whole length. `concord_taps.primitives.dnw_island.DeepNwellIsland` draws a deep n-well under a box that it leaves free for your devices. Around that box it draws a p+ ring that taps the island's isolated p-well, and an n-well ring with an n+ tap over the deep n-well's edge. Both draw into a cell that you give and return the metal of their rings, so you can wire to them.
+
+    from concord_taps.primitives.dnw_island import DeepNwellIsland
+    from concord_taps.primitives.guard_ring import GuardRing
+
+    island = DeepNwellIsland((0, 0, 40, 30), well_net="VDD", body_net="VSS")
+    island.draw(cell)
+    GuardRing(island.outer, 2.0, "VSUB").draw(cell)
+
+Each keeps the kit's rules that it names, such as nwell.5, nwell.6 and nwell.2a for the island. A box of no size, a negative clearance, a ring too narrow for its contacts, two nets of one name or a kit other than sky130 stops with a clear error.
+
+The project's own rule, `python -m concord_taps.rules.guard_ring`, checks that every deep n-well of a GDS is enclosed by a closed ring of p+ tap with contacts and metal over its whole length, at least 2 um from the deep n-well's edge. A cell that you name with `--island` must hold a deep n-well. The rule prints each violation with its place in um and exits non-zero. `make check-rules` runs it on every built GDS, with interp10 named as an island.
+
 ## Ports of interp10
 
-Every port is labelled on metal 1 in the top cell.
+Every port is labelled on metal in the top cell.
 
 | Port | Direction | Description |
 |---|---|---|
-| SIN, COS, SINB | inputs | quadrature inputs, 0.9 V plus or minus 0.4 V. SINB is SIN inverted about the centre. |
-| VSUB | substrate | substrate under the strings |
+| VDD | supply | 1.8 V supply of the comparators, and the island's n-well ring |
+| VSS | ground | ground of the comparators, tapped only inside the island |
+| VSUB | ground | substrate, tapped by the guard ring and under the strings |
+| VREF | input | 0.9 V reference of every comparator |
+| VBN | input | gate voltage of the comparators' tails. It is temporary and goes when the bias joins the block. |
+| SIN, COS, SINB | inputs | quadrature inputs, 0.9 V plus or minus 0.4 V. SINB is SIN inverted about VREF. |
+| QS0 to QS9 | outputs | comparators on taps 0 to 9 of string S, high while the tap is above VREF |
+| QC0 to QC9 | outputs | comparators on taps 0 to 9 of string C |
 | TS1 to TS9 | taps | inner taps of string S, from SIN towards COS |
 | TC1 to TC9 | taps | inner taps of string C, from COS towards SINB |
+
+Tap 0 of string S is SIN and tap 0 of string C is COS. VSS and VSUB stay apart inside the block, so the substrate current of logic beside it does not flow in the comparators' ground. The benches feed VBN from one unit of a tail's size carrying 1.25 uA, so each tail carries 5 uA.
+
+## The layout of interp10
+
+String S lies above the island and string C below it, both inside the guard ring. In the island, QS0 to QS9 stand in the upper row and QC0 to QC9 in the lower row, mirrored, so that both rows turn their tails to the channel between them. The channel carries VSS, VBN and VREF in metal 3, and each comparator's outputs end there in metal 4, where they are labelled. Each comparator brings its ports to its top or bottom edge on metal 4, and the taps reach their comparators through metal 3 tracks between each string and the island. COS runs from string S to string C in metal 4 to the left of the island.
