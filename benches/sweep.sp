@@ -20,6 +20,12 @@ Vref VREF 0 {vref}
 .param max_step_us = 2
 .csparam max_step = {max_step_us * 1e-6}
 
+* Start with every output low
+* The ramp starts 150 mV below VREF, where every comparator is low. Without the hint the operating point
+* of the extracted block fails on some mismatch samples, because each comparator holds two stable states.
+.nodeset v(QS0)=0 v(QS1)=0 v(QS2)=0 v(QS3)=0 v(QS4)=0 v(QS5)=0 v(QS6)=0 v(QS7)=0 v(QS8)=0 v(QS9)=0
++ v(QC0)=0 v(QC1)=0 v(QC2)=0 v(QC3)=0 v(QC4)=0 v(QC5)=0 v(QC6)=0 v(QC7)=0 v(QC8)=0 v(QC9)=0
+
 * Ramp span, windows and slopes, in volts from VREF and in V/s
 .param span = 0.15 near = 0.04 window = 6m
 .param fast_slope = 20e3 fine_slope = 1e3 slow_slope = 50

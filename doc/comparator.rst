@@ -175,7 +175,7 @@ Magic's generators draw every finger, and klayout.db places the primitives in fi
    * - E
      - the tail
 
-Horizontal wires run on metal 2 in the channels between the bands, and vertical wires on metal 3. INP, INN, VBN and VSS are labelled on the primitives' metal 2 tracks, and VDD, VSUB and OUT on metal 1. The block reaches them from above on metal 3.
+Horizontal wires run on metal 2 in the channels between the bands, and vertical wires on metal 3. Each port rises to a short metal 4 stub that ends on the cell's edge and carries the port's label. INP and VDD end on the top edge, and INN, VBN, VSS, VSUB and OUT on the bottom edge, so interp10 joins each comparator to its buses at the edges without reaching into the cell.
 
 With the committed sizes the cell is 33.54 um wide and 71.72 um high, as the layout test prints (``tests/test_comparator.py::test_every_port_is_labelled_on_metal``). It does not fit the floorplan's 30 um by 35 um. It is 3.54 um too wide and 36.72 um too tall, and its 2,405.5 um2, the figure ``comparator.area_um2`` of the sign-off run, are 2.3 times the budget's 1,050 um2. The tail and both loads are each wider than 30 um on their own, because every finger stands on its own diffusion and each primitive has its own ring of taps. The loads are 8 um and 11 um wide, which holds the hysteresis over mismatch within its row, and they make most of the height. The sizing step trades the area against the rows.
 

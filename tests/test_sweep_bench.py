@@ -182,8 +182,11 @@ def stand_in_block():
         if glitch:
             rise = f"({x} > {up} && {x} < {glitch[0]}) || {x} > {glitch[1]}"
             fall = f"{x} > {down} || ({x} < {down - (glitch[0] - up)} && {x} > {down - (glitch[1] - up)})"
+
+        # Drive the output through 1 ohm, because KLU places the bench's .nodeset only on a node with a conductance
         cards += [f"RF{name} {tap} F{name} 1meg", f"CF{name} F{name} VSS {DELAY / 1e6:g}",
-                  f"B{name} {name.upper()} VSS V = v(VDD) * (v(SIN) > v(DIR) ? ({rise}) : ({fall}))"]
+                  f"B{name} D{name} VSS V = v(VDD) * (v(SIN) > v(DIR) ? ({rise}) : ({fall}))",
+                  f"RD{name} D{name} {name.upper()} 1"]
     return "\n".join([*cards, ".ends interp10", ""])
 
 
