@@ -10,6 +10,7 @@ RUN_BUDGET = 110
 SIMULATION_BUDGET = 90
 DECK = "run.sp"
 LOG = "run.log"
+COMMAND = "command.log"
 SIMULATION = "spec"
 FAULTS = "faults"
 
@@ -123,6 +124,15 @@ def group_rows(folder, checks, indent=0):
             raise MeasureError(f"{below}: the fault folders ({', '.join(sorted(planted)) or 'none'}) are not "
                                f"the report's faults ({', '.join(sorted(map(str, judged))) or 'none'})")
         for fault in sorted(planted):
+
+            # Time a fault judged by its own command from that command's log alone
+            if not (below / fault / "run").exists() and (below / fault / f"{COMMAND}.cmd").is_file():
+                fault_row = Row(fault, judged[fault], indent=indent + 1)
+                fault_row.core = rebuild_seconds(below / fault)
+                rows.append(fault_row)
+                row.core += fault_row.core
+                continue
+
             _, fault_checks = read_checks(below / fault / "run")
             nested = group_rows(below / fault / "run", fault_checks)
             fault_row = Row(fault, judged[fault], indent=indent + 1)

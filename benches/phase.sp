@@ -15,6 +15,10 @@ Vsub VSUB 0 0
 
 Xref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=4.0
 
+* Solver
+* KLU halves the time of each operating point of the extracted block, which takes the gmin steps.
+.option klu
+
 Xdut VDD VSS VSUB VREF VBN SIN COS SINB QS0 QS1 QS2 QS3 QS4 QS5 QS6 QS7 QS8 QS9 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9
 + TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 TC9 interp10
 

@@ -276,9 +276,11 @@ The figures below come from the sign-off run of ``.ci/run`` on the extracted net
      - 1.21
      - 16.2 to 21.8
 
-The offset row takes \|mean\| + 3 sigma, 3.74 mV against its limit of 6 mV. The hysteresis stays within 15 mV to 35 mV at every corner and in every sample at ss_hot and ff_cold, so the rows ``comparator_hysteresis``, ``comparator_offset`` and ``comparator_hysteresis_mismatch`` are met. Of the stretch rows, the delay is met and the delay spread is not.
+The hysteresis stays within 15 mV to 35 mV at every corner and in every sample at ss_hot and ff_cold, so the rows ``comparator_hysteresis`` and ``comparator_hysteresis_mismatch`` are met. Of the stretch rows, the delay is met and the delay spread is not.
 
-The fault half_input_cell draws input device A at half width in the layout only. In the same run it moved the offset to a mean of 42.8 mV, so ``comparator_offset`` failed on it as it must. On the schematic at tt without mismatch the same fault gives 41.3 mV against the hand figure n kT/q ln 2 of 31.9 mV (``tests/test_comparator_bench.py::test_half_input_cell``).
+The offset figures at tt come from the sign-off run of step 2 of the plan, when the cell still had its own row ``comparator_offset``. It took \|mean\| + 3 sigma, 3.74 mV against its limit of 6 mV. Since step 3 the twenty offset rows of interp10 judge every comparator in its place in the extracted block, with its tap and its neighbours, so the cell's own row and its fault half_input_cell were taken out. This saves 80 runs of the cell's sweep in each CI run, which the block's sweep needs within the plan's budget.
+
+The fault half_input_cell drew input device A at half width in the layout only. In the run of step 2 it moved the offset to a mean of 42.8 mV, so ``comparator_offset`` failed on it as it had to. The block's fault half_input now draws the same change in comparator QS5. On the schematic at tt without mismatch the change gives 41.3 mV against the hand figure n kT/q ln 2 of 31.9 mV, which ``tests/test_comparator_bench.py::test_half_input_cell`` still checks.
 
 Crossings study
 ---------------

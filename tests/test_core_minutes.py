@@ -87,6 +87,39 @@ def test_faults_add_their_runs_rebuilds_and_groups(tmp_path):
     assert "(lvs)" in result.stdout
 
 
+def write_step(folder, step, seconds):
+    """Write a step's command line at START and its log seconds later."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = folder / f"{step}.log.cmd"
+    command.write_text("cd copy && true\n")
+    os.utime(command, ns=(START, START))
+    log = folder / f"{step}.log"
+    log.write_text("")
+    os.utime(log, ns=(START + round(seconds * 1e9),) * 2)
+
+
+def test_fault_judged_by_its_command(tmp_path):
+    print("one fault judged by its own command, without a run folder")
+    folder = tmp_path / "taps"
+    write_report(folder, {"faults": ("pass", 20.0, ["missing_guard_ring"])})
+    for step, seconds in (("patch", 1.0), ("build", 2.0), ("command", 3.0)):
+        write_step(folder / "faults/missing_guard_ring", step, seconds)
+    result = measure(folder)
+    assert result.returncode == 0
+    assert core_minutes(result.stdout, "missing_guard_ring") == (0.1, 0.0)
+    assert core_minutes(result.stdout, "faults") == (0.1, 0.0)
+
+
+def test_fault_without_run_or_command_fails(tmp_path):
+    print("a fault folder with its rebuild alone")
+    folder = tmp_path / "taps"
+    write_report(folder, {"faults": ("pass", 20.0, ["missing_guard_ring"])})
+    write_step(folder / "faults/missing_guard_ring", "build", 2.0)
+    result = measure(folder)
+    assert result.returncode != 0
+    assert "missing_guard_ring/run: no such folder" in result.stderr
+
+
 def test_log_as_old_as_its_deck_counts_zero(tmp_path):
     print("a log as old as its deck")
     folder = tmp_path / "taps"
