@@ -5,7 +5,7 @@ import math
 import pytest
 
 from concord_taps import kit
-from concord_taps.cells import interp10
+from concord_taps.cells import comparator, interp10
 from concord_taps.model import strings
 from concord_taps.primitives.resistor_string import ResistorString
 
@@ -106,10 +106,13 @@ def test_long_segment_size(sized):
     assert 1.0 < drawn[1] < full[1]
 
 
-def test_gradients_cancel_in_the_chosen_order(sized):
+def test_gradients_cancel_in_the_chosen_order(sized, tmp_path):
     sizes, rows = sized
-    places = interp10.row_places(rows)
-    placed = strings.placed_devices({name: (row, places[name].disp.y) for name, row in rows.items()})
+
+    # Take each row's y from the block's layout
+    _, heights = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), tmp_path / "run")
+    print(f"rows at y = {heights['S']:g} um and {heights['C']:g} um")
+    placed = strings.placed_devices({name: (row, heights[name]) for name, row in rows.items()})
     for axis in "xy":
         errors = strings.gradient_errors(placed, 1e-4, axis)
         print(f"gradient along {axis}: {max(abs(value) for values in errors.values() for value in values):.5f} deg")
