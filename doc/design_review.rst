@@ -15,24 +15,24 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
      - State
    * - B1
      - half_input must fail ``offset_qs5``, so the sweep spans 150 mV either side of VREF
-     - the half_input ``[[fault]]``, and a test that the sweep prints a finite ``vos_qs5_mv`` on its schematic. On the comparator alone, the half_input_cell ``[[fault]]`` and ``tests/test_comparator_bench.py::test_half_input_cell``
-     - the comparator's counterpart runs in CI and is caught. The block's fault comes with the sweep bench
+     - the half_input ``[[fault]]``, which must fail ``offset_qs5`` on the extracted block, and ``tests/test_sweep_bench.py::test_half_input``, which runs the sweep on the patched schematic at tt
+     - caught in CI. On the patched schematic QS5 prints 36.9 mV against the hand figure n kT/q ln 2 of 31.9 mV, and the run completes
    * - B2
      - Offset sigma at most 1.2 mV and systematic offset at most 0.3 mV, so the worst of twenty offset rows passes
-     - the comparator search's objective and the ``offset_q*`` rows. On the comparator alone, the ``comparator_offset`` row over 40 samples
-     - in part. The comparator's own row is met in CI (doc/comparator.rst, section Results). The twenty rows come with the block, and the search with the sizing step
+     - the ``offset_q*`` rows, each over 40 samples at tt on the extracted block, and the comparator search's objective later
+     - in part. The twenty rows are met in the sign-off run of ``.ci/run``, the worst at QC7 with 3.69 mV. The search comes with the sizing step
    * - B3
      - The whole CI run fits 110 core-minutes and 60 minutes on 2 cores
-     - the step times of ``.ci/run``, and a run on 2 cores before the chatter row is closed
-     - open until the chatter row is built. The CI log prints each step's time.
+     - the step times of ``.ci/run`` and the core-minutes of each sign-off group, which ``.ci/core_minutes.py`` prints at the end of the CI log
+     - @@B3@@
    * - B4
      - Block current stays within its limit at the fast, hot, high-supply crossing with resistors low
      - ``idd_ua`` of the edges bench in the crossings study
      - not run yet, comes with the bias and the crossings study
    * - B5
      - Hysteresis centred at 22 mV at 27 °C, with the input pair in weak inversion
-     - the sweep bench at the corners in ``signoff run`` and at the crossings. On the comparator alone, the ``comparator_hysteresis`` row and the crossings study in doc/comparator.rst
-     - met at the three corners, and within the search's window of 17 mV to 32 mV at the crossings of the study
+     - the ``hysteresis`` row of the sweep bench on the extracted block at the three corners, and at the crossings later. On the comparator alone, the ``comparator_hysteresis`` rows and the crossings study in doc/comparator.rst
+     - met on the block. In the sign-off run of ``.ci/run`` its twenty comparators range from 22.60 mV to 23.14 mV at tt, 29.58 mV to 30.24 mV at ss_hot and 18.23 mV to 18.66 mV at ff_cold
    * - L1
      - Bias current at ff and ss, 125 °C, 1.98 V, resistors low, a crossing that the signed-off corners never reach
      - ``idd_ua`` of the edges bench at those crossings
@@ -47,24 +47,24 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
      - not run yet, comes with the chatter bench
    * - L4
      - A comparator without a threshold prints the sweep's end, so its row fails and the run completes
-     - the half_input ``[[fault]]`` and the sweep test of B1. On the comparator alone, ``tests/test_comparator_bench.py::test_swapped_pair_prints_the_span_end``
-     - tested on the comparator. The block's sweep comes in step 3
+     - the half_input ``[[fault]]``, and ``tests/test_sweep_bench.py::test_comparator_that_never_switches``, which ties the input of comparator QS3 to VSS in the block's schematic. On the comparator alone, ``tests/test_comparator_bench.py::test_swapped_pair_prints_the_span_end``
+     - tested on the block's sweep. QS3 prints 150 mV, its row fails and the run completes
    * - L5
      - The bias must start from 0 V
      - the own ``startup`` row and the no_startup ``[[fault]]``
      - not run yet, comes with the bias
    * - O1
      - The offset search judges the worst of twenty comparators, on seeds other than signoff's
-     - the search's seed test and the ``offset_q*`` rows
-     - not run yet, comes with the comparator
+     - the ``offset_q*`` rows, which judge each of the twenty comparators in the extracted block over 40 samples, and later the search's seed test
+     - in part. The rows are met in CI, the worst at 3.69 mV. The search, with its own seeds, comes with the sizing step
    * - O2
      - weak_feedback has a guard that it can fail chatter, and the chatter bench sets its time limit from its measured time
      - the alpha test of L3 and the chatter bench's entry in ``signoff/taps.toml``
      - not run yet, comes with the chatter bench
    * - O3
      - The half_input case of B1, with a 60 mV offset failing ``offset_qs5`` while the run completes
-     - the coverage of B1 and that test
-     - not run yet, comes with the sweep bench
+     - the coverage of B1
+     - as B1
    * - O4
      - Chatter windows start before the noisy first flip, from a known state, and count every edge
      - the chatter bench in ``signoff run`` and the weak_feedback ``[[fault]]``
@@ -103,8 +103,8 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
      - not built yet, listed under ``concord:cell:tia``
    * - C1
      - A 1 mV/us ramp overstates the hysteresis, so the sweep takes it from a second, slower pass
-     - the comparator's sweep bench, ``tests/test_comparator_bench.py::test_slow_pass_against_its_slope``
-     - tested
+     - the slow pass of the block's sweep and of the comparator's sweep, ``tests/test_comparator_bench.py::test_slow_pass_against_its_slope``, and ``tests/test_sweep_bench.py::test_fast_offset_near_slow_offset_with_mismatch``
+     - in part. The block's sweep takes the hysteresis from the slow pass at the three corners. Its mismatch samples run the fast pass alone, and on the schematic a fast-pass offset lies up to 0.28 mV from the slow pass's, over the 0.2 mV allowed. That test is a listed miss, under ``concord:block:interp10``
    * - C2
      - A two-period edges bench loses the last edges, so it runs three periods
      - the edges bench at the three corners and at the low-current crossing

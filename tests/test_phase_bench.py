@@ -141,7 +141,11 @@ def test_gradient_against_the_bench(project_copy, sized):
 
 def test_mismatch_sigma_against_the_bench(project_copy, sized):
     sizes, rows = sized
-    runs = phase_runs(project_copy, interp10.spice(sizes), "--samples", "40")
+
+    # Run the strings alone, because the comparators draw no current from the taps and make the 40 runs about 25 times dearer
+    strings_alone = re.sub(r"(?m)^XQ[SC]\d .*\n", "", interp10.spice(sizes))
+    assert strings_alone.count("\n") == interp10.spice(sizes).count("\n") - 20
+    runs = phase_runs(project_copy, strings_alone, "--samples", "40")
     assert len(runs) == 40
     samples = list(runs.values())
     bench = [statistics.stdev(sample[tap] for sample in samples) for tap in range(18)]
