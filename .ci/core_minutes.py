@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -23,6 +24,7 @@ class Row:
     """Core-seconds of one group, bench or fault."""
 
     def __init__(self, name, status="", wall=None, core=0.0, simulation=0.0, from_wall=(), indent=0):
+        self.capped = False
         self.name = name
         self.status = status
         self.wall = wall
@@ -90,7 +92,16 @@ def rebuild_seconds(fault):
     return seconds
 
 
-def group_rows(folder, checks, indent=0):
+def cap(row, cores):
+    """Count no more than the group's wall seconds on every core, since a run that waits for a core lengthens its own time."""
+    limit = row.wall * cores
+    if row.core > limit:
+        row.simulation *= limit / row.core
+        row.core = limit
+        row.capped = True
+
+
+def group_rows(folder, checks, cores, indent=0):
     """Return a row for each check group of a report, with rows for its benches and faults below."""
     rows = []
     for name, check in checks.items():
@@ -115,6 +126,7 @@ def group_rows(folder, checks, indent=0):
             for bench, seconds in benches.items():
                 rows.append(Row(bench, core=seconds, simulation=seconds, indent=indent + 1))
             row.core = row.simulation = sum(benches.values())
+            cap(row, cores)
             continue
 
         # Sum each fault's rebuild and its own run's groups
@@ -134,7 +146,7 @@ def group_rows(folder, checks, indent=0):
                 continue
 
             _, fault_checks = read_checks(below / fault / "run")
-            nested = group_rows(below / fault / "run", fault_checks)
+            nested = group_rows(below / fault / "run", fault_checks, cores)
             fault_row = Row(fault, judged[fault], indent=indent + 1)
             fault_row.core = rebuild_seconds(below / fault) + sum(part.core for part in nested if part.indent == 0)
             fault_row.simulation = sum(part.simulation for part in nested if part.indent == 0)
@@ -143,25 +155,31 @@ def group_rows(folder, checks, indent=0):
             row.core += fault_row.core
             row.simulation += fault_row.simulation
             row.from_wall |= fault_row.from_wall
+        cap(row, cores)
     return rows
 
 
-def table(folder, verdict, rows):
+def table(folder, verdict, rows, cores):
     """Return the printed table, its footnote and the totals against the plan's budget."""
     total = sum(row.core for row in rows if row.indent == 0)
     simulation = sum(row.simulation for row in rows if row.indent == 0)
     if total <= 0:
         raise MeasureError(f"{folder}: the report and its run folders hold no core time")
-    lines = [f"Core-minutes of {folder}" + (f", verdict {verdict}" if isinstance(verdict, str) else ""), ""]
+    lines = [f"Core-minutes of {folder}" + (f", verdict {verdict}" if isinstance(verdict, str) else "") + f", on {cores} cores", ""]
     lines.append(f"{'group':24s} {'status':8s} {'wall s':>8s} {'core-min':>10s}   {'simulation':>10s}")
     for row in rows:
         wall = "" if row.wall is None else f"{row.wall:.1f}"
-        mark = "*" if row.from_wall else " "
+        mark = "+" if row.capped else "*" if row.from_wall else " "
         lines.append(f"{'  ' * row.indent + row.name:24s} {row.status:8s} {wall:>8s} "
                      f"{row.core / 60:10.2f} {mark} {row.simulation / 60:10.2f}")
     lines.append(f"{'total':24s} {'':8s} {'':8s} {total / 60:10.2f}   {simulation / 60:10.2f}")
     lines.append(f"{'budget':24s} {'':8s} {'':8s} {RUN_BUDGET:10d}   {SIMULATION_BUDGET:10d}")
     lines.append(f"Simulation takes {100 * simulation / total:.0f} % of the core-minutes.")
+    capped = [row.name for row in rows if row.capped]
+    if capped:
+        lines.append("")
+        lines.append(f"+ Counts {', '.join(capped)} as its wall seconds times {cores} cores, which is less than the sum of its "
+                     "runs' times, because runs waited for a core.")
     walled = sorted(set().union(*(row.from_wall for row in rows)))
     if walled:
         lines.append("")
@@ -173,10 +191,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 .ci/core_minutes.py",
                                      description="Print the core-minutes of each check group of a sign-off run.")
     parser.add_argument("folder", type=Path, help="the run's folder, such as build/signoff/taps")
+    parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)),
+                        help="cores that the run could use (default: those of this process)")
     args = parser.parse_args(argv)
     try:
+        if args.cores < 1:
+            raise MeasureError(f"--cores {args.cores}: a run needs at least one core")
         verdict, checks = read_checks(args.folder)
-        print(table(args.folder, verdict, group_rows(args.folder, checks)))
+        print(table(args.folder, verdict, group_rows(args.folder, checks, args.cores), args.cores))
     except (MeasureError, OSError) as error:
         print(f"core_minutes: error: {error}", file=sys.stderr)
         return 1

@@ -31,8 +31,9 @@ def write_run(folder, start, seconds, log=True):
         os.utime(folder / "run.log", ns=(end, end))
 
 
-def measure(folder):
-    result = run_python(SCRIPT, str(folder))
+def measure(folder, *options):
+    """Run the script, on 8 cores unless options say otherwise, so the host's cores change no figure."""
+    result = run_python(SCRIPT, str(folder), *(options or ("--cores", "8")))
     print(result.stdout + result.stderr)
     return result
 
@@ -62,6 +63,31 @@ def test_two_runs_add_up(tmp_path, first, second):
     assert core_minutes(result.stdout, "total") == (2.1, 2.0)
     assert "(drc)" in result.stdout
     assert "Simulation takes 95 % of the core-minutes." in result.stdout
+
+
+@pytest.mark.parametrize("cores, expected, capped", [(2, 1.67, True), (3, 2.0, False)])
+def test_group_counts_at_most_its_wall_on_every_core(tmp_path, cores, expected, capped):
+    print(f"two runs of 60 s in a spec group of 50 s wall, on {cores} cores")
+    folder = tmp_path / "taps"
+    write_report(folder, {"spec": ("pass", 50.0, [])})
+    write_run(folder / "spec/phase/tt_sample_1", START, 60.0)
+    write_run(folder / "spec/phase/tt_sample_2", START, 60.0)
+    result = measure(folder, "--cores", str(cores))
+    assert result.returncode == 0
+    assert core_minutes(result.stdout, "phase") == (2.0, 2.0)
+    assert core_minutes(result.stdout, "spec") == (expected, expected)
+    assert ("+ Counts spec as its wall seconds" in result.stdout) == capped
+
+
+@pytest.mark.parametrize("cores, message", [("0", "needs at least one core"), ("two", "invalid int value")])
+def test_bad_core_count_fails(tmp_path, cores, message):
+    print(f"--cores {cores}")
+    folder = tmp_path / "taps"
+    write_report(folder, {"spec": ("pass", 50.0, [])})
+    write_run(folder / "spec/phase/tt", START, 30.0)
+    result = measure(folder, "--cores", cores)
+    assert result.returncode != 0
+    assert message in result.stderr
 
 
 def test_faults_add_their_runs_rebuilds_and_groups(tmp_path):
