@@ -39,6 +39,17 @@ def comparator_netlist():
     return comparator.spice(comparator.read_sizes(ROOT / "design/comparator.toml"))
 
 
+def strings_alone(sizes):
+    """The netlist of interp10 without its twenty comparators.
+
+    The comparators draw no current from the taps, and an operating point of the whole block costs about 25
+    times one of the strings. test_model_against_the_bench keeps them in."""
+    netlist = interp10.spice(sizes)
+    alone = re.sub(r"(?m)^XQ[SC]\d .*\n", "", netlist)
+    assert alone.count("\n") == netlist.count("\n") - 20
+    return alone
+
+
 def phase_run(copy, netlist):
     runs = phase_runs(copy, netlist, "--samples", "0")
     assert list(runs) == ["tt"]
@@ -84,7 +95,7 @@ def test_drawn_fault_against_the_bench(project_copy, sized):
     longer = kit.snap(lengths[2] * 1.2, kit.RES_LENGTH_STEP)
 
     # Draw segment 3 of string S 20 % long in the schematic too
-    netlist = interp10.spice(sizes)
+    netlist = strings_alone(sizes)
     patched = re.sub(r"(?m)^(XRS3[ab] .* l=)\S+$", lambda match: f"{match[1]}{longer:.3f}", netlist)
     assert patched.count(f"l={longer:.3f}") == 2
     printed = phase_run(project_copy, patched)
@@ -98,7 +109,7 @@ def test_drawn_fault_against_the_bench(project_copy, sized):
 
 def test_temperature_drift_against_the_bench(project_copy, sized):
     sizes, rows = sized
-    runs = phase_runs(project_copy, interp10.spice(sizes), "--samples", "0", "--at", "temp=-40,27,125")
+    runs = phase_runs(project_copy, strings_alone(sizes), "--samples", "0", "--at", "temp=-40,27,125")
     resistances = {temp: strings.segment_resistances(rows["S"].lengths, 2, temp=temp) for temp in (-40, 27, 125)}
     model = {temp: strings.phase_errors(values, "S") for temp, values in resistances.items()}
     for temp, folder in ((-40, "tt_temp_-40.0"), (125, "tt_temp_125.0")):
@@ -119,7 +130,7 @@ def test_gradient_against_the_bench(project_copy, sized):
     places = {f"XRS{segment}{half}": offset + segment * 2.2 for segment in range(1, 11) for half, offset in (("a", 0.0), ("b", 30.0))}
     in_line = [strings.Device("S", int(name[3:-1]), x, 0.0, lengths[int(name[3:-1]) - 1]) for name, x in places.items()]
     hand = strings.gradient_errors(in_line, gradient, "x")["S"]
-    netlist = interp10.spice(sizes)
+    netlist = strings_alone(sizes)
     flat = phase_run(project_copy, netlist)
     sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * x for name, x in places.items()}))
     bench = [high - low for high, low in zip(sloped[:9], flat[:9])]
@@ -141,11 +152,7 @@ def test_gradient_against_the_bench(project_copy, sized):
 
 def test_mismatch_sigma_against_the_bench(project_copy, sized):
     sizes, rows = sized
-
-    # Run the strings alone, because the comparators draw no current from the taps and make the 40 runs about 25 times dearer
-    strings_alone = re.sub(r"(?m)^XQ[SC]\d .*\n", "", interp10.spice(sizes))
-    assert strings_alone.count("\n") == interp10.spice(sizes).count("\n") - 20
-    runs = phase_runs(project_copy, strings_alone, "--samples", "40")
+    runs = phase_runs(project_copy, strings_alone(sizes), "--samples", "40")
     assert len(runs) == 40
     samples = list(runs.values())
     bench = [statistics.stdev(sample[tap] for sample in samples) for tap in range(18)]
@@ -202,7 +209,7 @@ def test_full_rise_against_the_bench(project_copy, sized):
     # Raise both devices of segment 3 by 20 %, heads included, through their bodies
     body = resistor.body(length)
     scale = (1.2 * resistor.resistance(length) - resistor.head) / body
-    raised = phase_run(project_copy, scaled(interp10.spice(sizes), {"XRS3a": scale, "XRS3b": scale}))
+    raised = phase_run(project_copy, scaled(strings_alone(sizes), {"XRS3a": scale, "XRS3b": scale}))
     bench = strings.worst(raised[:9])
     hand = strings.worst(strings.fault_errors(rows["S"].lengths, drawn=False))
     print(f"segment 3 at 120 %: bench {bench[1]:.4f} deg at TS{bench[0] + 1}, model {hand[1]:.4f} deg at TS{hand[0] + 1}")
@@ -218,7 +225,7 @@ def test_gradient_across_against_the_bench(project_copy, sized):
     placed = strings.placed_devices({"S": (rows["S"], height), "C": (rows["C"], -height)})
     hand = strings.gradient_errors(placed, gradient, "y")
     hand = hand["S"] + hand["C"]
-    netlist = interp10.spice(sizes)
+    netlist = strings_alone(sizes)
     names = re.findall(r"(?m)^(XR[SC]\d+[ab]) ", netlist)
     flat = phase_run(project_copy, netlist)
     sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * (height if name[2] == "S" else -height) for name in names}))

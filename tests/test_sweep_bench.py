@@ -1,6 +1,7 @@
 """Sweep bench of interp10 on the schematic"""
 
 import math
+import os
 import re
 import subprocess
 
@@ -27,7 +28,8 @@ def run_block_sweep(copy, block, cell, corner="tt", samples=0):
     (copy / "build/spice").mkdir(parents=True, exist_ok=True)
     (copy / "build/spice/interp10.spice").write_text(block)
     (copy / "build/spice/comparator.spice").write_text(cell)
-    command = ["signoff", "sim", "-j", "2" if samples else "1", "signoff/taps.toml", "sweep", "--schematic",
+    workers = len(os.sched_getaffinity(0)) if samples else 1
+    command = ["signoff", "sim", "-j", str(workers), "signoff/taps.toml", "sweep", "--schematic",
                "--corner", corner, "--samples", str(samples)]
     print("running", " ".join(command))
     done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
