@@ -23,7 +23,7 @@ def block_netlist():
 
 
 def run_block_sweep(copy, block, cell, corner="tt", samples=0):
-    """Run the sweep bench on these schematics; return the command's result and the run logs by run name."""
+    """Run the sweep bench on these schematics, and return the command's result and the run logs by run name."""
     need("signoff", "ngspice")
     (copy / "build/spice").mkdir(parents=True, exist_ok=True)
     (copy / "build/spice/interp10.spice").write_text(block)
@@ -151,10 +151,11 @@ def test_comparator_that_never_switches(tmp_path, block_netlist, sizes):
             assert 15 < entry["hyst"] < 35 and abs(entry["vos"]) < 1, (name, entry)
 
 
-# Stand-in comparators for the picks, in mV: a rising threshold, a falling one, and an optional glitch
-# (rising: high from up to glitch[0], low again to glitch[1]; falling: the mirror image). Their order differs
-# from the comparators' in both directions, some windows overlap and others stand apart, and QS5 and QC1 each
-# have a threshold past VREF +- 40 mV, where the fast pass reads at the fast slope.
+# Stand-in comparators for the picks
+# Each has a rising threshold, a falling one and an optional glitch, in mV. A rising glitch is high from the
+# threshold up to glitch[0] and low again up to glitch[1], and a falling glitch is its mirror image. Their order
+# differs from the comparators' in both directions, some windows overlap and others stand apart, and QS5 and
+# QC1 each have a threshold past VREF +- 40 mV, where the fast pass reads at the fast slope.
 STAND_INS = {
     "qs0": (10, -10, None), "qs1": (25, -3, None), "qs2": (3, -25, None), "qs3": (14, -14, None),
     "qs4": (-28, -35, None), "qs5": (45, 28, None), "qs6": (4, -4, (5, 7)), "qs7": (12, -12, None),
