@@ -31,6 +31,17 @@ def write_run(folder, start, seconds, log=True):
         os.utime(folder / "run.log", ns=(end, end))
 
 
+def write_step(folder, step, seconds):
+    """Write a step's command line at START and its log seconds later."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = folder / f"{step}.log.cmd"
+    command.write_text("cd copy && true\n")
+    os.utime(command, ns=(START, START))
+    log = folder / f"{step}.log"
+    log.write_text("")
+    os.utime(log, ns=(START + round(seconds * 1e9),) * 2)
+
+
 def measure(folder, *options):
     """Run the script, on 8 cores unless options say otherwise, so the host's cores change no figure."""
     result = run_python(SCRIPT, str(folder), *(options or ("--cores", "8")))
@@ -65,11 +76,13 @@ def test_two_runs_add_up(tmp_path, first, second):
     assert "Simulation takes 95 % of the core-minutes." in result.stdout
 
 
-@pytest.mark.parametrize("cores, expected, capped", [(2, 1.67, True), (3, 2.0, False)])
-def test_group_counts_at_most_its_wall_on_every_core(tmp_path, cores, expected, capped):
-    print(f"two runs of 60 s in a spec group of 50 s wall, on {cores} cores")
+@pytest.mark.parametrize("cores, wall, expected, capped", [
+    (2, 50.0, 1.67, True), (2, 59.5, 1.98, True), (2, 60.0, 2.0, False), (3, 50.0, 2.0, False),
+])
+def test_group_counts_at_most_its_wall_on_every_core(tmp_path, cores, wall, expected, capped):
+    print(f"two runs of 60 s in a spec group of {wall} s wall, on {cores} cores")
     folder = tmp_path / "taps"
-    write_report(folder, {"spec": ("pass", 50.0, [])})
+    write_report(folder, {"spec": ("pass", wall, [])})
     write_run(folder / "spec/phase/tt_sample_1", START, 60.0)
     write_run(folder / "spec/phase/tt_sample_2", START, 60.0)
     result = measure(folder, "--cores", str(cores))
@@ -99,29 +112,13 @@ def test_faults_add_their_runs_rebuilds_and_groups(tmp_path):
     write_run(folder / "faults/long_segment/run/spec/phase/tt", START, 36.0)
     write_report(folder / "faults/shorted_tap/run", {"lvs": ("fail", 3.0, [])})
     for step, seconds in (("patch", 1.0), ("build", 2.0)):
-        command = folder / "faults/shorted_tap" / f"{step}.log.cmd"
-        command.write_text("cd copy && true\n")
-        os.utime(command, ns=(START, START))
-        log = folder / "faults/shorted_tap" / f"{step}.log"
-        log.write_text("")
-        os.utime(log, ns=(START + round(seconds * 1e9),) * 2)
+        write_step(folder / "faults/shorted_tap", step, seconds)
     result = measure(folder)
     assert result.returncode == 0
     assert core_minutes(result.stdout, "long_segment") == (1.6, 1.6)
     assert core_minutes(result.stdout, "shorted_tap") == (0.1, 0.0)
     assert core_minutes(result.stdout, "faults") == (1.7, 1.6)
     assert "(lvs)" in result.stdout
-
-
-def write_step(folder, step, seconds):
-    """Write a step's command line at START and its log seconds later."""
-    folder.mkdir(parents=True, exist_ok=True)
-    command = folder / f"{step}.log.cmd"
-    command.write_text("cd copy && true\n")
-    os.utime(command, ns=(START, START))
-    log = folder / f"{step}.log"
-    log.write_text("")
-    os.utime(log, ns=(START + round(seconds * 1e9),) * 2)
 
 
 def test_fault_judged_by_its_command(tmp_path):
