@@ -20,11 +20,11 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - B2
      - Offset sigma at most 1.2 mV and systematic offset at most 0.3 mV, so the worst of twenty offset rows passes
      - the ``offset_q*`` rows, each over 40 samples at tt on the extracted block, and the comparator search's objective later
-     - in part. The twenty rows are met in the sign-off run of ``.ci/run``, the worst at QC7 with 3.69 mV. The search comes with the sizing step
+     - in part. The twenty rows are met in the sign-off run of ``.ci/run`` at commit 12f9de3, the worst at QC7 with 3.69 mV. The search comes with the sizing step
    * - B3
      - The whole CI run fits 110 core-minutes and 60 minutes on 2 cores
      - the step times of ``.ci/run`` and the core-minutes of each sign-off group, which ``.ci/core_minutes.py`` prints at the end of the CI log
-     - met at step 3, with the tests beside the sign-off. The run of ``.ci/run`` on a clean clone took 40.5 minutes on 2 cores and 14.1 minutes on 8. On 2 cores the sign-off's groups counted 80.7 core-minutes, 78.8 of them simulation and 18.2 the sweep. The chatter bench must fit in what is left
+     - met at step 3, with the tests beside the sign-off. The runs of ``.ci/run`` on a clean clone at commit 12f9de3 took 40.5 minutes on 2 cores and 14.1 minutes on 8. On 2 cores the sign-off's groups counted 80.7 core-minutes, 78.8 of them simulation and 18.2 the sweep. The chatter bench must fit in what is left
    * - B4
      - Block current stays within its limit at the fast, hot, high-supply crossing with resistors low
      - ``idd_ua`` of the edges bench in the crossings study
@@ -32,7 +32,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - B5
      - Hysteresis centred at 22 mV at 27 °C, with the input pair in weak inversion
      - the ``hysteresis`` row of the sweep bench on the extracted block at the three corners, and at the crossings later. On the comparator alone, the ``comparator_hysteresis`` rows and the crossings study in doc/comparator.rst
-     - met on the block. In the sign-off run of ``.ci/run`` its twenty comparators range from 22.60 mV to 23.14 mV at tt, 29.58 mV to 30.24 mV at ss_hot and 18.23 mV to 18.66 mV at ff_cold
+     - met on the block. In the sign-off run of ``.ci/run`` at commit 12f9de3 its twenty comparators range from 22.60 mV to 23.14 mV at tt, 29.58 mV to 30.24 mV at ss_hot and 18.23 mV to 18.66 mV at ff_cold
    * - L1
      - Bias current at ff and ss, 125 °C, 1.98 V, resistors low, a crossing that the signed-off corners never reach
      - ``idd_ua`` of the edges bench at those crossings
@@ -56,7 +56,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - O1
      - The offset search judges the worst of twenty comparators, on seeds other than signoff's
      - the ``offset_q*`` rows, which judge each of the twenty comparators in the extracted block over 40 samples, and later the search's seed test
-     - in part. The rows are met in CI, the worst at 3.69 mV. The search, with its own seeds, comes with the sizing step
+     - in part. The rows are met in CI, the worst at 3.69 mV (as B2). The search, with its own seeds, comes with the sizing step
    * - O2
      - weak_feedback has a guard that it can fail chatter, and the chatter bench sets its time limit from its measured time
      - the alpha test of L3 and the chatter bench's entry in ``signoff/taps.toml``
