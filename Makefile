@@ -32,8 +32,8 @@ build/gds/%.gds: design/%.toml $(SOURCES) | .venv/.installed
 build/spice/%.spice: design/%.toml $(SOURCES) | .venv/.installed
 	$(PYTHON) -m concord_taps.cells.$* --spice $@
 
-# interp10 places the comparator drawn from its own sizes
-build/gds/interp10.gds: design/comparator.toml
+# interp10 places the comparator and the bias, each drawn from its own sizes
+build/gds/interp10.gds build/spice/interp10.spice: design/comparator.toml design/bias.toml
 
 # Sign-off and tests
 signoff: gds spice

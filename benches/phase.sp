@@ -1,10 +1,5 @@
 * Tap phase of interp10 from a small-signal analysis at 1 Hz
 
-* Tail reference, one unit of a tail's size fed from an ideal source until the bias joins the block
-.param iref = 1.25u
-Iref 0 VBN {iref}
-Xref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=4.0
-
 * Supplies and reference
 .param vref = 0.9
 Vdd VDD 0 {vdd}
@@ -28,8 +23,8 @@ Vsinb SINB 0 dc {rest} ac 1 180
 * Solver
 .option klu
 
-Xdut VDD VSS VSUB VREF VBN SIN COS SINB QS0 QS1 QS2 QS3 QS4 QS5 QS6 QS7 QS8 QS9 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9
-+ TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 TC9 interp10
+Xdut VDD VSS VSUB VREF SIN COS SINB QS0 QS1 QS2 QS3 QS4 QS5 QS6 QS7 QS8 QS9 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9
++ TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 TC9 RBIAS interp10
 
 .control
 ac lin 1 1 1

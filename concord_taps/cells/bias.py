@@ -1,0 +1,333 @@
+"""Bias of the comparator bank"""
+
+import argparse
+import hashlib
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import geometry, kit, magic, views
+from ..model import strings
+from ..primitives.fingers import TAP_WIDTH, FingerPrimitive, PrimitiveError, Rows, card, check_count, check_nets, check_sizes
+from ..primitives.mirror import Mirror
+from ..primitives.resistor_string import ResistorString, StringError
+from ..views import DesignError
+from .comparator import RISER_PITCH, Risers, _extent, _strip, _track
+
+NAME = "bias"
+PORTS = ["VDD", "VSS", "VBN", "RTOP"]
+NFET = "nfet_01v8"
+PFET = "pfet_01v8"
+RESISTOR_WIDTH = 0.69
+
+# Each group of the sizes file: the device it must use, and its keys
+GROUPS = {
+    "core": (NFET, {"device": str, "width": float, "length": float, "diode": int, "ratio": int}),
+    "resistor": (None, {"width": float, "resistance": float}),
+    "mirror": (PFET, {"device": str, "width": float, "length": float, "reference": int}),
+    "reference": (NFET, {"device": str, "width": float, "length": float, "units": int}),
+    "startup": (PFET, {"device": str, "width": float, "length": float, "devices": int}),
+}
+
+
+def read_sizes(path):
+    """The sizes of the bias from its TOML file, checked."""
+    table = views.read_toml(path)
+    if unknown := sorted(set(table) - {"kit", *GROUPS}):
+        raise DesignError(f"{path}: unknown keys {', '.join(unknown)}")
+    sizes = {"kit": views.check_kit(path, table)}
+    for group, (device, keys) in GROUPS.items():
+        found = table.get(group)
+        if not isinstance(found, dict):
+            raise DesignError(f"{path}: a [{group}] table is needed")
+        if unknown := sorted(set(found) - set(keys)):
+            raise DesignError(f"{path}: {group} has unknown keys {', '.join(unknown)}")
+        checked = {}
+        for key, kind in keys.items():
+            value = found.get(key)
+            if kind is str:
+                if not isinstance(value, str):
+                    raise DesignError(f"{path}: {group}.{key} must be a string, not {value!r}")
+                checked[key] = value
+            else:
+                checked[key] = views.number(path, f"{group}.{key}", value, whole=kind is int)
+        if device and checked["device"] != device:
+            raise DesignError(f"{path}: {group}.device must be {device!r} in this bias, not {checked['device']!r}")
+        sizes[group] = checked
+
+    # Hold the counts to what the loop needs
+    if sizes["core"]["ratio"] < 2:
+        raise DesignError(f"{path}: core.ratio must be 2 or more, or the loop has no gain to settle on")
+    if sizes["reference"]["units"] < 2:
+        raise DesignError(f"{path}: reference.units must be 2 or more, its diode and the units beside it")
+    if sizes["resistor"]["width"] != RESISTOR_WIDTH:
+        raise DesignError(f"{path}: resistor.width must be {RESISTOR_WIDTH}, the width of res_high_po_0p69")
+    build(sizes, path)
+    return sizes
+
+
+class Fingers(FingerPrimitive):
+    """One row of one-finger devices of one size, each finger with gate, drain and source nets of its own.
+
+    members is a list of (role, gate, drain, source). A gate net has a metal 2 track above the row, named
+    NET.gate, and each diffusion net a track below it. link joins one gate's track to its drain's track.
+    """
+
+    def __init__(self, device, width, length, members, body, link=None, kit_name="sky130"):
+        self.generator = check_sizes(device, width, length, kit_name)
+        if not members:
+            raise PrimitiveError("a row of fingers needs at least one member")
+        self.device = device
+        self.width = kit.snap(width)
+        self.length = kit.snap(length)
+        self.members = tuple(tuple(member) for member in members)
+        self.body = body
+        self.link = link
+        self.kit_name = kit_name
+        self.name = "concord_fingers_" + hashlib.sha1(
+            repr((device, self.width, self.length, self.members, body, link)).encode()).hexdigest()[:10]
+        self.rows()
+
+    def gate_nets(self):
+        return list(dict.fromkeys(gate for _, gate, _, _ in self.members))
+
+    def diffusion_nets(self):
+        return list(dict.fromkeys(net for _, _, drain, source in self.members for net in (source, drain)))
+
+    def ports(self):
+        return list(dict.fromkeys([*self.diffusion_nets(), *self.gate_nets(), self.body]))
+
+    def rows(self):
+        counts, members = {}, []
+        for role, gate, drain, source in self.members:
+            counts[role] = counts.get(role, 0) + 1
+            members.append((role, f"{role}{counts[role]}", f"{gate}.gate", drain, source))
+        link = (f"{self.link}.gate", self.link) if self.link else None
+        return Rows(self.generator, self.width, self.length, [members], [f"{gate}.gate" for gate in self.gate_nets()],
+                    self.diffusion_nets(), link_after=link)
+
+    def draw(self, layout, drawn):
+        """Draw the row into a new cell of layout; return the cell and {net or NET.gate: (metal, box in um)}."""
+        return self.rows().draw(layout, drawn, self.name, self.body)
+
+    def spice(self, prefix, nets):
+        """One card a finger, written from the sizes alone; the dummies have every terminal on the body."""
+        check_nets(self.ports(), nets)
+        body = nets[self.body]
+        by_name = {name: (gate, drain, source) for _, name, gate, drain, source in self.rows().rows[0]}
+        lines = []
+        for finger in self.card_order():
+            if finger.role == "dummy":
+                lines.append(card(prefix + finger.name, body, body, body, body, self.generator, self.width, self.length))
+            else:
+                gate, drain, source = by_name[finger.name]
+                lines.append(card(prefix + finger.name, nets[drain], nets[gate.removesuffix(".gate")], nets[source], body,
+                                  self.generator, self.width, self.length))
+        return lines
+
+
+def core_members(sizes):
+    """The core row left to right: the kill device, half the degenerated side, the diode, the other half, the injection."""
+    diode, ratio = sizes["core"]["diode"], sizes["core"]["ratio"]
+    degenerated = diode * ratio
+    half = ("degenerated", "NG", "PG", "RTOP")
+    return [("kill", "VBN", "SU", "VSS"), *[half] * (degenerated // 2), *[("diode", "NG", "NG", "VSS")] * diode,
+            *[half] * (degenerated - degenerated // 2), ("inject", "SU", "PG", "VSS")]
+
+
+def startup_members(sizes):
+    """The pull-up's devices in series from VDD to SU, their gates on VSS."""
+    count = sizes["startup"]["devices"]
+    nodes = ["VDD", *(f"SM{index}" for index in range(1, count)), "SU"]
+    return [("pullup", "VSS", nodes[index + 1], nodes[index]) for index in range(count)]
+
+
+def build(sizes, path="the sizes"):
+    """The primitives of the bias, each made from its group of the sizes."""
+    made = {}
+    group = "core"
+    try:
+        found = sizes["core"]
+        made["core"] = Fingers(found["device"], float(found["width"]), float(found["length"]), core_members(sizes), "VSS",
+                               link="NG", kit_name=sizes["kit"])
+        group = "mirror"
+        found = sizes["mirror"]
+        made["mirror"] = Mirror(found["device"], float(found["width"]), float(found["length"]), [1, found["reference"]],
+                                reference=True, kit_name=sizes["kit"])
+        group = "reference"
+        found = sizes["reference"]
+        made["reference"] = Mirror(found["device"], float(found["width"]), float(found["length"]), [found["units"] - 1],
+                                   reference=True, kit_name=sizes["kit"])
+        group = "startup"
+        found = sizes["startup"]
+        made["startup"] = Fingers(found["device"], float(found["width"]), float(found["length"]), startup_members(sizes), "VDD",
+                                  kit_name=sizes["kit"])
+        group = "resistor"
+        found = sizes["resistor"]
+        made["resistor"] = ResistorString([1.0, 1.0], float(found["resistance"]) / 2, float(found["width"]), sizes["kit"])
+    except (ValueError, kit.KitError) as error:
+        raise DesignError(f"{path}: {group}: {error}") from None
+    return made
+
+
+def resistance(sizes, temp=27.0):
+    """The resistor's value in ohm from the hand model's law, as drawn: four devices in series."""
+    made = build(sizes)
+    law = strings.PolyResistor.from_kit(sizes["resistor"]["width"], kit_name=sizes["kit"])
+    return sum(strings.segment_resistances(made["resistor"].lengths, 2, law, temp))
+
+
+# Nets of each primitive's ports
+NETS = {
+    "core": {"VSS": "VSS", "SU": "SU", "NG": "NG", "PG": "PG", "RTOP": "RTOP", "VBN": "VBN"},
+    "mirror": {"REF": "PG", "D1": "NG", "D2": "VBN", "S": "VDD", "BODY": "VDD"},
+    "reference": {"REF": "VBN", "D1": "VBN", "S": "VSS", "BODY": "VSS"},
+}
+PREFIXES = {"core": "N", "mirror": "P", "reference": "B", "startup": "U"}
+
+
+def spice(sizes):
+    """The schematic netlist of the bias, from the sizes alone."""
+    made = build(sizes)
+    startup = {net: net for net in made["startup"].ports()}
+    lines = [
+        f"* {NAME}: beta multiplier in weak inversion with its start-up, and the reference of the bank's tails",
+        "* Generated by concord_taps.cells.bias from design/bias.toml. Do not edit.",
+        f".subckt {NAME} {' '.join(PORTS)}",
+        "* core",
+        *made["core"].spice(PREFIXES["core"], {net: net for net in made["core"].ports()}),
+        "* mirror",
+        *made["mirror"].spice(PREFIXES["mirror"], NETS["mirror"]),
+        "* reference",
+        *made["reference"].spice(PREFIXES["reference"], NETS["reference"]),
+        "* start-up pull-up",
+        *made["startup"].spice(PREFIXES["startup"], startup),
+        "* resistor",
+        *made["resistor"].spice("R", "RTOP", "VSS", ["RM"], "VSS"),
+        f".ends {NAME}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Floorplan, in um
+GAP = 0.6               # between two primitives, above nwell and implant spacing
+WELL_GAP = 1.4          # between an nfet primitive and a pfet one, so that the n-well keeps its distance
+STUB = 0.4
+
+
+def layout(sizes, run_folder):
+    """The layout of the bias: Magic draws the devices, klayout.db places and wires them."""
+    made = build(sizes)
+    wanted = [device for group in ("core", "mirror", "reference", "startup") for device in made[group].devices()]
+    wanted += made["resistor"].devices()
+    drawn = magic.generate(wanted, Path(run_folder) / "magic", sizes["kit"])
+    target = db.Layout()
+    target.dbu = 0.001
+    top = target.create_cell(NAME)
+
+    # Draw each primitive
+    cells, nodes = {}, {}
+    for group in ("core", "mirror", "reference", "startup"):
+        cells[group], nodes[group] = made[group].draw(target, drawn)
+    resistors = {device.name: device for device in drawn.values() if device.generator == "sky130_fd_pr__res_high_po_0p69"}
+    cells["resistor"], found = made["resistor"].draw(target, resistors)
+    nodes["resistor"] = {key: ("met1", box) for key, box in found.items()}
+    boxes = {group: cell.dbbox() for group, cell in cells.items()}
+
+    # Place the core at the bottom, the reference, the mirror and the pull-up above its left part, the resistor above its right
+    places = {}
+
+    def place(group, left, bottom):
+        box = boxes[group]
+        places[group] = db.DTrans(kit.snap(left - box.left), kit.snap(bottom - box.bottom))
+
+    place("core", 0.0, 0.0)
+    above = boxes["core"].height() + WELL_GAP
+    place("reference", 0.0, above)
+    place("mirror", 0.0, above + boxes["reference"].height() + WELL_GAP)
+    place("startup", 0.0, above + boxes["reference"].height() + WELL_GAP + boxes["mirror"].height() + GAP)
+    left_column = max(boxes[group].width() for group in ("reference", "mirror", "startup"))
+    place("resistor", max(left_column + WELL_GAP + RISER_PITCH, boxes["core"].width() - boxes["resistor"].width()), above)
+    for group, cell in cells.items():
+        top.insert(db.DCellInstArray(cell.cell_index(), places[group]))
+
+    # Merge the n-wells of the mirror and the pull-up
+    placed = {group: boxes[group].transformed(places[group]) for group in cells}
+    high, low = placed["startup"], placed["mirror"]
+    geometry.box(top, "nwell", max(high.left, low.left), low.top, min(high.right, low.right), high.bottom)
+
+    ports = {group: {port: _moved(places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
+    rings = {group: _extent(cells[group], ["tap"]).transformed(places[group]) for group in ("core", "mirror", "reference", "startup")}
+
+    def track(group, port):
+        return _track(ports[group][port], rings[group])
+
+    def ring(group, side):
+        box = rings[group]
+        if side == "top":
+            return _strip(box.left, box.top - TAP_WIDTH, box.right, box.top)
+        return _strip(box.left, box.bottom, box.right, box.bottom + TAP_WIDTH)
+
+    def point(group, key):
+        box = ports[group][key]
+        x, y = kit.snap((box[0] + box[2]) / 2), kit.snap((box[1] + box[3]) / 2)
+        return ("strip", (x, x), y, box)
+
+    # Join the nets with metal 3 risers
+    risers = Risers(top)
+    risers.add("NG", [track("core", "NG"), track("mirror", "D1")])
+    risers.add("PG", [track("core", "PG"), track("mirror", "REF")])
+    risers.add("VBN", [track("core", "VBN.gate"), track("reference", "REF"), track("reference", "D1"), track("mirror", "D2")])
+    risers.add("SU", [track("core", "SU"), track("core", "SU.gate"), track("startup", "SU")])
+    risers.add("RTOP", [track("core", "RTOP"), point("resistor", "first")])
+    risers.add("VSS", [track("core", "VSS"), ring("core", "top"), ring("reference", "bottom"), track("reference", "S")])
+    risers.add("VSS", [ring("reference", "top"), track("startup", "VSS.gate")])
+    risers.add("VSS", [point("resistor", "last"), ring("core", "top")])
+    risers.add("VDD", [track("mirror", "S"), ring("mirror", "top"), ring("startup", "bottom"), track("startup", "VDD")])
+
+    # Bring every port to a metal 4 stub on the cell's edge, VDD up and the rest down
+    outline = top.dbbox()
+    stubs = []
+    landings = {"VDD": ("up", ring("startup", "top")), "VSS": ("down", ring("core", "bottom")),
+                "VBN": ("down", track("core", "VBN.gate")), "RTOP": ("down", track("core", "RTOP"))}
+    for text, (side, landing) in landings.items():
+        end = outline.top if side == "up" else outline.bottom
+        stub = risers.port(text, landing, end, stubs, (outline.bottom, outline.top))
+        edge = (stub[1], stub[1] + 1.0) if side == "down" else (stub[3] - 1.0, stub[3])
+        geometry.label(top, "met4", text, stub[0], edge[0], stub[2], edge[1])
+    return target
+
+
+def _moved(trans, box):
+    moved = db.DBox(*box).transformed(trans)
+    return (moved.left, moved.bottom, moved.right, moved.top)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m concord_taps.cells.bias", description="Build the layout or the netlist of the bias.")
+    parser.add_argument("--sizes", default="design/bias.toml")
+    parser.add_argument("--gds", help="write the layout here")
+    parser.add_argument("--spice", help="write the schematic netlist here")
+    parser.add_argument("--run", default="build/run/bias", help="run folder of this worker")
+    args = parser.parse_args(argv)
+    if not args.gds and not args.spice:
+        parser.error("give --gds, --spice or both")
+    try:
+        sizes = read_sizes(args.sizes)
+
+        # Make both views before writing either
+        text = spice(sizes) if args.spice else None
+        drawn = None
+        if args.gds:
+            print(f"bias: drawing devices with Magic in {args.run}")
+            drawn = layout(sizes, args.run)
+        views.write_views("bias", args.spice, text, args.gds, drawn)
+    except (DesignError, StringError, strings.ModelError, magic.MagicError, kit.KitError) as error:
+        print(f"bias: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
