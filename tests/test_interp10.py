@@ -7,11 +7,11 @@ import klayout.db as db
 import pytest
 
 from concord_taps import kit
-from concord_taps.cells import comparator, interp10
+from concord_taps.cells import bias, comparator, interp10
 
 from conftest import CASES, ROOT, need, run_python
 
-PORTS = ["VDD", "VSS", "VSUB", "VREF", "VBN", "SIN", "COS", "SINB", *(f"QS{k}" for k in range(10)), *(f"QC{k}" for k in range(10)),
+PORTS = ["VDD", "VSS", "VSUB", "VREF", "SIN", "COS", "SINB", *(f"QS{k}" for k in range(10)), *(f"QC{k}" for k in range(10)),
          *(f"TS{k}" for k in range(1, 10)), *(f"TC{k}" for k in range(1, 10))]
 
 
@@ -58,7 +58,8 @@ def test_figures_command(tmp_path):
 
     # Check that the figures place the rows as the layout does
     sizes = interp10.read_sizes(ROOT / "design/interp10.toml")
-    _, rows = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), tmp_path / "again")
+    _, rows = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), bias.read_sizes(ROOT / "design/bias.toml"),
+                              tmp_path / "again")
     spacing = kit.snap(rows["S"] - rows["C"])
     assert spacing > 0 and f"rows {spacing:g} um apart" in done.stdout
     shutil.rmtree(tmp_path / "run")
@@ -74,7 +75,7 @@ def test_figures_command(tmp_path):
 
 
 def test_netlist_ports_and_devices():
-    text = interp10.spice(interp10.read_sizes(ROOT / "design/interp10.toml"))
+    text = interp10.spice(interp10.read_sizes(ROOT / "design/interp10.toml"), bias.read_sizes(ROOT / "design/bias.toml"))
     header = next(line for line in text.split("\n") if line.startswith(".subckt"))
     assert header.split()[2:] == PORTS
     assert sum(line.startswith("XR") for line in text.split("\n")) == 2 * (2 * 10 + 2)
@@ -94,7 +95,8 @@ def test_every_port_is_labelled_on_metal(tmp_path):
 
     # Check that rows S and C sit where the figures place them, S mirrored so that its taps face the island
     sizes = interp10.read_sizes(ROOT / "design/interp10.toml")
-    _, rows = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), tmp_path / "again")
+    _, rows = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), bias.read_sizes(ROOT / "design/bias.toml"),
+                              tmp_path / "again")
     strings = [instance for instance in top.each_inst() if instance.cell.name.startswith("concord_string_")]
     found = sorted((instance.dcplx_trans.disp.y, instance.dcplx_trans.is_mirror()) for instance in strings)
     assert found == sorted([(rows["C"], False), (rows["S"], True)])

@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from concord_taps import kit
-from concord_taps.cells import comparator, interp10
+from concord_taps.cells import bias, comparator, interp10
 from concord_taps.model import strings
 
 from conftest import ROOT, need
@@ -39,12 +39,16 @@ def comparator_netlist():
     return comparator.spice(comparator.read_sizes(ROOT / "design/comparator.toml"))
 
 
+def bias_sizes():
+    return bias.read_sizes(ROOT / "design/bias.toml")
+
+
 def strings_alone(sizes):
     """The netlist of interp10 without its twenty comparators.
 
     The comparators draw no current from the taps, and an operating point of the whole block costs about 25
     times one of the strings. test_model_against_the_bench keeps them in."""
-    netlist = interp10.spice(sizes)
+    netlist = interp10.spice(sizes, bias_sizes())
     alone = re.sub(r"(?m)^XQ[SC]\d .*\n", "", netlist)
     assert alone.count("\n") == netlist.count("\n") - 20
     return alone
@@ -79,7 +83,7 @@ def sized():
 
 def test_model_against_the_bench(project_copy, sized):
     sizes, rows = sized
-    printed = phase_run(project_copy, interp10.spice(sizes))
+    printed = phase_run(project_copy, interp10.spice(sizes, bias_sizes()))
     ideal = [9.0 * k for k in range(1, 10)] + [90.0 + 9.0 * k for k in range(1, 10)]
     resistances = strings.segment_resistances(rows["S"].lengths, 2)
     model = strings.tap_phases(resistances, "S") + strings.tap_phases(resistances, "C")
@@ -167,7 +171,7 @@ def test_mismatch_sigma_against_the_bench(project_copy, sized):
 def test_string_resistance_against_ngspice(tmp_path, sized):
     need("ngspice")
     sizes, rows = sized
-    (tmp_path / "interp10.spice").write_text(interp10.spice(sizes))
+    (tmp_path / "interp10.spice").write_text(interp10.spice(sizes, bias_sizes()))
     (tmp_path / "comparator.spice").write_text(comparator_netlist())
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -183,7 +187,6 @@ Vsub VSUB 0 0
 Vdd VDD 0 1.8
 Vss VSS 0 0
 Vref VREF 0 0.9
-Vbn VBN 0 0
 Xdut {ports} interp10
 .control
 op

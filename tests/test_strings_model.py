@@ -5,7 +5,7 @@ import math
 import pytest
 
 from concord_taps import kit
-from concord_taps.cells import comparator, interp10
+from concord_taps.cells import bias, comparator, interp10
 from concord_taps.model import strings
 from concord_taps.primitives.resistor_string import ResistorString
 
@@ -110,7 +110,8 @@ def test_gradients_cancel_in_the_chosen_order(sized, tmp_path):
     sizes, rows = sized
 
     # Take each row's y from the block's layout
-    _, heights = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), tmp_path / "run")
+    _, heights = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), bias.read_sizes(ROOT / "design/bias.toml"),
+                                 tmp_path / "run")
     print(f"rows at y = {heights['S']:g} um and {heights['C']:g} um")
     placed = strings.placed_devices({name: (row, heights[name]) for name, row in rows.items()})
     for axis in "xy":

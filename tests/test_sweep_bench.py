@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from concord_taps.cells import comparator, interp10
+from concord_taps.cells import bias, comparator, interp10
 
 from conftest import ROOT, need
 from test_comparator_bench import copy_of_project, operating_point, sizes, typical  # noqa: F401
@@ -19,7 +19,7 @@ TAPS = ["SIN", *(f"TS{k}" for k in range(1, 10)), "COS", *(f"TC{k}" for k in ran
 
 @pytest.fixture(scope="module")
 def block_netlist():
-    return interp10.spice(interp10.read_sizes(ROOT / "design/interp10.toml"))
+    return interp10.spice(interp10.read_sizes(ROOT / "design/interp10.toml"), bias.read_sizes(ROOT / "design/bias.toml"))
 
 
 def run_block_sweep(copy, block, cell, corner="tt", samples=0):
@@ -175,6 +175,7 @@ def stand_in_block():
     cards = [f".subckt interp10 {' '.join(ports)}"]
     for k in range(1, 10):
         cards += [f"RTS{k} SIN TS{k} 1", f"RTC{k} COS TC{k} 1"]
+    cards.append("RBIAS RBIAS VSS 54k")
 
     # Sense the ramp's direction against a copy of SIN delayed by 20 us
     cards += ["RDIR SIN DIR 1meg", "CDIR DIR VSS 20p"]

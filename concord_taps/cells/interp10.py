@@ -111,13 +111,23 @@ TRACK_PITCH = 0.8
 FAN_GAP = 1.0           # from the island's n-well and from a string to the nearest track
 LINK_GAP = 1.5          # from the island's n-well to the metal 4 wire that takes COS to string C
 STUB = 0.4
+BIAS_GAP = 2.0          # from the bias to the first comparator of row S
 GUARD_CLEARANCE = 2.0   # the guard ring's clearance from everything it encloses
 PAD = kit.VIA_SIZE / 2 + kit.VIA_MET1_ENCLOSURE
 
 
 def comparator_cell(target, comparator_sizes, run_folder):
     """The comparator drawn by its own cell module, copied into target without its labels; return the cell, its port stubs and outline."""
-    drawn = comparator.layout(comparator_sizes, Path(run_folder) / "comparator")
+    return placed_cell(target, comparator.layout(comparator_sizes, Path(run_folder) / "comparator"), comparator.NAME)
+
+
+def bias_cell(target, bias_sizes, run_folder):
+    """The bias drawn by its own cell module, copied into target without its labels; return the cell, its port stubs and outline."""
+    return placed_cell(target, bias.layout(bias_sizes, Path(run_folder) / "bias"), bias.NAME)
+
+
+def placed_cell(target, drawn, name):
+    """Copy a drawn cell into target without its labels; return the copy, the x range of each port's metal 4 stub, and its outline."""
     source = drawn.top_cell()
     stubs = {}
     for text in source.each_shape(drawn.layer(*kit.LAYERS["met4.label"])):
@@ -129,7 +139,7 @@ def comparator_cell(target, comparator_sizes, run_folder):
         for name, layer in kit.LAYERS.items():
             if name.endswith((".label", ".pin")) and (index := drawn.find_layer(*layer)) is not None:
                 cell.shapes(index).clear()
-    cell = target.create_cell(comparator.NAME)
+    cell = target.create_cell(name)
     cell.copy_tree(source)
     return cell, {name: (box.left, box.right) for name, box in stubs.items()}, source.dbbox()
 
@@ -143,6 +153,7 @@ def layout(sizes, comparator_sizes, bias_sizes, run_folder):
     target.dbu = 0.001
     top = target.create_cell(NAME)
     cell, stubs, outline = comparator_cell(target, comparator_sizes, run_folder)
+    bias_made, bias_stubs, bias_outline = bias_cell(target, bias_sizes, run_folder)
     count = sizes["segments"]
     pitch = kit.snap(outline.width() + COMPARATOR_GAP)
     height = outline.top
@@ -160,8 +171,17 @@ def layout(sizes, comparator_sizes, bias_sizes, run_folder):
         left, right = stubs[port]
         return kit.snap(k * pitch + (left + right) / 2)
 
+    # Place the bias left of row S, its bottom on the channel as the row's is
+    bias_left = kit.snap(-BIAS_GAP - bias_outline.width())
+    bias_place = db.DTrans(kit.snap(bias_left - bias_outline.left), kit.snap(CHANNEL_HALF - bias_outline.bottom))
+    top.insert(db.DCellInstArray(bias_made.cell_index(), bias_place))
+
+    def bias_x(port):
+        left, right = bias_stubs[port]
+        return kit.snap(bias_place.disp.x + (left + right) / 2)
+
     # Draw the channel buses and take each row's bottom stubs to them
-    ends = (-ISLAND_MARGIN, row_width + ISLAND_MARGIN)
+    ends = (bias_left - ISLAND_MARGIN, row_width + ISLAND_MARGIN)
     for net, (y, width) in BUSES.items():
         geometry.box(top, "met3", ends[0], y - width / 2, ends[1], y + width / 2)
     targets = {"INN": "VREF", "VBN": "VBN", "VSS": "VSS", "VSUB": "VSS"}
@@ -179,6 +199,16 @@ def layout(sizes, comparator_sizes, bias_sizes, run_folder):
             geometry.box(top, "met4", *output)
             geometry.label(top, "met4", f"Q{name}{k}", *output)
 
+    # Take the bias's ground and tail gate to their buses, and end its resistor's probe in the output zone
+    for port in ("VSS", "VBN"):
+        x, y = bias_x(port), BUSES[port][0]
+        geometry.box(top, "met4", x - STUB / 2, y - STUB / 2, x + STUB / 2, CHANNEL_HALF)
+        geometry.via3(top, x, y)
+    x = bias_x("RTOP")
+    probe = (x - STUB / 2, CHANNEL_HALF - OUTPUT_ZONE, x + STUB / 2, CHANNEL_HALF)
+    geometry.box(top, "met4", *probe)
+    geometry.label(top, "met4", "RBIAS", *probe)
+
     # Draw each row's VDD bus beyond its outer edge and take the VDD stubs to it
     vdd_y = {}
     for name, side in sense.items():
@@ -188,6 +218,9 @@ def layout(sizes, comparator_sizes, bias_sizes, run_folder):
             x = stub_x(k, "VDD")
             geometry.box(top, "met4", x - STUB / 2, min(outer, vdd_y[name]), x + STUB / 2, max(outer, vdd_y[name]))
             geometry.via3(top, x, vdd_y[name])
+    x, bias_top = bias_x("VDD"), CHANNEL_HALF + bias_outline.height()
+    geometry.box(top, "met4", x - STUB / 2, bias_top, x + STUB / 2, vdd_y["S"] + STUB / 2)
+    geometry.via3(top, x, vdd_y["S"])
 
     # Put the island around the rows, the channel and the VDD buses
     reach = CHANNEL_HALF + height + VDD_OFFSET + VDD_WIDTH / 2 + ISLAND_MARGIN
@@ -282,7 +315,7 @@ def layout(sizes, comparator_sizes, bias_sizes, run_folder):
               "VSUB": ("met1", guard["VSUB"])}
     labels |= {f"TS{k}": ("met1", nodes["S"][f"tap{k}"]) for k in range(1, inner + 1)}
     labels |= {f"TC{k}": ("met1", nodes["C"][f"tap{k}"]) for k in range(1, inner + 1)}
-    for net in ("VSS", "VBN", "VREF"):
+    for net in ("VSS", "VREF"):
         y, width = BUSES[net]
         labels[net] = ("met3", (ends[0], y - width / 2, ends[0] + 2.0, y + width / 2))
     y = vdd_y["S"]
