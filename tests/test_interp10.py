@@ -12,7 +12,7 @@ from concord_taps.cells import bias, comparator, interp10
 from conftest import CASES, ROOT, need, run_python
 
 PORTS = ["VDD", "VSS", "VSUB", "VREF", "SIN", "COS", "SINB", *(f"QS{k}" for k in range(10)), *(f"QC{k}" for k in range(10)),
-         *(f"TS{k}" for k in range(1, 10)), *(f"TC{k}" for k in range(1, 10))]
+         *(f"TS{k}" for k in range(1, 10)), *(f"TC{k}" for k in range(1, 10)), "RBIAS"]
 
 
 @pytest.mark.parametrize("case, words", [
@@ -76,10 +76,13 @@ def test_figures_command(tmp_path):
 
 def test_netlist_ports_and_devices():
     text = interp10.spice(interp10.read_sizes(ROOT / "design/interp10.toml"), bias.read_sizes(ROOT / "design/bias.toml"))
-    header = next(line for line in text.split("\n") if line.startswith(".subckt"))
-    assert header.split()[2:] == PORTS
-    assert sum(line.startswith("XR") for line in text.split("\n")) == 2 * (2 * 10 + 2)
-    assert sum(line.startswith("XQ") and line.split()[-1] == "comparator" for line in text.split("\n")) == 20
+    block = text[text.index(".subckt interp10 "):]
+    lines = block.split("\n")
+    assert lines[0].split()[2:] == PORTS
+    assert sum(line.startswith("XR") for line in lines) == 2 * (2 * 10 + 2)
+    assert sum(line.startswith("XQ") and line.split()[-1] == "comparator" for line in lines) == 20
+    assert [line for line in lines if line.startswith("Xbias")] == ["Xbias VDD VSS VBN RBIAS bias"]
+    assert text.index(".subckt bias ") < text.index(".subckt interp10 ")
     assert " m=" not in text.lower()
 
 
@@ -101,6 +104,7 @@ def test_every_port_is_labelled_on_metal(tmp_path):
     found = sorted((instance.dcplx_trans.disp.y, instance.dcplx_trans.is_mirror()) for instance in strings)
     assert found == sorted([(rows["C"], False), (rows["S"], True)])
     assert sum(instance.cell.name == "comparator" for instance in top.each_inst()) == 20
+    assert sum(instance.cell.name == "bias" for instance in top.each_inst()) == 1
 
     # Check that each port is labelled once, on the metal of its label's layer
     texts = {}
@@ -128,7 +132,8 @@ def test_island_pwell_is_its_own_net(tmp_path):
     for cell in ("interp10", "comparator"):
         done = run_python("-m", f"concord_taps.cells.{cell}", "--gds", str(tmp_path / f"build/gds/{cell}.gds"),
                           "--spice", str(tmp_path / f"build/spice/{cell}.spice"), "--run", str(tmp_path / f"build/run/{cell}"),
-                          *(["--sizes", str(ROOT / "design/interp10.toml"), "--comparator", str(ROOT / "design/comparator.toml")]
+                          *(["--sizes", str(ROOT / "design/interp10.toml"), "--comparator", str(ROOT / "design/comparator.toml"),
+                              "--bias", str(ROOT / "design/bias.toml")]
                             if cell == "interp10" else ["--sizes", str(ROOT / "design/comparator.toml")]))
         assert done.returncode == 0, done.stderr
 
@@ -141,10 +146,11 @@ def test_island_pwell_is_its_own_net(tmp_path):
         words = line.split()
         model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
         if words and words[0].startswith("X") and model is not None:
-            bodies.setdefault(words[model], set()).add(words[model - 1])
-    print("bodies:", bodies)
+            bodies.setdefault(words[model], []).append(words[model - 1])
+    print("bodies:", {model: sorted(set(found)) for model, found in bodies.items()})
 
-    # Check that the nfets sit in the island's p-well, tied to VSS, apart from the substrate under the strings
-    assert bodies["sky130_fd_pr__nfet_01v8"] == {"VSS"}
-    assert bodies["sky130_fd_pr__pfet_01v8"] == {"VDD"}
-    assert bodies["sky130_fd_pr__res_high_po_0p69"] == {"VSUB"}
+    # Check that the nfets and the bias's resistor sit in the island's p-well, tied to VSS, apart from the substrate under the strings
+    assert set(bodies["sky130_fd_pr__nfet_01v8"]) == {"VSS"}
+    assert set(bodies["sky130_fd_pr__pfet_01v8"]) == {"VDD"}
+    resistors = bodies["sky130_fd_pr__res_high_po_0p69"]
+    assert (resistors.count("VSUB"), resistors.count("VSS")) == (2 * (2 * 10 + 2), 4 + 2)

@@ -136,8 +136,8 @@ def placed_cell(target, drawn, name):
         box = next(pin.bbox() for pin in pins.each() if pin.bbox().contains(where))
         stubs[text.text.string] = box.to_dtype(drawn.dbu)
     for cell in drawn.each_cell():
-        for name, layer in kit.LAYERS.items():
-            if name.endswith((".label", ".pin")) and (index := drawn.find_layer(*layer)) is not None:
+        for layer_name, layer in kit.LAYERS.items():
+            if layer_name.endswith((".label", ".pin")) and (index := drawn.find_layer(*layer)) is not None:
                 cell.shapes(index).clear()
     cell = target.create_cell(name)
     cell.copy_tree(source)

@@ -2,7 +2,7 @@
 
 concord-taps is a Python library of SKY130 layout primitives and of the analog blocks built from them. Every cell gives two views from the same sizes, a GDS layout and a SPICE schematic netlist. The netlist is written without reading the layout, so LVS compares two independent descriptions.
 
-The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). Two ratioed strings of res_high_po_0p69 resistors shift the quadrature inputs. String S runs from SIN to COS and string C runs from COS to SINB, and their taps carry copies of the inputs shifted in steps of 9 degrees. Twenty comparators with hysteresis, one on each tap, mark the zero crossings against VREF. The comparators sit in one deep n-well island, and a p+ guard ring surrounds the island and both strings. The comparator is also signed off as a cell of its own, and its user guide is `doc/comparator.rst`. The bias of the comparator bank joins interp10 in the next step of the plan ("concord-taps architecture", section "Order of work"). Until then the tails take their gate voltage from the port VBN.
+The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). Two ratioed strings of res_high_po_0p69 resistors shift the quadrature inputs. String S runs from SIN to COS and string C runs from COS to SINB, and their taps carry copies of the inputs shifted in steps of 9 degrees. Twenty comparators with hysteresis, one on each tap, mark the zero crossings against VREF. The comparators sit in one deep n-well island, and a p+ guard ring surrounds the island and both strings. The bank's own bias, a beta multiplier with a start-up branch, sits in the island beside the comparators, so the block takes nothing from outside but its supplies, VREF and its three inputs. The comparator is also signed off as a cell of its own, and its user guide is `doc/comparator.rst`. The bias has its page in `doc/bias.rst`.
 
 ## What you need
 
@@ -53,7 +53,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `concord_taps/model/` | the hand model of the strings |
 | `concord_taps/primitives/` | one primitive in each file: `resistor_string.py`, `cc_pair.py`, `mirror.py`, `guard_ring.py` and `dnw_island.py` |
 | `concord_taps/rules/` | the project's own layout rules, run by `make check-rules` |
-| `concord_taps/cells/` | one cell in each file: `interp10.py` and `comparator.py` |
+| `concord_taps/cells/` | one cell in each file: `interp10.py`, `comparator.py` and `bias.py` |
 | `design/` | the chosen sizes of every cell, in TOML |
 | `benches/` | ngspice decks of the specification |
 | `signoff/` | `taps.toml`, the locked `taps.limits.toml`, and the open list `pending` |
@@ -61,7 +61,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `tests/cases/` | the tests' own inputs |
 | `tests/fixtures/` | files taken from elsewhere, once a test needs one |
 | `tests/faults/` | the patches of the deliberate faults |
-| `doc/` | the comparator's page of the user guide, the design review table, and later the datasheet |
+| `doc/` | the pages of the user guide for interp10, the comparator and the bias, the design review table, and later the datasheet |
 
 ## Sizes and builds
 
@@ -70,7 +70,7 @@ Each cell has one sizes file in `design/`, named after the cell, and both of its
     python -m concord_taps.cells.interp10 --gds build/gds/interp10.gds --run build/run/interp10
     python -m concord_taps.cells.interp10 --spice build/spice/interp10.spice
 
-The comparator's module, `concord_taps.cells.comparator`, takes the same options and reads `design/comparator.toml`. The layout of interp10 draws its comparators from that file too, which `--comparator` can change.
+The comparator's module, `concord_taps.cells.comparator`, and the bias's, `concord_taps.cells.bias`, take the same options and read `design/comparator.toml` and `design/bias.toml`. interp10 draws its comparators and its bias from those files too, which `--comparator` and `--bias` can change. It stops unless the bias's reference units have the size of the comparator's tail units, which they mirror.
 
 Magic draws the devices in the run folder that `--run` names, so give each worker its own. `make gds` and `make spice` run the same commands, and rebuild only when the sizes or the sources have changed. A sizes file that is missing or wrong stops the build with a clear error, and nothing is written.
 
@@ -132,15 +132,15 @@ Every port is labelled on metal in the top cell.
 | VSS | ground | ground of the comparators, tapped only inside the island |
 | VSUB | ground | substrate, tapped by the guard ring and under the strings |
 | VREF | input | 0.9 V reference of every comparator |
-| VBN | input | gate voltage of the comparators' tails. It is temporary and goes when the bias joins the block. |
 | SIN, COS, SINB | inputs | quadrature inputs, 0.9 V plus or minus 0.4 V. SINB is SIN inverted about VREF. |
 | QS0 to QS9 | outputs | comparators on taps 0 to 9 of string S, high while the tap is above VREF |
 | QC0 to QC9 | outputs | comparators on taps 0 to 9 of string C |
 | TS1 to TS9 | taps | inner taps of string S, from SIN towards COS |
 | TC1 to TC9 | taps | inner taps of string C, from COS towards SINB |
+| RBIAS | probe | top of the bias's resistor, whose voltage gives the bias's branch current |
 
-Tap 0 of string S is SIN and tap 0 of string C is COS. VSS and VSUB stay apart inside the block, so the substrate current of logic beside it does not flow in the comparators' ground. The benches feed VBN from one unit of a tail's size carrying 1.25 uA, so each tail carries 5 uA.
+Tap 0 of string S is SIN and tap 0 of string C is COS. The taps and RBIAS are probes for the benches, and you leave them open in use. VSS and VSUB stay apart inside the block, so the substrate current of logic beside it does not flow in the comparators' ground.
 
 ## The layout of interp10
 
-String S lies above the island and string C below it, both inside the guard ring. In the island, QS0 to QS9 stand in the upper row and QC0 to QC9 in the lower row, mirrored, so that both rows turn their tails to the channel between them. The channel carries VSS, VBN and VREF in metal 3, and each comparator's outputs end there in metal 4, where they are labelled. Each comparator brings its ports to its top or bottom edge on metal 4, and the taps reach their comparators through metal 3 tracks between each string and the island. COS runs from string S to string C in metal 4 to the left of the island.
+String S lies above the island and string C below it, both inside the guard ring. In the island, QS0 to QS9 stand in the upper row and QC0 to QC9 in the lower row, mirrored, so that both rows turn their tails to the channel between them. The bias stands at the left end of the upper row. The channel carries VSS, the tails' gate VBN from the bias, and VREF in metal 3, and each comparator's outputs end there in metal 4, where they are labelled. Each comparator brings its ports to its top or bottom edge on metal 4, and the taps reach their comparators through metal 3 tracks between each string and the island. COS runs from string S to string C in metal 4 to the left of the island.
