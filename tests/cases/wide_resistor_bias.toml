@@ -1,0 +1,31 @@
+# Sizes file with a resistor width other than that of res_high_po_0p69
+kit = "sky130"
+
+[core]
+device = "nfet_01v8"
+width = 16.0
+length = 1.0
+diode = 2
+ratio = 8
+
+[resistor]
+width = 1.41
+resistance = 54400.0
+
+[mirror]
+device = "pfet_01v8"
+width = 8.0
+length = 2.0
+reference = 2
+
+[reference]
+device = "nfet_01v8"
+width = 2.0
+length = 4.0
+units = 2
+
+[startup]
+device = "pfet_01v8"
+width = 0.42
+length = 8.0
+devices = 2
