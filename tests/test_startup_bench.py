@@ -1,0 +1,124 @@
+"""Startup bench of interp10 on the schematic"""
+
+import math
+import re
+import subprocess
+import time
+
+import pytest
+
+from concord_taps.cells import bias, comparator, interp10
+
+from conftest import ROOT, need
+from test_comparator_bench import copy_of_project
+
+FIGURES = ["rbias_op_v", "rbias_50us_v", "ibias_ratio"]
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    block = interp10.spice(interp10.read_sizes(ROOT / "design/interp10.toml"), bias.read_sizes(ROOT / "design/bias.toml"))
+    cell = comparator.spice(comparator.read_sizes(ROOT / "design/comparator.toml"))
+    return block, cell
+
+
+def start_bench(folder, block, cell):
+    """Start the startup bench at tt on these schematics in a copy of the project; return the copy and the process."""
+    need("signoff", "ngspice")
+    copy = copy_of_project(folder)
+    (copy / "build/spice").mkdir(parents=True)
+    (copy / "build/spice/interp10.spice").write_text(block)
+    (copy / "build/spice/comparator.spice").write_text(cell)
+    command = ["signoff", "sim", "-j", "1", "signoff/taps.toml", "startup", "--schematic", "--corner", "tt", "--samples", "0"]
+    print(f"running {' '.join(command)} in {copy}")
+    return copy, subprocess.Popen(command, cwd=copy, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def finish_bench(copy, process, started):
+    """Wait for a run; return its exit status, its summary and the figures of its run log, which must all be there."""
+    output, _ = process.communicate()
+    print(output)
+    print(f"{copy.name}: {time.monotonic() - started:.0f} s")
+    summary = re.findall(r"(?m)^startup tt: (.*)$", output)
+    assert len(summary) == 1 and "ibias_ratio=" in summary[0], output
+    logs = sorted(copy.glob("build/signoff/*/spec/startup/tt/run.log"))
+    assert len(logs) == 1, f"the bench left {len(logs)} run logs at tt\n" + output
+    text = logs[0].read_text()
+    assert not re.search(r"(?im)^(error|warning)\b", text), f"{logs[0]} holds an error"
+    figures = {}
+    for name in FIGURES:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        assert len(found) == 1, f"{logs[0]} prints {name} {len(found)} times"
+        figures[name] = float(found[0])
+        assert math.isfinite(figures[name]), f"{name} = {found[0]}"
+    return process.returncode, output, figures
+
+
+def without_injection(block):
+    """The block's netlist with the start-up's injection device taken out."""
+    lines = block.split("\n")
+    kept = [line for line in lines if not line.startswith("XNinject1 ")]
+    assert len(lines) - len(kept) == 1
+    return "\n".join(kept)
+
+
+# Run the design and the design without its injection device side by side, one ngspice process each
+@pytest.fixture(scope="module")
+def powered_up(tmp_path_factory, netlists):
+    block, cell = netlists
+    started = time.monotonic()
+    runs = {"design": start_bench(tmp_path_factory.mktemp("design"), block, cell),
+            "no_injection": start_bench(tmp_path_factory.mktemp("no_injection"), without_injection(block), cell)}
+    return {name: finish_bench(copy, process, started) for name, (copy, process) in runs.items()}
+
+
+def test_bias_starts(powered_up):
+    status, output, figures = powered_up["design"]
+    print(f"design: V(RBIAS) {figures['rbias_op_v'] * 1e3:.3f} mV at the operating point, "
+          f"{figures['rbias_50us_v'] * 1e3:.3f} mV at 50 us, ratio {figures['ibias_ratio']:.4f}")
+    assert status == 0, output
+    assert figures["ibias_ratio"] >= 0.9
+
+
+def test_bias_without_injection_stays_off(powered_up):
+    status, output, figures = powered_up["no_injection"]
+    print(f"no injection: V(RBIAS) {figures['rbias_op_v'] * 1e3:.3f} mV at the operating point, "
+          f"{figures['rbias_50us_v'] * 1e3:.4f} mV at 50 us, ratio {figures['ibias_ratio']:.5f}")
+
+    # Expect a missed row from a whole run, with the operating point still finding the running bias
+    assert re.search(r"(?m)^row startup, missed on the schematic: ", output), output
+    assert status == 1, output
+    assert figures["rbias_op_v"] > 0.01
+    assert figures["ibias_ratio"] < 0.5
+
+
+# Bench arithmetic on stand-ins for the block
+
+def stand_in(lines):
+    """An interp10 of the block's ports with every other port tied to VSS through 1 kohm, and these lines."""
+    ports = interp10.ports(interp10.read_sizes(ROOT / "design/interp10.toml"))
+    ties = [f"R{port} {port} VSS 1k" for port in ports if port not in ("VSS", "RBIAS")]
+    return "\n".join([f".subckt interp10 {' '.join(ports)}", *ties, *lines, ".ends interp10", ""])
+
+
+def run_stand_in(folder, netlists, lines):
+    started = time.monotonic()
+    return finish_bench(*start_bench(folder, stand_in(lines), netlists[1]), started)[2]
+
+
+def test_mean_spans_whole_periods(tmp_path, netlists):
+    # Make V(RBIAS) a hundredth of VDD, whose mean over whole periods of the square is the supply itself.
+    # A window 10 ns short of twenty periods moves the ratio by up to 3e-4, and ngspice's time points alone
+    # move it by 1e-5.
+    figures = run_stand_in(tmp_path, netlists, ["Erbias RBIAS VSS VDD VSS 0.01"])
+    print(f"V(RBIAS) {figures['rbias_op_v'] * 1e3:.6f} mV at the operating point, {figures['rbias_50us_v'] * 1e3:.6f} mV "
+          f"at 50 us, ratio {figures['ibias_ratio']:.7f}")
+    assert figures["rbias_op_v"] == pytest.approx(0.018, abs=1e-9)
+    assert figures["ibias_ratio"] == pytest.approx(1, abs=1e-4)
+
+
+@pytest.mark.parametrize("volts, ratio", [(1.1e-6, 1), (0.9e-6, 0)])
+def test_operating_point_floor(tmp_path, netlists, volts, ratio):
+    figures = run_stand_in(tmp_path, netlists, [f"Vrbias RBIAS VSS {volts}"])
+    print(f"V(RBIAS) {volts * 1e6:.1f} uV throughout: ratio {figures['ibias_ratio']:g}")
+    assert figures["ibias_ratio"] == pytest.approx(ratio, abs=1e-9)
