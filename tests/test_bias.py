@@ -199,7 +199,7 @@ def test_interp10_command_refuses_another_reference_unit(tmp_path):
                       "--spice", str(spice))
     print(done.stderr)
     assert done.returncode == 1
-    assert "the bias's reference units are 2.5 um by 4.0 um" in done.stderr
+    assert "wide_reference_bias.toml: the bias's reference units are 2.5 um by 4.0 um" in done.stderr
     assert list(tmp_path.iterdir()) == []
 
 

@@ -62,26 +62,16 @@ def without_injection(block):
     return "\n".join(kept)
 
 
-# Run the design and the design without its injection device side by side, one ngspice process each
+# Run the design without its injection device. The startup row itself runs the design on the extracted block.
 @pytest.fixture(scope="module")
-def powered_up(tmp_path_factory, netlists):
+def without_startup(tmp_path_factory, netlists):
     block, cell = netlists
     started = time.monotonic()
-    runs = {"design": start_bench(tmp_path_factory.mktemp("design"), block, cell),
-            "no_injection": start_bench(tmp_path_factory.mktemp("no_injection"), without_injection(block), cell)}
-    return {name: finish_bench(copy, process, started) for name, (copy, process) in runs.items()}
+    return finish_bench(*start_bench(tmp_path_factory.mktemp("no_injection"), without_injection(block), cell), started)
 
 
-def test_bias_starts(powered_up):
-    status, output, figures = powered_up["design"]
-    print(f"design: V(RBIAS) {figures['rbias_op_v'] * 1e3:.3f} mV at the operating point, "
-          f"{figures['rbias_50us_v'] * 1e3:.3f} mV at 50 us, ratio {figures['ibias_ratio']:.4f}")
-    assert status == 0, output
-    assert figures["ibias_ratio"] >= 0.9
-
-
-def test_bias_without_injection_stays_off(powered_up):
-    status, output, figures = powered_up["no_injection"]
+def test_bias_without_injection_stays_off(without_startup):
+    status, output, figures = without_startup
     print(f"no injection: V(RBIAS) {figures['rbias_op_v'] * 1e3:.3f} mV at the operating point, "
           f"{figures['rbias_50us_v'] * 1e3:.4f} mV at 50 us, ratio {figures['ibias_ratio']:.5f}")
 

@@ -56,11 +56,11 @@ def ports(sizes):
             *(f"TS{k}" for k in inner), *(f"TC{k}" for k in inner), "RBIAS"]
 
 
-def check_bias(bias_sizes, comparator_sizes):
+def check_bias(bias_sizes, comparator_sizes, path="the bias's sizes"):
     """Stop unless the bias's reference is drawn from the comparator's own tail unit, which it must mirror."""
     reference, tail = bias_sizes["reference"], comparator_sizes["tail"]
     if (reference["width"], reference["length"]) != (tail["width"], tail["length"]):
-        raise DesignError(f"the bias's reference units are {reference['width']} um by {reference['length']} um, "
+        raise DesignError(f"{path}: the bias's reference units are {reference['width']} um by {reference['length']} um, "
                           f"and the comparator's tail units {tail['width']} um by {tail['length']} um; they must be equal")
 
 
@@ -376,7 +376,7 @@ def main(argv=None):
         sizes = read_sizes(args.sizes)
         comparator_sizes = comparator.read_sizes(args.comparator)
         bias_sizes = bias.read_sizes(args.bias)
-        check_bias(bias_sizes, comparator_sizes)
+        check_bias(bias_sizes, comparator_sizes, args.bias)
 
         # Make every view before writing any
         text = spice(sizes, bias_sizes) if args.spice else None
