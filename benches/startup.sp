@@ -31,7 +31,8 @@ Vsinb SINB 0 {rest}
 + v(QC0)=0 v(QC1)=0 v(QC2)=0 v(QC3)=0 v(QC4)=0 v(QC5)=0 v(QC6)=0 v(QC7)=0 v(QC8)=0 v(QC9)=0
 
 * Solver
-.option klu
+* Skip the devices whose voltages stand still, which saves a fifth of the run and moves the ratio by about 0.1 %.
+.option klu bypass=1
 
 * Run length and the window of the mean, twenty whole periods of the square
 .csparam stop = 50u

@@ -62,16 +62,42 @@ def without_injection(block):
     return "\n".join(kept)
 
 
-# Run the design without its injection device. The startup row itself runs the design on the extracted block.
+# The bias alone, loaded as in the block
+# A run of the whole block takes about four minutes, so these runs hold the bias with its tails alone: the
+# twenty comparators' tail units on VBN, their drains on VDD. The startup row runs the design on the extracted block.
+def bias_with_tails(block):
+    """An interp10 of the block's ports that holds the block's bias and the 80 tail units of its comparators."""
+    sizes = comparator.read_sizes(ROOT / "design/comparator.toml")
+    tail = sizes["tail"]
+    ports = interp10.ports(interp10.read_sizes(ROOT / "design/interp10.toml"))
+    bias_subcircuit = re.search(r"(?ms)^\.subckt bias .*?^\.ends bias$", block)[0]
+    ties = [f"R{port} {port} VSS 1k" for port in ports if port not in ("VDD", "VSS", "RBIAS")]
+    units = [f"XT{k} VDD VBN VSS VSS sky130_fd_pr__nfet_01v8 w={tail['width']} l={tail['length']}"
+             for k in range(20 * tail["units"])]
+    lines = [bias_subcircuit, f".subckt interp10 {' '.join(ports)}", "Xbias VDD VSS VBN RBIAS bias", *ties, *units,
+             ".ends interp10", ""]
+    return "\n".join(lines)
+
+
 @pytest.fixture(scope="module")
-def without_startup(tmp_path_factory, netlists):
+def powered_up(tmp_path_factory, netlists):
     block, cell = netlists
     started = time.monotonic()
-    return finish_bench(*start_bench(tmp_path_factory.mktemp("no_injection"), without_injection(block), cell), started)
+    runs = {"design": start_bench(tmp_path_factory.mktemp("design"), bias_with_tails(block), cell),
+            "no_injection": start_bench(tmp_path_factory.mktemp("no_injection"), bias_with_tails(without_injection(block)), cell)}
+    return {name: finish_bench(copy, process, started) for name, (copy, process) in runs.items()}
 
 
-def test_bias_without_injection_stays_off(without_startup):
-    status, output, figures = without_startup
+def test_bias_starts(powered_up):
+    status, output, figures = powered_up["design"]
+    print(f"design: V(RBIAS) {figures['rbias_op_v'] * 1e3:.3f} mV at the operating point, "
+          f"{figures['rbias_50us_v'] * 1e3:.3f} mV at 50 us, ratio {figures['ibias_ratio']:.4f}")
+    assert status == 0, output
+    assert figures["ibias_ratio"] >= 0.9
+
+
+def test_bias_without_injection_stays_off(powered_up):
+    status, output, figures = powered_up["no_injection"]
     print(f"no injection: V(RBIAS) {figures['rbias_op_v'] * 1e3:.3f} mV at the operating point, "
           f"{figures['rbias_50us_v'] * 1e3:.4f} mV at 50 us, ratio {figures['ibias_ratio']:.5f}")
 

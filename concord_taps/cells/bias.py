@@ -9,7 +9,7 @@ import klayout.db as db
 
 from .. import geometry, kit, magic, views
 from ..model import strings
-from ..primitives.fingers import TAP_WIDTH, FingerPrimitive, PrimitiveError, Rows, card, check_count, check_nets, check_sizes
+from ..primitives.fingers import TAP_WIDTH, FingerPrimitive, PrimitiveError, Rows, card, check_nets, check_sizes
 from ..primitives.mirror import Mirror
 from ..primitives.resistor_string import ResistorString, StringError
 from ..views import DesignError
@@ -211,9 +211,7 @@ def spice(sizes):
 
 
 # Floorplan, in um
-GAP = 0.6               # between two primitives, above nwell and implant spacing
-WELL_GAP = 1.4          # between an nfet primitive and a pfet one, so that the n-well keeps its distance
-STUB = 0.4
+WELL_GAP = 1.4          # between two primitives, above nwell.2a, so that a pfet's n-well keeps its distance
 
 
 def layout(sizes, run_folder):
