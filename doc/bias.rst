@@ -84,14 +84,95 @@ Start-up
 
 Every other bench starts from an operating point, which finds the bias running whether or not it has a start-up branch. The startup bench therefore powers the block up from 0 V. VDD ramps to the corner's supply in 10 us with every node at 0 V, and then carries the specification's 100 mVpp square at 20 MHz. The bench prints ``ibias_ratio``, the mean of V(RBIAS) over the last microsecond before 50 us over its operating-point value. The project's own row ``startup`` holds it to at least 0.5 at every corner, on the extracted block.
 
-The fault no_startup leaves the injection device out of the layout and the schematic, and it must fail that row. ``tests/test_startup_bench.py`` runs the bench on the schematic without the injection device. At tt the bias then stays off, and the ratio is 0.0009.
+The fault no_startup leaves the injection device out of the layout and the schematic, and it must fail that row. It does not catch yet, and the open item ``taps:faults:no_startup`` says so. On the extracted block the bias starts without the injection device at all three corners, while on the schematic it stays off. The schematic run was made outside CI, at commit fdecb52, in a copy of the project with the fault's patch applied:
+
+::
+
+    patch -p1 < tests/faults/no_startup.patch
+    python -m concord_taps.cells.interp10 --spice build/spice/interp10.spice
+    python -m concord_taps.cells.comparator --spice build/spice/comparator.spice
+    signoff sim -j 1 signoff/taps.toml startup --schematic --corner tt --samples 0
+
+It printed ``ibias_ratio = 0.0028``. The extracted netlist adds the wiring's capacitance and the devices' junctions, and with them the bias starts during the power-up. The design is not weakened and the power-up is not made harsher to catch the fault.
+
+``tests/test_startup_bench.py`` runs the bench at tt on the bias with its 80 tail units alone, since a run of the whole block takes about four minutes. In a run of the test at commit fdecb52 the ratio was 0.999 with the injection device and 0.003 without it.
 
 Results
 -------
 
-RESULTS
+The sign-off run of ``.ci/run`` at commit 935a721 gave these figures on the extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - V(RBIAS) at the operating point
+     - 67.90 mV
+     - 88.13 mV
+     - 55.51 mV
+   * - ``startup.ibias_ratio``
+     - 0.999
+     - 1.001
+     - 0.997
+   * - ``edges.idd_ua``, the whole block
+     - 124.4 uA
+     - 136.4 uA
+     - 120.9 uA
+
+V(RBIAS) is n kT/q ln(K) / (1 + gmb/gm), whatever the resistor, so it follows the temperature. It rises by 30 % from tt to ss_hot and falls by 18 % to ff_cold. The current is V(RBIAS) over the resistor, whose corner works against the temperature at both signed-off extremes, so the block's current moves less. The bias starts at every corner.
 
 Crossings
 ---------
 
-CROSSINGS
+The bias current is highest where a crossing pairs a hot die with low resistors, and lowest where it pairs a cold die with high ones (review rows B4 and L1). The startup and edges benches have run once outside CI at three such crossings, on the extracted block of commit fdecb52, with
+
+::
+
+    signoff sim -j 6 signoff/crossings.toml startup edges --corner ff_hot_high,ss_hot_high,ff_cold_high --samples 0 --out build/signoff/crossings.block
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 8 8 8 14 14 10 12
+
+   * - Crossing
+     - Process
+     - VDD
+     - Temp
+     - R and C
+     - V(RBIAS)
+     - ``ibias_ratio``
+     - ``in_order``
+     - ``idd_ua``
+   * - ff_hot_high
+     - ff
+     - 1.98 V
+     - 125 C
+     - low
+     - 91.16 mV
+     - 0.999
+     - 40
+     - 184.7 uA
+   * - ss_hot_high
+     - ss
+     - 1.98 V
+     - 125 C
+     - low
+     - 90.91 mV
+     - 1.000
+     - 40
+     - 187.9 uA
+   * - ff_cold_high
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+     - 54.80 mV
+     - 0.999
+     - 40
+     - 89.6 uA
+
+The block draws at most 187.9 uA there, well within the 450 uA that the plan's section "Bias and current" allows at every corner and crossing. The bias starts at each of them.

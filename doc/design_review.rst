@@ -27,16 +27,16 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
      - met at step 3, with the tests beside the sign-off. The runs of ``.ci/run`` on a clean clone at commit 12f9de3 took 40.5 minutes on 2 cores and 14.1 minutes on 8. On 2 cores the sign-off's groups counted 80.7 core-minutes, 78.8 of them simulation and 18.2 the sweep. The chatter bench must fit in what is left
    * - B4
      - Block current stays within its limit at the fast, hot, high-supply crossing with resistors low
-     - ``idd_ua`` of the edges bench in the crossings study
-     - not run yet, comes with the bias and the crossings study
+     - ``idd_ua`` of the edges bench in the crossings study, on the extracted block
+     - met. At ff and ss, 125 °C, 1.98 V, resistors low, the block draws 184.7 uA and 187.9 uA, within the 450 uA that the sizing allows (run outside CI at commit fdecb52, doc/bias.rst)
    * - B5
      - Hysteresis centred at 22 mV at 27 °C, with the input pair in weak inversion
      - the ``hysteresis`` row of the sweep bench on the extracted block at the three corners, and at the crossings later. On the comparator alone, the ``comparator_hysteresis`` rows and the crossings study in doc/comparator.rst
      - met on the block. In the sign-off run of ``.ci/run`` at commit 12f9de3 its twenty comparators range from 22.60 mV to 23.14 mV at tt, 29.58 mV to 30.24 mV at ss_hot and 18.23 mV to 18.66 mV at ff_cold
    * - L1
      - Bias current at ff and ss, 125 °C, 1.98 V, resistors low, a crossing that the signed-off corners never reach
-     - ``idd_ua`` of the edges bench at those crossings
-     - not run yet, comes with the crossings study
+     - ``idd_ua`` of the edges bench and ``ibias_ratio`` of the startup bench at those crossings and at ff, -40 °C, 1.98 V, resistors high
+     - met. The block draws 184.7 uA and 187.9 uA at the hot crossings and 89.6 uA at the cold one, and the bias starts at all three (run outside CI at commit fdecb52, doc/bias.rst)
    * - L2
      - The input pair keeps at least 4 kT/q of drain-source voltage at ss_hot and at ss, -40 °C, 1.62 V
      - the comparator search's constraint, and the chatter window at that crossing. Until the search exists, ``vds_pair_mv`` of the sweep in the crossings study
@@ -51,8 +51,8 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
      - tested on the block's sweep. QS3 prints 150 mV, its row fails and the run completes
    * - L5
      - The bias must start from 0 V
-     - the own ``startup`` row and the no_startup ``[[fault]]``
-     - not run yet, comes with the bias
+     - the own ``startup`` row on the extracted block, and the no_startup ``[[fault]]``
+     - in part. The row is met at the three corners, with ratios of 0.999, 1.001 and 0.997 in the sign-off run of ``.ci/run`` at commit 935a721. The fault does not catch, because the extracted block's bias starts without its injection device, while the schematic's stays off. It is listed as ``taps:faults:no_startup``
    * - O1
      - The offset search judges the worst of twenty comparators, on seeds other than signoff's
      - the ``offset_q*`` rows, which judge each of the twenty comparators in the extracted block over 40 samples, and later the search's seed test
@@ -107,13 +107,13 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
      - in part. The block's sweep takes the hysteresis from the slow pass at the three corners. Its mismatch samples run the fast pass alone, and on the schematic a fast-pass offset lies up to 0.28 mV from the slow pass's, over the 0.2 mV allowed. That test is a listed miss, under ``concord:block:interp10``
    * - C2
      - A two-period edges bench loses the last edges, so it runs three periods
-     - the edges bench at the three corners and at the low-current crossing
-     - not run yet, comes with the edges bench
+     - the edges bench, which runs three periods and judges the forty edges from the first rising edge of QS0 in the second, at the three corners and at the crossings
+     - met. All forty edges arrive in order at the three corners in the sign-off run of ``.ci/run`` at commit 935a721, and at the three crossings of doc/bias.rst, the cold one with the least bias current among them
    * - C3
      - The input pair's gm/Id is at least 0.7 of q / (n k T) at each corner
      - ``tests/test_comparator_bench.py::test_input_pair_in_weak_inversion``, and the search's constraint later
      - tested at the three corners
    * - C4
      - The delay spread between the slopes of tap 0 and tap 5 is bounded, not the delay
-     - the comparator's delay bench and its stretch rows ``comparator_delay`` and ``comparator_delay_spread``, and the edge model proof
-     - run in CI. The delay is met and the spread is not, listed under ``concord:sizing:comparator``. The edge model comes later
+     - the comparator's delay bench and its stretch rows ``comparator_delay`` and ``comparator_delay_spread``, the edge model proof, and the table of each edge's phase error at 300 kHz in doc/interp10.rst
+     - in part. The delay is met and the spread is not, listed under ``concord:sizing:comparator``. The edge errors at 300 kHz stand in doc/interp10.rst, the largest 8.56 degrees at ss_hot. The edge model comes later

@@ -6,7 +6,7 @@ interp10 is the analog front end of the ten-fold interpolator. Two resistor stri
 The edges at 300 kHz
 --------------------
 
-The edges bench, ``benches/edges.sp``, drives SIN, COS and SINB with 300 kHz quadrature of 0.4 V amplitude about VREF for three periods. Each comparator's edge lags its tap's crossing by 25 to 37 degrees, so the bench judges the one period that starts with the first rising edge of QS0 in the second period. It prints these figures.
+The edges bench, ``benches/edges.sp``, drives SIN, COS and SINB with 300 kHz quadrature of 0.4 V amplitude about VREF for three periods. Each comparator's edge lags its tap's crossing by some 30 degrees (see "Why the edges lag" below), so the bench judges the one period that starts with the first rising edge of QS0 in the second period. It prints these figures.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +29,293 @@ The deck's comments give the exact rules. You run the bench on the extracted blo
 
     signoff sim signoff/taps.toml edges --corner tt --samples 0
 
-RESULTS
+Results
+-------
+
+The sign-off run of ``.ci/run`` at commit 935a721 gave these figures on the extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``in_order``
+     - 40
+     - 40
+     - 40
+   * - ``idd_ua``
+     - 124.4 uA
+     - 136.4 uA
+     - 120.9 uA
+   * - ``gap_min_deg``
+     - 7.04
+     - 6.75
+     - 7.25
+   * - largest ``edge_err_deg``
+     - 7.82
+     - 8.56
+     - 7.02
+
+The forty edges arrive in order at every corner, and the block draws about 125 uA at tt, well within the 500 uA of row block_current and the plan's typical budget of 300 uA. The errors rise and fall along each string, and the table below lists them all.
+
+.. list-table:: Phase error of each edge at 300 kHz, in degrees after QS0's rising edge less 9 degrees per edge
+   :header-rows: 1
+   :widths: 8 24 14 18 18 18
+
+   * - Edge
+     - Output
+     - Ideal place
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
+     - QS0 rising
+     - 0
+     - 0.00
+     - 0.00
+     - 0.00
+   * - 1
+     - QC9 falling
+     - 9
+     - 4.04
+     - 4.23
+     - 3.77
+   * - 2
+     - QC8 falling
+     - 18
+     - 5.54
+     - 6.00
+     - 5.03
+   * - 3
+     - QC7 falling
+     - 27
+     - 6.72
+     - 7.37
+     - 6.02
+   * - 4
+     - QC6 falling
+     - 36
+     - 7.50
+     - 8.19
+     - 6.74
+   * - 5
+     - QC5 falling
+     - 45
+     - 7.82
+     - 8.56
+     - 7.02
+   * - 6
+     - QC4 falling
+     - 54
+     - 7.66
+     - 8.33
+     - 6.91
+   * - 7
+     - QC3 falling
+     - 63
+     - 7.01
+     - 7.55
+     - 6.37
+   * - 8
+     - QC2 falling
+     - 72
+     - 5.91
+     - 6.26
+     - 5.40
+   * - 9
+     - QC1 falling
+     - 81
+     - 4.32
+     - 4.44
+     - 4.09
+   * - 10
+     - QC0 falling
+     - 90
+     - 2.39
+     - 2.19
+     - 2.39
+   * - 11
+     - QS9 falling
+     - 99
+     - 4.16
+     - 4.35
+     - 3.88
+   * - 12
+     - QS8 falling
+     - 108
+     - 5.62
+     - 6.08
+     - 5.12
+   * - 13
+     - QS7 falling
+     - 117
+     - 6.76
+     - 7.36
+     - 6.08
+   * - 14
+     - QS6 falling
+     - 126
+     - 7.51
+     - 8.20
+     - 6.74
+   * - 15
+     - QS5 falling
+     - 135
+     - 7.79
+     - 8.50
+     - 7.01
+   * - 16
+     - QS4 falling
+     - 144
+     - 7.62
+     - 8.27
+     - 6.88
+   * - 17
+     - QS3 falling
+     - 153
+     - 6.94
+     - 7.50
+     - 6.30
+   * - 18
+     - QS2 falling
+     - 162
+     - 5.81
+     - 6.19
+     - 5.33
+   * - 19
+     - QS1 falling
+     - 171
+     - 4.22
+     - 4.34
+     - 3.97
+   * - 20
+     - QS0 falling
+     - 180
+     - 2.25
+     - 2.08
+     - 2.22
+   * - 21
+     - QC9 rising
+     - 189
+     - 1.91
+     - 2.28
+     - 1.63
+   * - 22
+     - QC8 rising
+     - 198
+     - 3.48
+     - 4.07
+     - 2.91
+   * - 23
+     - QC7 rising
+     - 207
+     - 4.61
+     - 5.29
+     - 3.89
+   * - 24
+     - QC6 rising
+     - 216
+     - 5.20
+     - 6.05
+     - 4.42
+   * - 25
+     - QC5 rising
+     - 225
+     - 5.29
+     - 6.18
+     - 4.46
+   * - 26
+     - QC4 rising
+     - 234
+     - 4.99
+     - 5.76
+     - 4.27
+   * - 27
+     - QC3 rising
+     - 243
+     - 4.21
+     - 4.84
+     - 3.60
+   * - 28
+     - QC2 rising
+     - 252
+     - 3.10
+     - 3.62
+     - 2.63
+   * - 29
+     - QC1 rising
+     - 261
+     - 1.65
+     - 1.93
+     - 1.37
+   * - 30
+     - QC0 rising
+     - 270
+     - -0.10
+     - -0.11
+     - -0.21
+   * - 31
+     - QS9 rising
+     - 279
+     - 1.79
+     - 2.22
+     - 1.51
+   * - 32
+     - QS8 rising
+     - 288
+     - 3.45
+     - 4.02
+     - 2.85
+   * - 33
+     - QS7 rising
+     - 297
+     - 4.55
+     - 5.34
+     - 3.84
+   * - 34
+     - QS6 rising
+     - 306
+     - 5.18
+     - 6.01
+     - 4.40
+   * - 35
+     - QS5 rising
+     - 315
+     - 5.31
+     - 6.18
+     - 4.53
+   * - 36
+     - QS4 rising
+     - 324
+     - 5.01
+     - 5.80
+     - 4.28
+   * - 37
+     - QS3 rising
+     - 333
+     - 4.26
+     - 4.94
+     - 3.66
+   * - 38
+     - QS2 rising
+     - 342
+     - 3.15
+     - 3.64
+     - 2.60
+   * - 39
+     - QS1 rising
+     - 351
+     - 1.68
+     - 2.01
+     - 1.47
+
 
 Why the edges lag
 -----------------
 
-An edge comes later than its tap's crossing for three reasons. The hysteresis moves each threshold by half its width, which at a tap of amplitude A is a lag of asin(VH / 2A), about 1.7 degrees at tap 0 and 2.3 degrees at tap 5 for a hysteresis of 23 mV. The comparator then takes about 210 ns from its threshold to its output at these slopes, about 23 degrees at 300 kHz, and a little longer at the slower taps. Last, the comparators' inputs load the strings, so at 300 kHz an inner tap lags its 1 Hz phase by up to about 2 degrees, which the tap_phase row, measured at 1 Hz, does not see.
+An edge comes later than its tap's crossing for three reasons. The hysteresis moves each threshold by half its width, which at a tap of amplitude A is a lag of asin(VH / 2A). For a hysteresis of 23 mV that is 1.6 degrees at tap 0 and 2.3 degrees at tap 5. The comparator then takes time from its threshold to its output. Its delay bench gives 239 ns to 287 ns on the extracted cell at the slopes of taps 0 and 5 over the three corners, in the same sign-off run, which is 26 to 31 degrees at 300 kHz. Last, the comparators' inputs load the strings, so at 300 kHz an inner tap lags its phase at 1 Hz, which row tap_phase measures.
 
-Since every edge lags by about the same amount, what matters for the decoder is the spacing of the edges. ``tests/test_edges_bench.py`` checks the smallest spacing at tt on the schematic against a hand figure built from the comparator's delays at the two taps' slopes and their hysteresis lags. The edge phase errors above are the datasheet's figures for the edges at 300 kHz, beside the tap phase error of row tap_phase.
+Since every edge lags by about the same amount, what matters to the decoder is the spacing of the edges. ``tests/test_edges_bench.py`` checks the smallest spacing at tt on the schematic against a hand figure built from the comparator's delays at the two taps' slopes and their hysteresis lags, within 1 degree. In a run of the test at commit bfd02df the smallest spacing lay between QS1 and QS0 falling, 7.27 degrees against a hand figure of 7.96 degrees. The test's small-signal run found TS1 lagging by 0.66 degree at 300 kHz, and with that lag the hand figure became 7.29 degrees.

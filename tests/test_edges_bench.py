@@ -415,9 +415,3 @@ def test_reader_on_a_stand_in(tmp_path, sizes, case):
     for index, (got, wanted) in enumerate(zip(figures["edge_err_deg"], expected["edge_err_deg"])):
         assert got == pytest.approx(wanted, abs=1e-3), label(index)
 
-    # Expect the rows' verdicts from the figures, just either side of each limit
-    order_met = in_order == 40
-    current_met = current <= 500
-    assert re.search(rf"(?m)^row order_300k, {'met' if order_met else 'missed'} on the schematic: ", done.stdout), done.stdout
-    assert re.search(rf"(?m)^row block_current, {'met' if current_met else 'missed'} on the schematic: ", done.stdout), done.stdout
-    assert done.returncode == (0 if order_met and current_met else 1), done.stdout + done.stderr

@@ -2,7 +2,7 @@
 
 concord-taps is a Python library of SKY130 layout primitives and of the analog blocks built from them. Every cell gives two views from the same sizes, a GDS layout and a SPICE schematic netlist. The netlist is written without reading the layout, so LVS compares two independent descriptions.
 
-The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). Two ratioed strings of res_high_po_0p69 resistors shift the quadrature inputs. String S runs from SIN to COS and string C runs from COS to SINB, and their taps carry copies of the inputs shifted in steps of 9 degrees. Twenty comparators with hysteresis, one on each tap, mark the zero crossings against VREF. The comparators sit in one deep n-well island, and a p+ guard ring surrounds the island and both strings. The bank's own bias, a beta multiplier with a start-up branch, sits in the island beside the comparators, so the block takes nothing from outside but its supplies, VREF and its three inputs. The comparator is also signed off as a cell of its own, and its user guide is `doc/comparator.rst`. The bias has its page in `doc/bias.rst`.
+The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). Two ratioed strings of res_high_po_0p69 resistors shift the quadrature inputs. String S runs from SIN to COS and string C runs from COS to SINB, and their taps carry copies of the inputs shifted in steps of 9 degrees. Twenty comparators with hysteresis, one on each tap, mark the zero crossings against VREF. The comparators sit in one deep n-well island, and a p+ guard ring surrounds the island and both strings. The bank's own bias, a beta multiplier with a start-up branch, sits in the island beside the comparators, so the block takes nothing from outside but its supplies, VREF and its three inputs. The comparator is also signed off as a cell of its own, and its user guide is `doc/comparator.rst`. The bias has its page in `doc/bias.rst`, and `doc/interp10.rst` covers the block's edges at 300 kHz.
 
 ## What you need
 
