@@ -48,6 +48,32 @@ def number(path, where, value, whole=False):
     return value
 
 
+def read_groups(path, table, groups, cell):
+    """The checked groups of a sizes file, from {group: (device or None, {key: str, int or float})}."""
+    if unknown := sorted(set(table) - {"kit", *groups}):
+        raise DesignError(f"{path}: unknown keys {', '.join(unknown)}")
+    sizes = {"kit": check_kit(path, table)}
+    for group, (device, keys) in groups.items():
+        found = table.get(group)
+        if not isinstance(found, dict):
+            raise DesignError(f"{path}: a [{group}] table is needed")
+        if unknown := sorted(set(found) - set(keys)):
+            raise DesignError(f"{path}: {group} has unknown keys {', '.join(unknown)}")
+        checked = {}
+        for key, kind in keys.items():
+            value = found.get(key)
+            if kind is str:
+                if not isinstance(value, str):
+                    raise DesignError(f"{path}: {group}.{key} must be a string, not {value!r}")
+                checked[key] = value
+            else:
+                checked[key] = number(path, f"{group}.{key}", value, whole=kind is int)
+        if device and checked["device"] != device:
+            raise DesignError(f"{path}: {group}.device must be {device!r} in this {cell}, not {checked['device']!r}")
+        sizes[group] = checked
+    return sizes
+
+
 def gds_options():
     options = db.SaveLayoutOptions()
     options.format = "GDS2"

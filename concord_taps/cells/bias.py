@@ -33,28 +33,7 @@ GROUPS = {
 
 def read_sizes(path):
     """The sizes of the bias from its TOML file, checked."""
-    table = views.read_toml(path)
-    if unknown := sorted(set(table) - {"kit", *GROUPS}):
-        raise DesignError(f"{path}: unknown keys {', '.join(unknown)}")
-    sizes = {"kit": views.check_kit(path, table)}
-    for group, (device, keys) in GROUPS.items():
-        found = table.get(group)
-        if not isinstance(found, dict):
-            raise DesignError(f"{path}: a [{group}] table is needed")
-        if unknown := sorted(set(found) - set(keys)):
-            raise DesignError(f"{path}: {group} has unknown keys {', '.join(unknown)}")
-        checked = {}
-        for key, kind in keys.items():
-            value = found.get(key)
-            if kind is str:
-                if not isinstance(value, str):
-                    raise DesignError(f"{path}: {group}.{key} must be a string, not {value!r}")
-                checked[key] = value
-            else:
-                checked[key] = views.number(path, f"{group}.{key}", value, whole=kind is int)
-        if device and checked["device"] != device:
-            raise DesignError(f"{path}: {group}.device must be {device!r} in this bias, not {checked['device']!r}")
-        sizes[group] = checked
+    sizes = views.read_groups(path, views.read_toml(path), GROUPS, NAME)
 
     # Hold the counts to what the loop needs
     if sizes["core"]["ratio"] < 2:
@@ -285,15 +264,9 @@ def layout(sizes, run_folder):
     risers.add("VDD", [track("mirror", "S"), ring("mirror", "top"), ring("startup", "bottom"), track("startup", "VDD")])
 
     # Bring every port to a metal 4 stub on the cell's edge, VDD up and the rest down
-    outline = top.dbbox()
-    stubs = []
     landings = {"VDD": ("up", ring("startup", "top")), "VSS": ("down", ring("core", "bottom")),
                 "VBN": ("down", track("core", "VBN.gate")), "RTOP": ("down", track("core", "RTOP"))}
-    for text, (side, landing) in landings.items():
-        end = outline.top if side == "up" else outline.bottom
-        stub = risers.port(text, landing, end, stubs, (outline.bottom, outline.top))
-        edge = (stub[1], stub[1] + 1.0) if side == "down" else (stub[3] - 1.0, stub[3])
-        geometry.label(top, "met4", text, stub[0], edge[0], stub[2], edge[1])
+    risers.ports(landings, top.dbbox())
     return target
 
 

@@ -37,28 +37,8 @@ KEYS = {
 
 def read_sizes(path):
     """The sizes of the comparator from its TOML file, checked."""
-    table = views.read_toml(path)
-    if unknown := sorted(set(table) - {"kit", *GROUPS}):
-        raise DesignError(f"{path}: unknown keys {', '.join(unknown)}")
-    sizes = {"kit": views.check_kit(path, table)}
-    for group, (kind, device) in GROUPS.items():
-        found = table.get(group)
-        if not isinstance(found, dict):
-            raise DesignError(f"{path}: a [{group}] table is needed")
-        if unknown := sorted(set(found) - set(KEYS[kind])):
-            raise DesignError(f"{path}: {group} has unknown keys {', '.join(unknown)}")
-        checked = {}
-        for key, kind_of in KEYS[kind].items():
-            value = found.get(key)
-            if kind_of is str:
-                if not isinstance(value, str):
-                    raise DesignError(f"{path}: {group}.{key} must be a string, not {value!r}")
-                checked[key] = value
-            else:
-                checked[key] = views.number(path, f"{group}.{key}", value, whole=kind_of is int)
-        if device and checked["device"] != device:
-            raise DesignError(f"{path}: {group}.device must be {device!r} in this comparator, not {checked['device']!r}")
-        sizes[group] = checked
+    groups = {group: (device, KEYS[kind]) for group, (kind, device) in GROUPS.items()}
+    sizes = views.read_groups(path, views.read_toml(path), groups, NAME)
 
     # Hold the loads to one length, so that alpha is their ratio of widths
     if sizes["load_cross"]["length"] != sizes["load_diode"]["length"]:
@@ -342,6 +322,17 @@ class Risers:
                     return stub
         raise DesignError(f"the comparator's {net} finds no room for its port's via stack between x = {low:.2f} and {high:.2f} um")
 
+    def ports(self, landings, outline):
+        """Bring each port of {name: ("up" or "down", landing)} to a metal 4 stub on that edge of the outline, and label it there."""
+        stubs = []
+        for text, (side, landing) in landings.items():
+            end = outline.top if side == "up" else outline.bottom
+            stub = self.port(text, landing, end, stubs, (outline.bottom, outline.top))
+
+            # Label the port on the stub's last micrometre at the edge
+            edge = (stub[1], stub[1] + 1.0) if side == "down" else (stub[3] - 1.0, stub[3])
+            geometry.label(self.top, "met4", text, stub[0], edge[0], stub[2], edge[1])
+
     def _free(self, x, bottom, upper):
         margin = kit.MET3_SPACE
         return all(abs(x - other) >= RISER_PITCH or upper + margin <= low or bottom - margin >= high
@@ -493,18 +484,11 @@ def layout(sizes, run_folder):
 
     # Bring every port to a metal 4 stub on the cell's top or bottom edge, INP and VDD up and the rest down
     outline = top.dbbox()
-    stubs = []
     landings = {"INP": ("up", track("input_pair", "GA")), "VDD": ("up", ring("load_cross", "top")),
                 "INN": ("down", track("input_pair", "GB")), "VBN": ("down", track("tail", "G")),
                 "VSS": ("down", track("tail", "S")), "VSUB": ("down", ring("tail", "bottom")),
                 "OUT": ("down", _strip(*inverter_nodes["OUT_STRIP"]))}
-    for text, (side, landing) in landings.items():
-        end = outline.top if side == "up" else outline.bottom
-        stub = risers.port(text, landing, end, stubs, (outline.bottom, outline.top))
-
-        # Label the port on the stub's last micrometre at the edge
-        edge = (stub[1], stub[1] + 1.0) if side == "down" else (stub[3] - 1.0, stub[3])
-        geometry.label(top, "met4", text, stub[0], edge[0], stub[2], edge[1])
+    risers.ports(landings, outline)
     return target
 
 
