@@ -29,10 +29,9 @@ Vsinb SINB 0 SIN({vref} {-amp} {freq} 0 0 0)
 .csparam half = {vdd / 2}
 
 * Start each output in its state at time zero
-* At time zero SIN stands at VREF and rises, so QS0 is low, and every other tap is above VREF. Each comparator
-* holds two stable states. The schematic's operating point finds these states without the hint, and the hint
-* is there for the extracted block, whose operating point the sweep found to fail on some mismatch samples
-* without one. The first period settles the outputs whatever their start, and no edge of it is judged.
+* At time zero SIN stands at VREF and rises, so QS0 is low and every other tap is above VREF. Set the outputs
+* so, because the extracted block's operating point can fail without the hint, as the sweep's did on some
+* mismatch samples. No edge of the first period is judged, so a wrong start settles before it counts.
 .nodeset v(QS0)=0 v(QS1)={vdd} v(QS2)={vdd} v(QS3)={vdd} v(QS4)={vdd} v(QS5)={vdd} v(QS6)={vdd} v(QS7)={vdd}
 + v(QS8)={vdd} v(QS9)={vdd} v(QC0)={vdd} v(QC1)={vdd} v(QC2)={vdd} v(QC3)={vdd} v(QC4)={vdd} v(QC5)={vdd}
 + v(QC6)={vdd} v(QC7)={vdd} v(QC8)={vdd} v(QC9)={vdd}
