@@ -41,7 +41,7 @@ On a fresh machine, two commands do all the set-up:
 
 The last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`. A whole sign-off run takes minutes.
 
-`.ci/run` does all of this on a clean clone and prints the time of each step. It runs the tests beside the sign-off, on the cores that the sign-off leaves idle, and prints their log once both have ended. It gives signoff twice the machine's cores, and at least two for each fault, because signoff splits its cores evenly among the faults, and the longest fault would otherwise run alone on its share. At the end it prints the core-minutes of each sign-off group, bench and fault, read from the run's folders by `.ci/core_minutes.py`, against the plan's budget of 110 core-minutes for the whole run and 90 for simulation. A group is counted at most at its wall time on every core that the run could use.
+`.ci/run` does all of this on a clean clone and prints the time of each step. It runs the tests beside the sign-off, on the cores that the sign-off leaves idle, and prints their log once both have ended. It gives signoff twice the machine's cores, because signoff splits its cores evenly among the faults, and the longest fault would otherwise run alone on its share. At the end it prints the core-minutes of each sign-off group, bench and fault, read from the run's folders by `.ci/core_minutes.py`, against the plan's budget of 110 core-minutes for the whole run and 90 for simulation. A group is counted at most at its wall time on every core that the run could use.
 
 ## Folders
 
