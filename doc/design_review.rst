@@ -24,7 +24,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - B3
      - The whole CI run fits 110 core-minutes and 60 minutes on 2 cores
      - the step times of ``.ci/run`` and the core-minutes of each sign-off group, which ``.ci/core_minutes.py`` prints at the end of the CI log
-     - not met at step 4. The run of ``.ci/run`` on a clean clone at commit 6b8bfd9 took 55.7 minutes on 2 cores, within the 60, but its sign-off counted 113.1 core-minutes, 110.2 of them simulation, over the 110 and 90 allowed. On 2 cores every group is counted at its wall time on both cores, because the tests run beside the sign-off and its runs wait for a core. The startup bench alone takes about 4 minutes a run on the extracted block, and its six runs in the sign-off and in the no_startup fault cost about 24 core-minutes on an idle core. The chatter bench has no room left, and the overrun stands under ``concord:block:interp10``
+     - not met at step 4. The run of ``.ci/run`` on a clean clone at commit 6b8bfd9 took 55.7 minutes on 2 cores, within the 60, and the run at commit 6b7f2a5, which changes only documents and the open list, took 16.2 minutes on 8 cores, within the 20. The 2-core run's sign-off counted 113.1 core-minutes, 110.2 of them simulation, over the 110 and 90 allowed. On 2 cores every group is counted at its wall time on both cores, because the tests run beside the sign-off and its runs wait for a core. The startup bench alone takes about 4 minutes a run on the extracted block, and its six runs in the sign-off and in the no_startup fault cost 20 to 24 core-minutes on an idle core. The chatter bench has no room left, and the overrun stands under ``concord:block:interp10``
    * - B4
      - Block current stays within its limit at the fast, hot, high-supply crossing with resistors low
      - ``idd_ua`` of the edges bench in the crossings study, on the extracted block
