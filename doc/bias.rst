@@ -37,7 +37,7 @@ where n = q / (kT gm/Id) of the diode and gmb/gm is that of the degenerated devi
      - pfet_01v8, 0.42 um by 8 um, two in series, gates on VSS
      - holds node SU high while the loop is off
 
-The start-up works as follows. While no current flows, VBN is low, the kill device is off and the pull-up holds SU high. SU turns on the injection device, which pulls the mirror's gate down, so current flows into the nfet diode and the loop starts. Once VBN rises, the kill device pulls SU down, to 1.7 mV at tt in the DC run of ``tests/test_bias.py``, and the injection device carries no current.
+The start-up works as follows. While no current flows, VBN is low, the kill device is off and the pull-up holds SU high. SU turns on the injection device, which pulls the mirror's gate down, so current flows into the nfet diode and the loop starts. Once VBN rises, the kill device pulls SU down, to 1.7 mV at tt in the DC run of ``tests/test_bias.py`` at commit 8047850, and the injection device carries no current.
 
 Each comparator's tail is four units of 2 um by 4 um on VBN, so it carries about 5 uA. The reference is made of the same unit, and interp10 refuses a bias whose reference unit differs from the comparator's tail unit.
 
@@ -77,7 +77,7 @@ The sizes are in ``design/bias.toml``. You build the bias on its own with
 
 interp10 reads the same file, which its ``--bias`` option can change, and writes the bias's subcircuit into its own netlist. A sizes file that is missing or wrong stops the build with an error that names the file, and nothing is written.
 
-``tests/test_bias.py`` holds the current at tt, 27 C, against the hand figure above, from a DC run of the bias's schematic. The run gives 1.248 uA, and the hand figure with n = 1.629 and gmb/gm = 0.252 from the same run gives 1.286 uA. Without the body term the figure would be 1.610 uA.
+``tests/test_bias.py`` holds the current at tt, 27 C, against the hand figure above, from a DC run of the bias's schematic. Its run at commit 8047850 gave 1.248 uA, and the hand figure with n = 1.629 and gmb/gm = 0.252 from the same run gives 1.286 uA. Without the body term the figure would be 1.610 uA.
 
 Start-up
 --------
