@@ -7,13 +7,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import geometry, kit, magic, views
+from .. import kit, magic, routing, views
 from ..model import strings
-from ..primitives.fingers import TAP_WIDTH, FingerPrimitive, PrimitiveError, Rows, card, check_nets, check_sizes
+from ..primitives.fingers import FingerPrimitive, PrimitiveError, Rows, card, check_nets, check_sizes
 from ..primitives.mirror import Mirror
 from ..primitives.resistor_string import ResistorString, StringError
+from ..routing import RISER_PITCH, Risers, extent, moved, ring_side
 from ..views import DesignError
-from .comparator import RISER_PITCH, Risers, _extent, _strip, _track
 
 NAME = "bias"
 PORTS = ["VDD", "VSS", "VBN", "RTOP"]
@@ -234,17 +234,14 @@ def layout(sizes, run_folder):
         top.insert(db.DCellInstArray(cell.cell_index(), places[group]))
 
     placed = {group: boxes[group].transformed(places[group]) for group in cells}
-    ports = {group: {port: _moved(places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
-    rings = {group: _extent(cells[group], ["tap"]).transformed(places[group]) for group in ("core", "mirror", "reference", "startup")}
+    ports = {group: {port: moved(places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
+    rings = {group: extent(cells[group], ["tap"]).transformed(places[group]) for group in ("core", "mirror", "reference", "startup")}
 
     def track(group, port):
-        return _track(ports[group][port], rings[group])
+        return routing.track(ports[group][port], rings[group])
 
     def ring(group, side):
-        box = rings[group]
-        if side == "top":
-            return _strip(box.left, box.top - TAP_WIDTH, box.right, box.top)
-        return _strip(box.left, box.bottom, box.right, box.bottom + TAP_WIDTH)
+        return ring_side(rings[group], side)
 
     def point(group, key):
         box = ports[group][key]
@@ -252,7 +249,7 @@ def layout(sizes, run_folder):
         return ("strip", (x, x), y, box)
 
     # Join the nets with metal 3 risers
-    risers = Risers(top)
+    risers = Risers(top, NAME)
     risers.add("NG", [track("core", "NG"), track("mirror", "D1")])
     risers.add("PG", [track("core", "PG"), track("mirror", "REF")])
     risers.add("VBN", [track("core", "VBN.gate"), track("reference", "REF"), track("reference", "D1"), track("mirror", "D2")])
@@ -268,11 +265,6 @@ def layout(sizes, run_folder):
                 "VBN": ("down", track("core", "VBN.gate")), "RTOP": ("down", track("core", "RTOP"))}
     risers.ports(landings, top.dbbox())
     return target
-
-
-def _moved(trans, box):
-    moved = db.DBox(*box).transformed(trans)
-    return (moved.left, moved.bottom, moved.right, moved.top)
 
 
 def main(argv=None):

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import geometry, kit, magic, views
+from .. import geometry, kit, magic, routing, views
 from ..primitives.cc_pair import CommonCentroidPair
 from ..primitives.fingers import TAP_WIDTH
 from ..primitives.mirror import Mirror
+from ..routing import LANDING, RISER_PITCH, Risers, extent, moved, ring_side, strip, wire
 from ..views import DesignError
 
 NAME = "comparator"
@@ -125,16 +126,7 @@ SAME_GAP = 0.4          # between two cells of one kind, so that their tap impla
 CHANNEL_MARGIN = 0.3    # from a row to the metal 2 wires of the channel below it
 CHANNEL_PITCH = 0.6
 WIRE = 0.32
-RISER = 0.34            # metal 3 wires, all vertical
-RISER_PITCH = 0.7
-RISER_STEP = 0.05
 RISERS_BESIDE = 3       # VDD, VSS and VSUB pass the inverters, beside I1's input
-TRACK_CLEARANCE = 0.3   # from a tap ring's inner edge to where a track may be lengthened
-STUB = 0.4             # metal 4 port stubs, all vertical
-STUB_PITCH = 0.8
-STUB_LENGTH_MIN = 0.8   # keeps a stub's metal 4 above m4.4a's least area
-PORT_PAD = (kit.VIA3_SIZE + 2 * kit.VIA3_MET3_ENCLOSURE, 0.7)   # metal 3 under a port's via3, sized for m3.6
-LANDING = kit.VIA2_SIZE / 2 + kit.VIA2_MET2_ENCLOSURE
 PAD = kit.VIA_SIZE / 2 + kit.VIA_MET1_ENCLOSURE
 
 # Inverters, in um
@@ -152,16 +144,6 @@ def _device_cell(layout, device):
     cell = layout.create_cell(device.name)
     cell.copy_tree(copied.cell(device.name))
     return cell
-
-
-def _extent(cell, names):
-    """The box around the shapes of these layers in a cell, in um."""
-    found = db.DBox()
-    for name in names:
-        index = cell.layout().find_layer(*kit.LAYERS[name])
-        if index is not None:
-            found += cell.dbbox_per_layer(index)
-    return found
 
 
 def _mirrored(box, shift):
@@ -188,9 +170,9 @@ class Inverters:
         near = ("poly", "npc", "li", "licon", "met1", "diff")
 
         # Raise the mirrored pfet until its poly, contacts and well clear the nfet
-        upper = _extent(self.cells["nfet"], near)
-        lower = _extent(self.cells["pfet"], near)
-        well = _extent(self.cells["pfet"], ["nwell"])
+        upper = extent(self.cells["nfet"], near)
+        lower = extent(self.cells["pfet"], near)
+        well = extent(self.cells["pfet"], ["nwell"])
         strips_top = max(box.top for box in self.nfet_strips[:2])
         shift = max(upper.top + DEVICE_GAP + lower.top,
                     db.DBox(*nfet.diffusion).top + kit.DIFF_NWELL_SPACE + well.top,
@@ -203,19 +185,19 @@ class Inverters:
         right = max(self.nfet_strips[1].right, self.pfet_strips[1].right)
         self.bracket = (kit.snap(right + BRACKET_GAP), kit.snap(right + BRACKET_GAP + BRACKET_WIDTH))
         left = min(self.nfet_strips[0].left, self.pfet_strips[0].left)
-        implants = max(_extent(self.cells["nfet"], ["nsdm"]).width(), _extent(self.cells["pfet"], ["psdm"]).width())
+        implants = max(extent(self.cells["nfet"], ["nsdm"]).width(), extent(self.cells["pfet"], ["psdm"]).width())
         self.pitch = kit.snap(max(self.bracket[1] + kit.MET1_SPACE + 0.1 - left, implants + kit.IMPLANT_SPACE))
         self.via_x = kit.snap(left - STUB_REACH)
 
         # Place the rail and the taps
         rail_top = kit.snap(min(box.bottom for box in self.nfet_strips[:2]) - kit.MET1_SPACE - 0.01)
         self.rail = (rail_top - WIRE, rail_top)
-        low = _extent(self.cells["nfet"], ["diff", "poly"]).bottom
-        implant = _extent(self.cells["nfet"], ["nsdm"]).bottom
+        low = extent(self.cells["nfet"], ["diff", "poly"]).bottom
+        implant = extent(self.cells["nfet"], ["nsdm"]).bottom
         top = kit.snap(min(self.rail[0] - kit.MET1_SPACE, low - kit.DIFF_SPACE, implant - kit.PSDM_TAP_ENCLOSURE))
         self.ptap = (kit.snap(top - TAP_WIDTH), top)
-        high = _mirrored(_extent(self.cells["pfet"], ["diff", "poly"]), self.shift).top
-        implant = _mirrored(_extent(self.cells["pfet"], ["psdm"]), self.shift).top
+        high = _mirrored(extent(self.cells["pfet"], ["diff", "poly"]), self.shift).top
+        implant = _mirrored(extent(self.cells["pfet"], ["psdm"]), self.shift).top
         bottom = kit.snap(max(max(box.top for box in self.pfet_strips[:2]) + kit.MET1_SPACE, high + kit.DIFF_SPACE,
                               implant + kit.NSDM_TAP_ENCLOSURE))
         self.ntap = (bottom, kit.snap(bottom + TAP_WIDTH))
@@ -267,109 +249,6 @@ class Inverters:
         return {"X": (kit.snap(x + self.via_x), stub), "VSS": (left, rail[0], right, rail[1]), "VSUB": (left, ptap[0], right, ptap[1]),
                 "VDD": (left, ntap[0], right, ntap[1]), "OUT": tuple(kit.snap(value) for value in out),
                 "OUT_STRIP": tuple(kit.snap(value) for value in out_strip)}
-
-
-class Risers:
-    """Vertical metal 3 wires, each joining the landings of one net, placed so that no two come too close."""
-
-    def __init__(self, top):
-        self.top = top
-        self.placed = []
-
-    def add(self, net, landings, prefer=None):
-        """Place one riser over landings of (kind, x range, y, box) and draw it; return its x."""
-        low = max(landing[1][0] for landing in landings)
-        high = min(landing[1][1] for landing in landings)
-        if low > high:
-            raise DesignError(f"the comparator's {net} has no x that reaches all its {len(landings)} landings")
-        bottom = min(landing[2] for landing in landings) - RISER / 2
-        upper = max(landing[2] for landing in landings) + RISER / 2
-        start = kit.snap((low + high) / 2 if prefer is None else min(max(prefer, low), high))
-        for step in range(int((high - low) / RISER_STEP) + 2):
-            for x in (start - step * RISER_STEP, start + step * RISER_STEP):
-                x = kit.snap(x)
-                if low - 1e-9 <= x <= high + 1e-9 and self._free(x, bottom, upper):
-                    self._draw(net, x, bottom, upper, landings)
-                    return x
-        raise DesignError(f"the comparator's {net} finds no room for its metal 3 riser between x = {low:.2f} and {high:.2f} um")
-
-    def port(self, net, landing, end, stubs, bounds):
-        """Draw a via stack from one landing up to metal 4 and a metal 4 stub from it to the cell's edge at y = end; return the stub's box.
-
-        The metal 3 pad under the via stack stays within bounds, the cell's lowest and highest y, so that the stubs keep the cell's outline.
-        """
-        kind, (low, high), y, box = landing
-        half = PORT_PAD[1] / 2
-        start = kit.snap((low + high) / 2)
-        for step in range(int((high - low) / RISER_STEP) + 2):
-            for x in (start - step * RISER_STEP, start + step * RISER_STEP):
-                x = kit.snap(x)
-                clear = all(abs(x - other) >= STUB_PITCH for other in stubs)
-                if low - 1e-9 <= x <= high + 1e-9 and clear and self._free(x, y - half, y + half):
-                    self.placed.append((x, y - half, y + half))
-                    if kind == "track":
-                        geometry.box(self.top, "met2", min(box[0], x - LANDING), box[1], max(box[2], x + LANDING), box[3])
-                    elif kind == "strip":
-                        geometry.via(self.top, x, y)
-                    geometry.via2(self.top, x, y)
-                    geometry.box(self.top, "met3", x - PORT_PAD[0] / 2, max(y - half, bounds[0]), x + PORT_PAD[0] / 2, min(y + half, bounds[1]))
-                    geometry.via3(self.top, x, y)
-                    inner = y - STUB_LENGTH_MIN if end > y else y + STUB_LENGTH_MIN
-                    reach = (min(end, inner, y - STUB / 2), max(end, inner, y + STUB / 2))
-                    stubs.append(x)
-                    stub = (kit.snap(x - STUB / 2), kit.snap(reach[0]), kit.snap(x + STUB / 2), kit.snap(reach[1]))
-                    geometry.box(self.top, "met4", *stub)
-                    return stub
-        raise DesignError(f"the comparator's {net} finds no room for its port's via stack between x = {low:.2f} and {high:.2f} um")
-
-    def ports(self, landings, outline):
-        """Bring each port of {name: ("up" or "down", landing)} to a metal 4 stub on that edge of the outline, and label it there."""
-        stubs = []
-        for text, (side, landing) in landings.items():
-            end = outline.top if side == "up" else outline.bottom
-            stub = self.port(text, landing, end, stubs, (outline.bottom, outline.top))
-
-            # Label the port on the stub's last micrometre at the edge
-            edge = (stub[1], stub[1] + 1.0) if side == "down" else (stub[3] - 1.0, stub[3])
-            geometry.label(self.top, "met4", text, stub[0], edge[0], stub[2], edge[1])
-
-    def _free(self, x, bottom, upper):
-        margin = kit.MET3_SPACE
-        return all(abs(x - other) >= RISER_PITCH or upper + margin <= low or bottom - margin >= high
-                   for other, low, high in self.placed)
-
-    def _draw(self, net, x, bottom, upper, landings):
-        self.placed.append((x, bottom, upper))
-        geometry.box(self.top, "met3", x - RISER / 2, bottom, x + RISER / 2, upper)
-        for kind, _, y, box in landings:
-            if kind == "track":
-                geometry.box(self.top, "met2", min(box[0], x - LANDING), box[1], max(box[2], x + LANDING), box[3])
-            elif kind == "strip":
-                geometry.via(self.top, x, y)
-            geometry.via2(self.top, x, y)
-
-
-def _track(box, ring):
-    """Landing on a primitive's metal 2 track, which may be lengthened up to the inside of the primitive's tap ring."""
-    inner = (ring.left + TAP_WIDTH + TRACK_CLEARANCE, ring.right - TAP_WIDTH - TRACK_CLEARANCE)
-    reach = (kit.snap(min(box[0], inner[0]) + LANDING), kit.snap(max(box[2], inner[1]) - LANDING))
-    return ("track", reach, kit.snap((box[1] + box[3]) / 2), box)
-
-
-def _strip(left, bottom, right, top):
-    """Landing of a via stack on a horizontal metal 1 strip: a tap ring's side, a tap or a rail."""
-    reach = (kit.snap(left + kit.VIA2_SIZE / 2 + kit.VIA2_MET2_ENCLOSURE + 0.05), kit.snap(right - LANDING - 0.05))
-    return ("strip", reach, kit.snap((bottom + top) / 2), (left, bottom, right, top))
-
-
-def _wire(x1, x2, y):
-    """Landing on a channel wire, drawn by the caller."""
-    return ("wire", (kit.snap(x1), kit.snap(x2)), y, None)
-
-
-def _moved(trans, box):
-    moved = db.DBox(*box).transformed(trans)
-    return (moved.left, moved.bottom, moved.right, moved.top)
 
 
 def layout(sizes, run_folder):
@@ -425,8 +304,8 @@ def layout(sizes, run_folder):
     for group, cell in cells.items():
         top.insert(db.DCellInstArray(cell.cell_index(), places[group]))
     placed = {group: boxes[group].transformed(places[group]) for group in cells}
-    ports = {group: {port: _moved(places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
-    rings = {group: _extent(cells[group], ["tap"]).transformed(places[group]) for group in cells}
+    ports = {group: {port: moved(places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
+    rings = {group: extent(cells[group], ["tap"]).transformed(places[group]) for group in cells}
 
     # Merge the n-wells of the pfet primitives above one another
     for upper, lower in (("load_cross", "load_diode"), ("load_diode", "second_pair")):
@@ -442,26 +321,23 @@ def layout(sizes, run_folder):
     inverter_nodes = inverters.draw(top, x, y, *slot)
 
     def track(group, port):
-        return _track(ports[group][port], rings[group])
+        return routing.track(ports[group][port], rings[group])
 
     def ring(group, side):
-        box = rings[group]
-        if side == "top":
-            return _strip(box.left, box.top - TAP_WIDTH, box.right, box.top)
-        return _strip(box.left, box.bottom, box.right, box.bottom + TAP_WIDTH)
+        return ring_side(rings[group], side)
 
     # Draw the channel wires of X, Y and VDD below the second stage
-    risers = Risers(top)
+    risers = Risers(top, NAME)
     edges = (0.0, span)
     x_via, y_stub = inverter_nodes["X"]
-    x_right = risers.add("X", [track("second_mirror", "D1"), _wire(*edges, channel_x), ("point", (x_via, x_via), y_stub, None)])
-    y_right = risers.add("Y", [track("second_mirror", "REF"), _wire(*edges, channel_y)])
-    x_left = risers.add("X", [track("second_pair", "DA"), _wire(*edges, channel_x)])
-    y_left = risers.add("Y", [track("second_pair", "DB"), _wire(*edges, channel_y)])
+    x_right = risers.add("X", [track("second_mirror", "D1"), wire(*edges, channel_x), ("point", (x_via, x_via), y_stub, None)])
+    y_right = risers.add("Y", [track("second_mirror", "REF"), wire(*edges, channel_y)])
+    x_left = risers.add("X", [track("second_pair", "DA"), wire(*edges, channel_x)])
+    y_left = risers.add("Y", [track("second_pair", "DB"), wire(*edges, channel_y)])
     vdd_left = risers.add("VDD", [track("load_cross", "S"), ring("load_cross", "bottom"), track("load_diode", "S"),
                                   ring("load_diode", "bottom"), ring("second_pair", "top"), track("second_pair", "S"),
-                                  _wire(*edges, channel_vdd)])
-    vdd_right = risers.add("VDD", [_wire(*edges, channel_vdd), _strip(*inverter_nodes["VDD"])], prefer=span)
+                                  wire(*edges, channel_vdd)])
+    vdd_right = risers.add("VDD", [wire(*edges, channel_vdd), strip(*inverter_nodes["VDD"])], prefer=span)
     for (low, high), level in (((x_left, x_right), channel_x), ((y_left, y_right), channel_y), ((vdd_left, vdd_right), channel_vdd)):
         geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
 
@@ -473,12 +349,12 @@ def layout(sizes, run_folder):
     risers.add("TAIL", [track("input_pair", "S"), track("tail", "D1")])
 
     # Tie the grounds and the bodies through the channel wires of VSS and VSUB above the tail
-    vss_right = risers.add("VSS", [track("second_mirror", "S"), _strip(*inverter_nodes["VSS"]), _wire(*edges, ground_vss)],
+    vss_right = risers.add("VSS", [track("second_mirror", "S"), strip(*inverter_nodes["VSS"]), wire(*edges, ground_vss)],
                            prefer=span)
-    vss_left = risers.add("VSS", [track("tail", "S"), _wire(*edges, ground_vss)])
-    vsub_right = risers.add("VSUB", [ring("second_mirror", "bottom"), _strip(*inverter_nodes["VSUB"]), _wire(*edges, ground_vsub)],
+    vss_left = risers.add("VSS", [track("tail", "S"), wire(*edges, ground_vss)])
+    vsub_right = risers.add("VSUB", [ring("second_mirror", "bottom"), strip(*inverter_nodes["VSUB"]), wire(*edges, ground_vsub)],
                             prefer=span)
-    vsub_left = risers.add("VSUB", [ring("input_pair", "bottom"), _wire(*edges, ground_vsub), ring("tail", "top")])
+    vsub_left = risers.add("VSUB", [ring("input_pair", "bottom"), wire(*edges, ground_vsub), ring("tail", "top")])
     for (low, high), level in (((vss_left, vss_right), ground_vss), ((vsub_left, vsub_right), ground_vsub)):
         geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
 
@@ -487,7 +363,7 @@ def layout(sizes, run_folder):
     landings = {"INP": ("up", track("input_pair", "GA")), "VDD": ("up", ring("load_cross", "top")),
                 "INN": ("down", track("input_pair", "GB")), "VBN": ("down", track("tail", "G")),
                 "VSS": ("down", track("tail", "S")), "VSUB": ("down", ring("tail", "bottom")),
-                "OUT": ("down", _strip(*inverter_nodes["OUT_STRIP"]))}
+                "OUT": ("down", strip(*inverter_nodes["OUT_STRIP"]))}
     risers.ports(landings, outline)
     return target
 

@@ -50,6 +50,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `concord_taps/kit.py` | the SKY130 layer map and the few rule values that placement needs, with the rule names of the kit's documentation |
 | `concord_taps/magic.py` | the Tcl writer for Magic's device generators, which runs Magic in batch in a run folder of its own and returns each device's GDS and terminal boxes |
 | `concord_taps/views.py` | reading a sizes file and writing a view without leaving half a file |
+| `concord_taps/routing.py` | the metal 3 risers, landings and metal 4 port stubs that the comparator and the bias share |
 | `concord_taps/model/` | the hand model of the strings |
 | `concord_taps/primitives/` | one primitive in each file: `resistor_string.py`, `cc_pair.py`, `mirror.py`, `guard_ring.py` and `dnw_island.py` |
 | `concord_taps/rules/` | the project's own layout rules, run by `make check-rules` |
