@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The comparator marks the zero crossings of one string tap. It compares the tap with VREF and switches with hysteresis, so slow and noisy inputs give one clean edge each way. It follows section 5 of "ASIC with Interpolator for Incremental Optical Encoders", with the hysteresis made by a cross-coupled load. Twenty of them go into interp10 in a later step of the plan. Until then you build, simulate and sign off the comparator as a cell of its own.
+The comparator marks the zero crossings of one string tap. It compares the tap with VREF and switches with hysteresis, so slow and noisy inputs give one clean edge each way. It follows section 5 of "ASIC with Interpolator for Incremental Optical Encoders", with the hysteresis made by a cross-coupled load. Twenty of them stand in interp10, one on each tap of its two strings. You can also build, simulate and sign off the comparator as a cell of its own.
 
 Design
 ------
@@ -349,4 +349,4 @@ These figures miss what the plan asks of the sizing step. Each stands in ``signo
      - 30 um by 35 um
      - 33.54 um by 71.72 um
 
-The comparator is not yet placed in interp10, so the specification's hysteresis and offset rows of the block are still open. The bias that drives VBN comes in a later step.
+In interp10 the twenty comparators are judged in place by the specification's hysteresis and offset rows, and the bias of the block drives their VBN. The page of interp10 gives those figures.
