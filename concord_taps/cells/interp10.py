@@ -116,6 +116,11 @@ GUARD_CLEARANCE = 2.0   # the guard ring's clearance from everything it encloses
 PAD = kit.VIA_SIZE / 2 + kit.VIA_MET1_ENCLOSURE
 
 
+def row_heights(comparator_height, bias_height):
+    """How far each row reaches from the channel: row S holds the bias beside its comparators, row C the comparators alone."""
+    return {"S": max(comparator_height, bias_height), "C": comparator_height}
+
+
 def comparator_cell(target, comparator_sizes, run_folder):
     """The comparator drawn by its own cell module, copied into target without its labels; return the cell, its port stubs and outline."""
     return placed_cell(target, comparator.layout(comparator_sizes, Path(run_folder) / "comparator"), comparator.NAME)
@@ -209,22 +214,24 @@ def layout(sizes, comparator_sizes, bias_sizes, run_folder):
     geometry.box(top, "met4", *probe)
     geometry.label(top, "met4", "RBIAS", *probe)
 
-    # Draw each row's VDD bus beyond its outer edge and take the VDD stubs to it
+    # Draw each row's VDD bus beyond its tallest cell and take the comparators' VDD stubs up to it.
+    # A comparator with short loads is lower than the bias, and a bus set by the comparator alone would cross the bias.
     vdd_y = {}
+    heights = row_heights(height, bias_outline.height())
     for name, side in sense.items():
-        outer = side * (CHANNEL_HALF + height)
-        vdd_y[name] = kit.snap(outer + side * VDD_OFFSET)
+        edge = side * (CHANNEL_HALF + height)
+        vdd_y[name] = kit.snap(side * (CHANNEL_HALF + heights[name] + VDD_OFFSET))
         for k in range(count):
             x = stub_x(k, "VDD")
-            geometry.box(top, "met4", x - STUB / 2, min(outer, vdd_y[name]), x + STUB / 2, max(outer, vdd_y[name]))
+            geometry.box(top, "met4", x - STUB / 2, min(edge, vdd_y[name]), x + STUB / 2, max(edge, vdd_y[name]))
             geometry.via3(top, x, vdd_y[name])
     x, bias_top = bias_x("VDD"), CHANNEL_HALF + bias_outline.height()
     geometry.box(top, "met4", x - STUB / 2, bias_top, x + STUB / 2, vdd_y["S"] + STUB / 2)
     geometry.via3(top, x, vdd_y["S"])
 
     # Put the island around the rows, the channel and the VDD buses
-    reach = CHANNEL_HALF + height + VDD_OFFSET + VDD_WIDTH / 2 + ISLAND_MARGIN
-    free = (ends[0] - ISLAND_MARGIN, -reach, ends[1] + ISLAND_MARGIN, reach)
+    reach = {name: CHANNEL_HALF + heights[name] + VDD_OFFSET + VDD_WIDTH / 2 + ISLAND_MARGIN for name in sense}
+    free = (ends[0] - ISLAND_MARGIN, -reach["C"], ends[1] + ISLAND_MARGIN, reach["S"])
     try:
         island = DeepNwellIsland(free, "VDD", "VSS", sizes["kit"])
     except (ValueError, kit.KitError) as error:

@@ -144,4 +144,4 @@ Tap 0 of string S is SIN and tap 0 of string C is COS. The taps and RBIAS are pr
 
 ## The layout of interp10
 
-String S lies above the island and string C below it, both inside the guard ring. In the island, QS0 to QS9 stand in the upper row and QC0 to QC9 in the lower row, mirrored, so that both rows turn their tails to the channel between them. The bias stands at the left end of the upper row. The channel carries VSS, the tails' gate VBN from the bias, and VREF in metal 3, and each comparator's outputs end there in metal 4, where they are labelled. Each comparator brings its ports to its top or bottom edge on metal 4, and the taps reach their comparators through metal 3 tracks between each string and the island. COS runs from string S to string C in metal 4 to the left of the island.
+String S lies above the island and string C below it, both inside the guard ring. In the island, QS0 to QS9 stand in the upper row and QC0 to QC9 in the lower row, mirrored, so that both rows turn their tails to the channel between them. The bias stands at the left end of the upper row. The channel carries VSS, the tails' gate VBN from the bias, and VREF in metal 3, and each comparator's outputs end there in metal 4, where they are labelled. Each comparator brings its ports to its top or bottom edge on metal 4, and the taps reach their comparators through metal 3 tracks between each string and the island. COS runs from string S to string C in metal 4 to the left of the island. Each row's VDD bus runs in metal 3 just beyond the row's tallest cell. The upper row holds the bias too, so when the comparators are lower than the bias, as they are with narrow loads, the upper bus and the island's upper edge pass above the bias and the comparators' VDD stubs reach up to the bus.
