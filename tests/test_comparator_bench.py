@@ -102,10 +102,8 @@ def typical(tmp_path_factory, sizes):
     return sweep(copy_of_project(tmp_path_factory.mktemp("typical")), comparator.spice(sizes))
 
 
-@pytest.fixture(scope="module")
-def operating_point(tmp_path_factory, sizes):
-    """alpha_eff and n kT/q of the input pair from a DC run of the kit's models at tt, 27 C."""
-    folder = tmp_path_factory.mktemp("hand")
+def load_ratio(folder, sizes):
+    """alpha_eff and n kT/q of the input pair of a comparator of these sizes, from a DC run of the kit's models at tt, 27 C."""
     head = comparator_deck(folder, sizes, "Load ratio and slope factor of the comparator at its balanced operating point")
     diode, cross = sizes["load_diode"], sizes["load_cross"]
 
@@ -138,6 +136,11 @@ echo "alpha_eff = $&ratio"
     print(f"gate {point['gate_v']:.4f} V, alpha_eff {point['alpha_eff']:.4f} against {comparator.alpha(sizes):.4f} drawn, "
           f"n {point['n_ut_v'] / thermal:.3f}")
     return point
+
+
+@pytest.fixture(scope="module")
+def operating_point(tmp_path_factory, sizes):
+    return load_ratio(tmp_path_factory.mktemp("hand"), sizes)
 
 
 def test_hysteresis_against_the_hand_figure(typical, operating_point):
