@@ -110,7 +110,7 @@ def test_upper_bus_clears_the_bias(tmp_path, heights, steps):
     sizes = comparator.read_sizes(CASE)
     low, tall = heights
 
-    # Widen the cross load until the comparator stands one step from the bias's height; its height follows the width
+    # Widen the cross load until the comparator stands one step from the bias's height, since each step of width adds one to its height
     if steps is not None:
         sizes = copy.deepcopy(sizes)
         sizes["load_cross"]["width"] = kit.snap(sizes["load_cross"]["width"] + tall - low + steps * SIZE_STEP)

@@ -215,7 +215,7 @@ def layout(sizes, comparator_sizes, bias_sizes, run_folder):
     geometry.label(top, "met4", "RBIAS", *probe)
 
     # Draw each row's VDD bus beyond its tallest cell and take the comparators' VDD stubs up to it.
-    # A comparator with short loads is lower than the bias, and a bus set by the comparator alone would cross the bias.
+    # A comparator with narrow loads is lower than the bias, and a bus set by the comparator alone would cross the bias.
     vdd_y = {}
     heights = row_heights(height, bias_outline.height())
     for name, side in sense.items():
