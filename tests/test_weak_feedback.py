@@ -26,7 +26,7 @@ def patched_copy(folder):
     shutil.copytree(ROOT / "design", folder / "design")
     print(f"applying {PATCH.name} in {folder}")
     for extra in (["--dry-run"], []):
-        done = subprocess.run(["patch", "-p1", *extra], cwd=folder, stdin=PATCH.open(), capture_output=True, text=True)
+        done = subprocess.run(["patch", "-p1", *extra], cwd=folder, input=PATCH.read_text(), capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
     return folder / "design/comparator.toml"
 
