@@ -1,19 +1,9 @@
-* Power-up of interp10's bias from 0 V, under the supply square
+* Power-up of interp10's bias from 0 V
 
-* Supply ramp and square
-* VDD ramps from 0 V to the corner's supply in 10 us. The square begins 1.3 ns after the ramp, halfway
-* up its first rising edge, so VDD leaves the ramp's end with the square's own slope and never steps.
-* The source repeats its last four segments, one period, from the first high point to the end.
+* Supply ramp
+* VDD ramps cleanly from 0 V to the corner's supply in 10 us and then holds.
 .param ramp = 10u
-.param half_swing = 50m period = 50n edge = 2n delay = 1.3n
-.param square_t1 = {ramp + delay + edge / 2}
-.param square_t2 = {square_t1 + period / 2 - edge}
-.param square_t3 = {square_t2 + edge}
-.param square_t4 = {square_t3 + period / 2 - edge}
-.param square_t5 = {square_t4 + edge}
-Vdd VDD 0 dc {vdd} PWL(0 0 {ramp} {vdd} {ramp + delay} {vdd} {square_t1} {vdd + half_swing}
-+ {square_t2} {vdd + half_swing} {square_t3} {vdd - half_swing} {square_t4} {vdd - half_swing}
-+ {square_t5} {vdd + half_swing}) r={square_t1}
+Vdd VDD 0 dc {vdd} PWL(0 0 {ramp} {vdd})
 Vss VSS 0 0
 Vsub VSUB 0 0
 
@@ -31,12 +21,12 @@ Vsinb SINB 0 {rest}
 + v(QC0)=0 v(QC1)=0 v(QC2)=0 v(QC3)=0 v(QC4)=0 v(QC5)=0 v(QC6)=0 v(QC7)=0 v(QC8)=0 v(QC9)=0
 
 * Solver
-* Skip the devices whose voltages stand still, which saves a fifth of the run and moves the ratio by about 0.1 %.
-.option klu bypass=1
+.option klu
 
-* Run length and the window of the mean, twenty whole periods of the square
-.csparam stop = 50u
-.csparam window_start = 49u
+* Run length and reading time
+* The bias is read 2 us after the ramp ends, and the run stops ten steps later.
+.csparam stop = 12.1u
+.csparam reading = 12u
 
 Xdut VDD VSS VSUB VREF SIN COS SINB QS0 QS1 QS2 QS3 QS4 QS5 QS6 QS7 QS8 QS9 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9
 + TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 TC9 RBIAS interp10
@@ -48,20 +38,27 @@ let rbias = v(RBIAS)
 set rbias_op = "$&rbias"
 
 * Power up from 0 V on every node
-* ngspice shortens its step after each corner of the square, so each of the 800 periods takes about 22
-* time points and a run of the block takes about 2.5 minutes on the schematic. The 100 ns step bound
-* thins only the ramp's points.
+* Bound the step at 10 ns. Without the start-up's injection device the bias starts through junction leakage, at a
+* time that depends on the step (section "Bias and current" of "concord-taps architecture").
 save RBIAS VDD
-tran 100n $&stop 0 uic
-meas tran rbias_50us_v avg v(RBIAS) from=$&window_start to=$&stop
+tran 10n $&stop 0 10n uic
+meas tran rbias_12us_v find v(RBIAS) at=$&reading
 
 * Print the ratio, or 0 when the operating point itself holds no bias current
 * An operating point below 1 uV across the resistor is a bias that never runs, so its row must fail
 * and not void the run on a division by zero.
 let rbias_op_v = $rbias_op
 let running = rbias_op_v gt 1u
-let ratio = running * rbias_50us_v / (rbias_op_v + (1 - running))
+let ratio = running * rbias_12us_v / (rbias_op_v + (1 - running))
 echo "rbias_op_v = $&rbias_op_v"
 echo "ibias_ratio = $&ratio"
+
+* Find the supply at which the bias first reaches half its operating-point value
+* VDD never falls, so the lowest VDD among the points at or above half is the VDD of the first of them.
+* A bias that never gets there, or never runs, prints 10 V, which no supply reaches.
+let never = 10
+let reached = running * (v(RBIAS) ge rbias_op_v / 2)
+let start_vdd = vecmin(reached * v(VDD) + (1 - reached) * never)
+echo "start_vdd = $&start_vdd"
 .endc
 .end

@@ -12,7 +12,9 @@ from concord_taps.cells import bias, comparator, interp10
 from conftest import ROOT, need
 from test_comparator_bench import copy_of_project
 
-FIGURES = ["rbias_op_v", "rbias_50us_v", "ibias_ratio"]
+FIGURES = ["rbias_op_v", "rbias_12us_v", "ibias_ratio", "start_vdd"]
+SUPPLY = 1.8
+NEVER = 10.0
 
 
 @pytest.fixture(scope="module")
@@ -63,8 +65,9 @@ def without_injection(block):
 
 
 # The bias alone, loaded as in the block
-# A run of the whole block takes about four minutes, so these runs hold the bias with its tails alone: the
-# twenty comparators' tail units on VBN, their drains on VDD. The startup row runs the design on the extracted block.
+# A run of the whole block's schematic takes about 18 s, so these runs hold the bias with its tails alone, the
+# twenty comparators' tail units on VBN with their drains on VDD, in about 2 s. The startup row runs the design
+# on the extracted block.
 def bias_with_tails(block):
     """An interp10 of the block's ports that holds the block's bias and the 80 tail units of its comparators."""
     sizes = comparator.read_sizes(ROOT / "design/comparator.toml")
@@ -91,21 +94,25 @@ def powered_up(tmp_path_factory, netlists):
 def test_bias_starts(powered_up):
     status, output, figures = powered_up["design"]
     print(f"design: V(RBIAS) {figures['rbias_op_v'] * 1e3:.3f} mV at the operating point, "
-          f"{figures['rbias_50us_v'] * 1e3:.3f} mV at 50 us, ratio {figures['ibias_ratio']:.4f}")
+          f"{figures['rbias_12us_v'] * 1e3:.3f} mV at 12 us, ratio {figures['ibias_ratio']:.4f}, "
+          f"half reached at VDD = {figures['start_vdd']:.4f} V")
     assert status == 0, output
     assert figures["ibias_ratio"] >= 0.9
+    assert figures["start_vdd"] < SUPPLY
 
 
 def test_bias_without_injection_stays_off(powered_up):
     status, output, figures = powered_up["no_injection"]
     print(f"no injection: V(RBIAS) {figures['rbias_op_v'] * 1e3:.3f} mV at the operating point, "
-          f"{figures['rbias_50us_v'] * 1e3:.4f} mV at 50 us, ratio {figures['ibias_ratio']:.5f}")
+          f"{figures['rbias_12us_v'] * 1e3:.4f} mV at 12 us, ratio {figures['ibias_ratio']:.5f}, "
+          f"start_vdd {figures['start_vdd']:g} V")
 
     # Expect a missed row from a whole run, with the operating point still finding the running bias
     assert re.search(r"(?m)^row startup, missed on the schematic: ", output), output
     assert status == 1, output
     assert figures["rbias_op_v"] > 0.01
     assert figures["ibias_ratio"] < 0.5
+    assert figures["start_vdd"] == NEVER
 
 
 # Bench arithmetic on stand-ins for the block
@@ -122,19 +129,24 @@ def run_stand_in(folder, netlists, lines):
     return finish_bench(*start_bench(folder, stand_in(lines), netlists[1]), started)[2]
 
 
-def test_mean_spans_whole_periods(tmp_path, netlists):
-    # Make V(RBIAS) a hundredth of VDD, whose mean over whole periods of the square is the supply itself.
-    # A window 10 ns short of twenty periods moves the ratio by up to 3e-4, and ngspice's time points alone
-    # move it by 1e-5.
-    figures = run_stand_in(tmp_path, netlists, ["Erbias RBIAS VSS VDD VSS 0.01"])
-    print(f"V(RBIAS) {figures['rbias_op_v'] * 1e3:.6f} mV at the operating point, {figures['rbias_50us_v'] * 1e3:.6f} mV "
-          f"at 50 us, ratio {figures['ibias_ratio']:.7f}")
-    assert figures["rbias_op_v"] == pytest.approx(0.018, abs=1e-9)
-    assert figures["ibias_ratio"] == pytest.approx(1, abs=1e-4)
+def test_bias_is_read_2_us_after_the_ramp(tmp_path, netlists):
+    # Hold V(RBIAS) at 10 mV at the operating point, and in the power-up let it rise from 0 at 10 us to 20 mV at
+    # 14 us, so that it passes 10 mV at 12 us alone. A reading 10 ns away moves the ratio by 5e-3.
+    figures = run_stand_in(tmp_path, netlists, ["Vrbias RBIAS VSS dc 10m PWL(0 0 10u 0 14u 20m)"])
+    print(f"V(RBIAS) {figures['rbias_12us_v'] * 1e3:.4f} mV at 12 us, ratio {figures['ibias_ratio']:.5f}, "
+          f"half reached at VDD = {figures['start_vdd']:.4f} V")
+    assert figures["rbias_op_v"] == pytest.approx(0.01, abs=1e-9)
+    assert figures["ibias_ratio"] == pytest.approx(1, abs=1e-3)
+
+    # Expect half at 11 us, when the ramp has ended
+    assert figures["start_vdd"] == pytest.approx(SUPPLY, abs=1e-9)
 
 
-@pytest.mark.parametrize("volts, ratio", [(1.1e-6, 1), (0.9e-6, 0)])
-def test_operating_point_floor(tmp_path, netlists, volts, ratio):
+@pytest.mark.parametrize("volts, ratio, start", [(1.1e-6, 1, 0), (0.9e-6, 0, NEVER)])
+def test_operating_point_floor(tmp_path, netlists, volts, ratio, start):
     figures = run_stand_in(tmp_path, netlists, [f"Vrbias RBIAS VSS {volts}"])
-    print(f"V(RBIAS) {volts * 1e6:.1f} uV throughout: ratio {figures['ibias_ratio']:g}")
+    print(f"V(RBIAS) {volts * 1e6:.1f} uV throughout: ratio {figures['ibias_ratio']:g}, start_vdd {figures['start_vdd']:g} V")
     assert figures["ibias_ratio"] == pytest.approx(ratio, abs=1e-9)
+
+    # Allow one time point, since the run starts with every node at 0 V
+    assert figures["start_vdd"] == pytest.approx(start, abs=0.002)
