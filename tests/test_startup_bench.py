@@ -7,10 +7,11 @@ import time
 
 import pytest
 
+from concord_taps import kit
 from concord_taps.cells import bias, comparator, interp10
 
 from conftest import ROOT, need
-from test_comparator_bench import copy_of_project
+from test_comparator_bench import copy_of_project, run_deck
 
 FIGURES = ["rbias_op_v", "rbias_12us_v", "ibias_ratio", "start_vdd"]
 SUPPLY = 1.8
@@ -115,6 +116,43 @@ def test_bias_without_injection_stays_off(powered_up):
     assert figures["start_vdd"] == NEVER
 
 
+# Start-up supply against a DC sweep
+# Sweep VDD down from the supply, so that each point starts from the running state of the one above and the sweep
+# finds the lowest VDD at which the running bias holds half its current. The power-up reaches half a little above
+# that VDD, once the start-up has lifted the loop.
+@pytest.fixture(scope="module")
+def held_to(tmp_path_factory, netlists):
+    """The lowest VDD at which the running bias with its tails still holds half its current at tt, 27 C."""
+    need("ngspice")
+    folder = tmp_path_factory.mktemp("held")
+    (folder / "interp10.spice").write_text(bias_with_tails(netlists[0]))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    ports = " ".join(interp10.ports(interp10.read_sizes(ROOT / "design/interp10.toml")))
+    print(f"running ngspice on the bias with its tails, VDD swept down from {SUPPLY} V at tt, 27 C")
+    return run_deck(folder, "held.sp", f"""* Bias held by a falling supply at tt, 27 C
+.lib {library} tt
+.include interp10.spice
+.temp 27
+Vdd VDD 0 {SUPPLY}
+Vss VSS 0 0
+Xdut {ports} interp10
+.control
+dc Vdd {SUPPLY} 0.6 -10m
+let half = v(RBIAS)[0] / 2
+meas dc vdd_half when v(RBIAS)=$&half fall=1
+echo "vdd_half = $&vdd_half"
+.endc
+.end
+""", ["vdd_half"])["vdd_half"]
+
+
+def test_start_vdd_against_a_dc_sweep(powered_up, held_to):
+    start = powered_up["design"][2]["start_vdd"]
+    print(f"power-up reaches half at VDD = {start:.4f} V, the DC sweep holds half down to {held_to:.4f} V")
+    assert held_to <= start <= held_to + 0.15
+
+
 # Bench arithmetic on stand-ins for the block
 
 def stand_in(lines):
@@ -140,6 +178,17 @@ def test_bias_is_read_2_us_after_the_ramp(tmp_path, netlists):
 
     # Expect half at 11 us, when the ramp has ended
     assert figures["start_vdd"] == pytest.approx(SUPPLY, abs=1e-9)
+
+
+def test_start_vdd_against_the_hand_figure(tmp_path, netlists):
+    # Make V(RBIAS) a hundredth of VDD squared, which reaches half its value at the supply when VDD is the
+    # supply over root 2. The bench reads the first time point at or above half, and at the 10 ns step the ramp
+    # climbs 1.8 mV from one point to the next.
+    figures = run_stand_in(tmp_path, netlists, ["Brbias RBIAS VSS V = 0.01 * V(VDD) * V(VDD)"])
+    hand = SUPPLY / math.sqrt(2)
+    print(f"half reached at VDD = {figures['start_vdd'] * 1e3:.2f} mV, hand figure {hand * 1e3:.2f} mV")
+    assert figures["rbias_op_v"] == pytest.approx(0.01 * SUPPLY ** 2, abs=1e-9)
+    assert hand - 1e-6 <= figures["start_vdd"] <= hand + 0.002
 
 
 @pytest.mark.parametrize("volts, ratio, start", [(1.1e-6, 1, 0), (0.9e-6, 0, NEVER)])
