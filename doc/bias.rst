@@ -82,20 +82,68 @@ interp10 reads the same file, which its ``--bias`` option can change, and writes
 Start-up
 --------
 
-Every other bench starts from an operating point, which finds the bias running whether or not it has a start-up branch. The startup bench therefore powers the block up from 0 V. VDD ramps to the corner's supply in 10 us with every node at 0 V, and then carries the specification's 100 mVpp square at 20 MHz. The bench prints ``ibias_ratio``, the mean of V(RBIAS) over the last microsecond before 50 us over its operating-point value. The project's own row ``startup`` holds it to at least 0.5 at every corner, on the extracted block.
+Every other bench starts from an operating point, which finds the bias running whether or not it has a start-up branch. The startup bench therefore powers the block up from 0 V. VDD ramps cleanly to the corner's supply in 10 us with every node at 0 V, and the time step is at most 10 ns. The inputs rest 150 mV below VREF, where every comparator is low. The bench prints these figures.
 
-The fault no_startup leaves the injection device out of the layout and the schematic, and it must fail that row. It does not catch yet, and the open item ``taps:faults:no_startup`` says so. On the extracted block the bias starts without the injection device at all three corners, while on the schematic it stays off. The schematic run was made outside CI, at commit fdecb52, in a copy of the project with the fault's patch applied:
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Meaning
+   * - ``rbias_op_v``
+     - V(RBIAS) at the operating point, at the corner's supply
+   * - ``rbias_12us_v``
+     - V(RBIAS) at 12 us, 2 us after the ramp ends
+   * - ``ibias_ratio``
+     - ``rbias_12us_v`` over ``rbias_op_v``, or 0 when the operating point holds less than 1 uV across the resistor
+   * - ``start_vdd``
+     - VDD at the first time point where V(RBIAS) reaches half of ``rbias_op_v``, or 10 V when it never does
+
+The project's own row ``startup`` holds ``ibias_ratio`` to at least 0.5 at every corner, on the extracted block. No row judges ``start_vdd``, which tells you how far up the ramp the bias starts. The run stops at 12.1 us and takes about 30 s on the extracted block, extraction included.
+
+The fault no_startup leaves the injection device out of the layout and the schematic, and it must fail that row. On the extracted block the bias still starts without it, through junction leakage, but later than the design's and at a time that depends on the time step, as the plan's section "Bias and current" in "concord-taps architecture" describes. The row therefore reads the bias soon after the ramp, with the step bounded. At ss_hot the leakage is largest and the faulted bias starts during the ramp, so no power-up can tell it from the design there.
+
+The design's figures below come from runs of this command at commit e578a47, and of the same with ``--corner ss_hot`` and ``--corner ff_cold``:
+
+::
+
+    signoff sim -j 1 signoff/taps.toml startup --corner tt --samples 0
+
+The fault's come from the same runs in a copy of the project at that commit, with the fault's patch applied and interp10 rebuilt as the fault's build line does:
 
 ::
 
     patch -p1 < tests/faults/no_startup.patch
-    python -m concord_taps.cells.interp10 --spice build/spice/interp10.spice
-    python -m concord_taps.cells.comparator --spice build/spice/comparator.spice
-    signoff sim -j 1 signoff/taps.toml startup --schematic --corner tt --samples 0
+    .venv/bin/python -m concord_taps.cells.interp10 --gds build/gds/interp10.gds --spice build/spice/interp10.spice --run build/run/interp10
 
-It printed ``ibias_ratio = 0.0028``. The extracted netlist adds the wiring's capacitance and the devices' junctions, and with them the bias starts during the power-up. The design is not weakened and the power-up is not made harsher to catch the fault.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
 
-``tests/test_startup_bench.py`` runs the bench at tt on the bias with its 80 tail units alone, since a run of the whole block takes about four minutes. In a run of the test at commit fdecb52 the ratio was 0.999 with the injection device and 0.003 without it.
+   * - Figure, extracted block
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``ibias_ratio``, design
+     - 1.000
+     - 1.000
+     - 1.000
+   * - ``start_vdd``, design
+     - 1.227 V
+     - 1.121 V
+     - 1.310 V
+   * - ``ibias_ratio``, no_startup
+     - 0.035
+     - 1.000
+     - 0.0026
+   * - ``start_vdd``, no_startup
+     - 10 V, never
+     - 1.445 V
+     - 10 V, never
+
+The design starts during the ramp at every corner and meets the row. The fault fails the row at tt and ff_cold, and passes at ss_hot.
+
+``tests/test_startup_bench.py`` runs the bench at tt on the bias with its 80 tail units alone, on the schematic, since a run of the whole block's schematic takes about 18 s and the bias with its tails about 2 s. In a run of the test at commit e578a47 the design gave a ratio of 1.000 and a ``start_vdd`` of 1.188 V, and without the injection device the ratio was 0.0005 and the bias never reached half. The test also sweeps VDD down from 1.8 V on the same netlist, and the running bias held half its current down to 1.097 V, just below the 1.188 V at which the power-up reaches it.
 
 Results
 -------
