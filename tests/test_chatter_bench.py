@@ -225,6 +225,12 @@ def test_deck_on_stand_ins(tmp_path):
     assert record["end"][1] == "complete"
     assert record["thresholds"]["qs3"] == (10.0, -10.0)
     assert record["thresholds"]["qs7"][0] - record["thresholds"]["qs0"][0] == pytest.approx(0.4e-3, abs=0.05e-3)
+
+    # Expect half the stand-in's 20 mV of hysteresis either side, late by its 1 us filter at the slow pass's 50 V/s
+    rising, falling = record["thresholds"]["qs0"]
+    print(f"qs0 thresholds {rising * 1e3:.3f} mV and {falling * 1e3:.3f} mV against +-10.05 mV by hand")
+    assert rising == pytest.approx(10.05e-3, abs=0.05e-3)
+    assert falling == pytest.approx(-10.05e-3, abs=0.05e-3)
     assert all(edges.get((name, window)) == 1 for name in NAMES if name != "qs3" for window in (1, 2))
     assert figures["missing_edges"] == 2
     assert figures["extra_edges"] == 0
