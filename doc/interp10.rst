@@ -1,7 +1,7 @@
 interp10
 ========
 
-interp10 is the analog front end of the ten-fold interpolator. Two resistor strings shift the quadrature inputs into twenty taps 9 degrees apart, and twenty comparators with hysteresis mark each tap's crossings of VREF, so one input period gives forty edges. The README describes its ports and its layout, ``doc/comparator.rst`` the comparator and ``doc/bias.rst`` the bias. This page covers the edges at 300 kHz, the highest input frequency of the specification.
+interp10 is the analog front end of the ten-fold interpolator. Two resistor strings shift the quadrature inputs into twenty taps 9 degrees apart, and twenty comparators with hysteresis mark each tap's crossings of VREF, so one input period gives forty edges. The README describes its ports and its layout, ``doc/comparator.rst`` the comparator and ``doc/bias.rst`` the bias. This page covers the edges at 300 kHz, the highest input frequency of the specification, and the chatter test at 12 Hz, the slowest.
 
 The edges at 300 kHz
 --------------------
@@ -319,3 +319,80 @@ Why the edges lag
 An edge comes later than its tap's crossing for three reasons. The hysteresis moves each threshold by half its width, which at a tap of amplitude A is a lag of asin(VH / 2A). For a hysteresis of 23 mV that is 1.6 degrees at tap 0 and 2.3 degrees at tap 5. The comparator then takes time from its threshold to its output. Its delay bench gives 239 ns to 287 ns on the extracted cell at the slopes of taps 0 and 5 over the three corners, in the same sign-off run, which is 26 to 31 degrees at 300 kHz. Last, the comparators' inputs load the strings, so at 300 kHz an inner tap lags its phase at 1 Hz, which row tap_phase measures.
 
 Since every edge lags by about the same amount, what matters to the decoder is the spacing of the edges. ``tests/test_edges_bench.py`` checks the smallest spacing at tt on the schematic against a hand figure built from the comparator's delays at the two taps' slopes and their hysteresis lags, within 1 degree. In a run of the test at commit bfd02df the smallest spacing lay between QS1 and QS0 falling, 7.27 degrees against a hand figure of 7.96 degrees. The test's small-signal run found TS1 lagging by 0.66 degree at 300 kHz, and with that lag the hand figure became 7.29 degrees.
+
+
+Chatter at 12 Hz
+----------------
+
+At 12 Hz an input crosses VREF slowly, and the noise on it and on the supply could flip a comparator more than once. The chatter bench, ``benches/chatter.sp``, checks that each comparator gives exactly one edge each way under the conditions of the specification's row chatter. It runs once at each corner on the extracted block, in three steps.
+
+1. With the noise and the supply square off, it finds every comparator's static rising and falling threshold with the sweep's two passes. Each threshold is the level of the common input, less VREF, at which the output crosses VDD/2.
+2. It turns on 2 mV rms of noise on each of SIN, COS and SINB, independent and held for 50 ns, and a 100 mVpp square of 20 MHz with 2 ns edges on VDD. The inputs start 5 mV below the lowest falling threshold, where every output is low.
+3. It ramps SIN, COS and SINB together at 21.3 mV/ms, the slope of tap 5 at 12 Hz. The rising window runs from 2 mV below the lowest rising threshold to 0.5 mV past the highest. The inputs then step to 2 mV above the highest falling threshold, and the falling window runs down to 0.5 mV past the lowest.
+
+The run pauses at every edge and prints it with the input's level, and it ends at the first extra edge. signoff then runs ``benches/chatter.py``, which reads the run's log and prints these figures. A log with a line it can't read, or without a part of the run, stops it with an error, so the run fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Meaning
+   * - ``extra_edges``
+     - every edge beyond the first of one comparator in one window, which row chatter holds at 0
+   * - ``missing_edges``
+     - the windows in which a comparator gave no edge, which the own row ``chatter_missing`` holds at 0. A window that the run cut short or never reached counts for every comparator without an edge in it.
+   * - ``lead_mv``
+     - the least distance from a window's start to a comparator's first flip, which the own row ``chatter_lead`` holds to at least 1 mV. It is 0 when no comparator flipped.
+   * - ``early_mv``
+     - the greatest distance by which a first flip came before its own static threshold. No row reads it.
+
+``chatter_missing`` keeps a comparator that never switches from passing as free of chatter. ``chatter_lead`` fails a window that starts so late that the noise has already flipped a comparator, because the part of the ramp where chatter happens would then be left out. You run the bench on the extracted block at one corner with
+
+::
+
+    signoff sim signoff/taps.toml chatter --corner tt --samples 0
+
+The noise comes from ngspice's ``trrandom``, which repeats under signoff's fixed seed. ``trnoise`` draws a new waveform in every run whatever the seed, so a row on it would pass or fail by chance. ``tests/test_chatter_bench.py`` measures both kinds on their own waveforms, 2 mV rms for ``trrandom(2 50n 0 2m 0)`` and for ``trnoise(2.45m 50n 0 0)``, whose linearly joined samples keep sqrt(2/3) of their rms.
+
+Chatter results
+---------------
+
+Runs of the bench at commit 588413c on the extracted block, one for each corner with the command above, gave these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``extra_edges``
+     - 0
+     - 0
+     - 0
+   * - ``missing_edges``
+     - 0
+     - 0
+     - 0
+   * - ``lead_mv``
+     - 1.54 mV
+     - 1.54 mV
+     - 1.54 mV
+   * - ``early_mv``
+     - 0.46 mV
+     - 0.46 mV
+     - 0.46 mV
+   * - static thresholds
+     - +-11.6 mV
+     - +-15.3 mV
+     - +-9.3 mV
+   * - window lengths
+     - 121 us and 119 us
+     - 121 us and 119 us
+     - 121 us and 118 us
+
+Every comparator flipped once in each window, and its first flip came at most 0.46 mV before its static threshold. The comparator's delay of about 260 ns filters the noise. Unfiltered, the noise would flip a comparator 4 mV to 6 mV early, by the estimate in the plan's section "Verification". The three corners show nearly the same first flips, because the noise waveform is the same under the fixed seed and the comparator filters it alike.
+
+The fault weak_feedback draws every comparator's cross-coupled load at 0.42 um, two fingers a side, so that alpha_eff falls to 0.17 at tt and the hysteresis vanishes. In a run of the bench on that copy at tt, at commit 7428a70, the thresholds lay 0.05 mV apart, QS0 flipped 0.44 mV into the rising window and flipped again 5 ns later, and the run ended there with ``extra_edges`` at 1.

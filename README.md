@@ -56,7 +56,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `concord_taps/rules/` | the project's own layout rules, run by `make check-rules` |
 | `concord_taps/cells/` | one cell in each file: `interp10.py`, `comparator.py` and `bias.py` |
 | `design/` | the chosen sizes of every cell, in TOML |
-| `benches/` | ngspice decks of the specification |
+| `benches/` | ngspice decks of the specification, and `chatter.py`, which counts the edges of each chatter run for signoff |
 | `signoff/` | `taps.toml`, the locked `taps.limits.toml`, and the open list `pending` |
 | `tests/` | the pytest tests |
 | `tests/cases/` | the tests' own inputs |
