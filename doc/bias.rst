@@ -176,15 +176,21 @@ V(RBIAS) is n kT/q ln(K) / (1 + gmb/gm), whatever the resistor, so it follows th
 Crossings
 ---------
 
-The bias current is highest where a crossing pairs a hot die with low resistors, and lowest where it pairs a cold die with high ones (review rows B4 and L1). The startup and edges benches have run once outside CI at three such crossings, on the extracted block of commit fdecb52, with
+The bias current is highest where a crossing pairs a hot die with low resistors, and lowest where it pairs a cold die with high ones (review rows B4 and L1). The edges bench has run once outside CI at three such crossings, on the extracted block of commit fdecb52, with
 
 ::
 
     signoff sim -j 6 signoff/crossings.toml startup edges --corner ff_hot_high,ss_hot_high,ff_cold_high --samples 0 --out build/signoff/crossings.block
 
+The startup bench ran there again after its change to a clean ramp, on the extracted block of commit 1883c8f, with
+
+::
+
+    signoff sim -j 2 signoff/crossings.toml startup --corner ff_hot_high,ss_hot_high,ff_cold_high --samples 0 --out build/signoff/crossings.startup
+
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 8 8 8 14 14 10 12
+   :widths: 14 9 8 8 8 11 11 11 9 11
 
    * - Crossing
      - Process
@@ -193,6 +199,7 @@ The bias current is highest where a crossing pairs a hot die with low resistors,
      - R and C
      - V(RBIAS)
      - ``ibias_ratio``
+     - ``start_vdd``
      - ``in_order``
      - ``idd_ua``
    * - ff_hot_high
@@ -201,7 +208,8 @@ The bias current is highest where a crossing pairs a hot die with low resistors,
      - 125 C
      - low
      - 91.16 mV
-     - 0.999
+     - 1.000
+     - 1.084 V
      - 40
      - 184.7 uA
    * - ss_hot_high
@@ -211,6 +219,7 @@ The bias current is highest where a crossing pairs a hot die with low resistors,
      - low
      - 90.91 mV
      - 1.000
+     - 1.152 V
      - 40
      - 187.9 uA
    * - ff_cold_high
@@ -219,8 +228,9 @@ The bias current is highest where a crossing pairs a hot die with low resistors,
      - -40 C
      - high
      - 54.80 mV
-     - 0.999
+     - 1.000
+     - 1.308 V
      - 40
      - 89.6 uA
 
-The block draws at most 187.9 uA there, well within the 450 uA that the plan's section "Bias and current" allows at every corner and crossing. The bias starts at each of them.
+The block draws at most 187.9 uA there, well within the 450 uA that the plan's section "Bias and current" allows at every corner and crossing. The bias starts during the ramp at each of them.
