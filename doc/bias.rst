@@ -148,7 +148,7 @@ The design starts during the ramp at every corner and meets the row. The fault f
 Results
 -------
 
-The sign-off run of ``.ci/run`` at commit 935a721 gave these figures on the extracted block.
+The sign-off run of ``.ci/run`` at commit 935a721 gave these figures on the extracted block, and ``startup.ibias_ratio`` comes from the sign-off run at commit 1883c8f, after the startup bench's change to a clean ramp. The other figures of that run are the same to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +163,9 @@ The sign-off run of ``.ci/run`` at commit 935a721 gave these figures on the extr
      - 88.13 mV
      - 55.51 mV
    * - ``startup.ibias_ratio``
-     - 0.999
-     - 1.001
-     - 0.997
+     - 1.000
+     - 1.000
+     - 1.000
    * - ``edges.idd_ua``, the whole block
      - 124.4 uA
      - 136.4 uA

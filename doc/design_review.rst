@@ -3,7 +3,7 @@ Design review table
 
 This table lists each finding of the plan's design review, "Design review of the first release", and each case of "Cases from a second review of the plan". Each row gives the test or run that covers it and its state.
 
-Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limits, errors and mode changes", and rows O1 to O5 from "Ordinary operation". Rows R1 to R4 are the items of the review's closing recount, three of which the strings cover now. Rows S1 to S3 are the cases of the second review, and for a part that is not built yet they give the rule that the part takes along. Rows C1 to C4 come from the review's section "Comparator and bias, before step 2".
+Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limits, errors and mode changes", and rows O1 to O5 from "Ordinary operation". Rows R1 to R4 are the items of the review's closing recount, three of which the strings cover now. Rows S1 to S3 are the cases of the second review, and for a part that is not built yet they give the rule that the part takes along. Rows C1 to C4 come from the review's section "Comparator and bias, before step 2". Rows D1 to D5 come from its section "Chatter, start-up and sizing, before step 5".
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - B3
      - The whole CI run fits 110 core-minutes and 60 minutes on 2 cores
      - the step times of ``.ci/run`` and the core-minutes of each sign-off group, which ``.ci/core_minutes.py`` prints at the end of the CI log
-     - not met at step 4. The run of ``.ci/run`` on a clean clone at commit 6b8bfd9 took 55.7 minutes on 2 cores, within the 60, and the run at commit 6b7f2a5, which changes only documents and the open list, took 16.2 minutes on 8 cores, within the 20. The 2-core run's sign-off counted 113.1 core-minutes, 110.2 of them simulation, over the 110 and 90 allowed. On 2 cores every group is counted at its wall time on both cores, because the tests run beside the sign-off and its runs wait for a core. The startup bench alone takes about 4 minutes a run on the extracted block, and its six runs in the sign-off and in the no_startup fault cost 20 to 24 core-minutes on an idle core. The chatter bench has no room left, and the overrun stands under ``concord:block:interp10``
+     - not met at step 5, as the plan expects until the comparator is sized (D1). The run of ``.ci/run`` on a clean clone at commit 1883c8f took 72.5 minutes on 2 cores, and its sign-off counted 146.9 core-minutes, 143.9 of them simulation, against the 110 and 90 allowed. The chatter bench's three runs alone counted 113.7 core-minutes there, because on 2 cores each waited for a core for about half its 38 minutes, and the spec group was capped at its wall time on both cores. The startup bench with its clean ramp now costs 1.4 core-minutes and its fault 1.9. The overrun stands under ``concord:block:interp10``
    * - B4
      - Block current stays within its limit at the fast, hot, high-supply crossing with resistors low
      - ``idd_ua`` of the edges bench in the crossings study, on the extracted block
@@ -40,19 +40,19 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - L2
      - The input pair keeps at least 4 kT/q of drain-source voltage at ss_hot and at ss, -40 °C, 1.62 V
      - the comparator search's constraint, and the chatter window at that crossing. Until the search exists, ``vds_pair_mv`` of the sweep in the crossings study
-     - met in the crossings study at schematic level. The chatter window comes with the chatter bench
+     - met at schematic level in the crossings study, and on the extracted block in a chatter run at ss, -40 °C, 1.62 V (``signoff sim signoff/crossings.toml chatter --corner ss_cold --samples 0``, commit 1f5d14c), which gave no extra edge, no missing edge and a least lead of 1.53 mV
    * - L3
-     - weak_feedback draws the cross-coupled devices at minimum width and the design's length, so alpha falls below 1
-     - the weak_feedback ``[[fault]]`` and a test of alpha from the kit's models
-     - not run yet, comes with the chatter bench
+     - weak_feedback draws the cross-coupled devices at minimum width, two fingers a side, at the design's length, so alpha falls below 1
+     - the weak_feedback ``[[fault]]``, and ``tests/test_weak_feedback.py::test_fault_alpha_below_one``, which takes alpha_eff of the patched loads from the kit's models at the patched comparator's balanced gate voltage
+     - tested and caught in CI. alpha_eff is 0.17 at tt. The test's comparison with a hand figure of weak inversion, 0.025 from the ratio of effective widths, is a listed miss: the 0.42 um fingers lie in another bin of the pfet model, with a threshold 0.14 V lower, and carry 6.5 times the current per um
    * - L4
      - A comparator without a threshold prints the sweep's end, so its row fails and the run completes
      - the half_input ``[[fault]]``, and ``tests/test_sweep_bench.py::test_comparator_that_never_switches``, which ties the input of comparator QS3 to VSS in the block's schematic. On the comparator alone, ``tests/test_comparator_bench.py::test_swapped_pair_prints_the_span_end``
      - tested on the block's sweep. QS3 prints 150 mV, its row fails and the run completes
    * - L5
      - The bias must start from 0 V
-     - the own ``startup`` row on the extracted block, and the no_startup ``[[fault]]``
-     - in part. The row is met at the three corners, with ratios of 0.999, 1.001 and 0.997 in the sign-off run of ``.ci/run`` at commit 935a721. The fault does not catch, because the extracted block's bias starts without its injection device, while the schematic's stays off. It is listed as ``taps:faults:no_startup``
+     - the own ``startup`` row on the extracted block, which reads the bias 2 us after a clean 10 us ramp of VDD from 0 V, and the no_startup ``[[fault]]``
+     - met. In the sign-off run of ``.ci/run`` at commit 1883c8f the design gave a ratio of 1.000 at tt, ss_hot and ff_cold, and reached half its current at 1.227 V, 1.121 V and 1.310 V of VDD. The no_startup fault gave 0.035 at tt and 0.0026 at ff_cold, so it failed the row and was caught. At ss_hot it starts during the ramp, at 1.445 V, since no power-up can tell it from the design there
    * - O1
      - The offset search judges the worst of twenty comparators, on seeds other than signoff's
      - the ``offset_q*`` rows, which judge each of the twenty comparators in the extracted block over 40 samples, and later the search's seed test
@@ -60,15 +60,15 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - O2
      - weak_feedback has a guard that it can fail chatter, and the chatter bench sets its time limit from its measured time
      - the alpha test of L3 and the chatter bench's entry in ``signoff/taps.toml``
-     - not run yet, comes with the chatter bench
+     - met. The alpha test of L3 passes, and the chatter bench's entry sets ``minutes = 90``, about twice the 38 minutes that its longest run took in the 2-core run of ``.ci/run`` at commit 1883c8f
    * - O3
      - The half_input case of B1, with a 60 mV offset failing ``offset_qs5`` while the run completes
      - the coverage of B1
      - as B1
    * - O4
      - Chatter windows start before the noisy first flip, from a known state, and count every edge
-     - the chatter bench in ``signoff run`` and the weak_feedback ``[[fault]]``
-     - not run yet, comes with the chatter bench
+     - the chatter bench in ``signoff run``, its own rows ``chatter_lead`` and ``chatter_missing``, the weak_feedback ``[[fault]]``, and the long form outside CI (doc/interp10.rst)
+     - met. In the sign-off run of ``.ci/run`` at commit 1883c8f every comparator gave one edge in each window at the three corners, and the least lead was 1.54 mV. Each window starts 5 mV beyond the far threshold and counts every edge from time zero
    * - O5
      - The CI budget of B3
      - as B3
@@ -117,3 +117,23 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
      - The delay spread between the slopes of tap 0 and tap 5 is bounded, not the delay
      - the comparator's delay bench and its stretch rows ``comparator_delay`` and ``comparator_delay_spread``, the edge model proof, and the table of each edge's phase error at 300 kHz in doc/interp10.rst
      - in part. The delay is met and the spread is not, listed under ``concord:sizing:comparator``. The edge errors at 300 kHz stand in doc/interp10.rst, the largest 8.56 degrees at ss_hot. The edge model comes later
+   * - D1
+     - A cut of one third cannot bring the run back into its budget, so the sizing's target is in core-minutes, and the chatter row and its fault come into CI with their bench
+     - the step times of ``.ci/run`` on 2 and 8 cores and the core-minutes that ``.ci/core_minutes.py`` prints
+     - not met, as B3. The chatter bench and the weak_feedback fault run in CI, and the overrun is listed under ``concord:block:interp10`` until the comparator's sizing
+   * - D2
+     - weak_feedback's size drew a block that shorted VDD to VSS, and a window with no edge counted as an extra edge
+     - ``tests/test_weak_feedback.py::test_block_with_the_fault_passes_lvs``, which builds interp10 with the fault's comparator and extracts it with signoff, ``tests/test_weak_feedback.py::test_upper_bus_clears_the_bias``, the weak_feedback ``[[fault]]``, and the own row ``chatter_missing``
+     - mended and caught. The comparator at that size is 61.1 um high and the bias beside it 68.3 um, and the upper row's VDD bus and the island's rings ran through the bias. Each row's bus and island edge now stand beyond the row's tallest cell. In the run of ``.ci/run`` at commit 1883c8f the fault failed ``spec:chatter`` through ``extra_edges`` at all three corners, each run ending at its first extra edge, 3 us to 30 us after the run's start
+   * - D3
+     - A faster comparator lets more noise through, and trnoise is not repeatable
+     - the own row ``chatter_lead``, ``tests/test_chatter_bench.py::test_noise_sources_measure_two_millivolts``, and later the sizing's finalists
+     - met at step 5. The CI bench uses trrandom, and the test measures 2 mV rms on both kinds of source. First flips came at most 0.46 mV before their static thresholds in the CI run at commit 1883c8f. The finalists' runs come with the sizing step
+   * - D4
+     - The start-up row has one definition, the bias 2 us after a clean 10 us ramp over its operating-point value at the same corner, with the time step at most 10 ns
+     - the own ``startup`` row and its ``about``, the startup bench, the no_startup ``[[fault]]``, which must fail at tt and ff_cold, and ``tests/test_startup_bench.py``, which checks the reading time and ``start_vdd`` on stand-ins and against a DC sweep of the bias with its tails
+     - met, as L5
+   * - D5
+     - An alpha of 3 to 4 can't be drawn, so 6 to 8 fingers is the smallest ratio of counts that fits the window
+     - the sizing report's record of the chosen loads and the block's transistor count
+     - not built yet, comes with the sizing step under ``concord:sizing:comparator``

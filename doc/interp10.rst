@@ -353,12 +353,12 @@ The run pauses at every edge and prints it with the input's level, and it ends a
 
     signoff sim signoff/taps.toml chatter --corner tt --samples 0
 
-The noise comes from ngspice's ``trrandom``, which repeats under signoff's fixed seed. ``trnoise`` draws a new waveform in every run whatever the seed, so a row on it would pass or fail by chance. ``tests/test_chatter_bench.py`` measures both kinds on their own waveforms, 2 mV rms for ``trrandom(2 50n 0 2m 0)`` and for ``trnoise(2.45m 50n 0 0)``, whose linearly joined samples keep sqrt(2/3) of their rms.
+The noise comes from ngspice's ``trrandom``, which repeats under signoff's fixed seed. ``trnoise`` draws a new waveform in every run whatever the seed, so a row on it would pass or fail by chance. The deck holds both kinds, and in CI the trnoise sources have no amplitude, although signoff still notes a deck with trnoise. ``tests/test_chatter_bench.py`` measures both kinds on their own waveforms, 2 mV rms for ``trrandom(2 50n 0 2m 0)`` and for ``trnoise(2.45m 50n 0 0)``, whose linearly joined samples keep sqrt(2/3) of their rms.
 
 Chatter results
 ---------------
 
-Runs of the bench at commit 588413c on the extracted block, one for each corner with the command above, gave these figures.
+The sign-off run of ``.ci/run`` at commit 1883c8f gave these figures on the extracted block. Runs of the bench alone at commit 588413c, one for each corner with the command above, gave the same to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -395,4 +395,4 @@ Runs of the bench at commit 588413c on the extracted block, one for each corner 
 
 Every comparator flipped once in each window, and its first flip came at most 0.46 mV before its static threshold. The comparator's delay of about 260 ns filters the noise. Unfiltered, the noise would flip a comparator 4 mV to 6 mV early, by the estimate in the plan's section "Verification". The three corners show nearly the same first flips, because the noise waveform is the same under the fixed seed and the comparator filters it alike.
 
-The fault weak_feedback draws every comparator's cross-coupled load at 0.42 um, two fingers a side, so that alpha_eff falls to 0.17 at tt and the hysteresis vanishes. In a run of the bench on that copy at tt, at commit 7428a70, the thresholds lay 0.05 mV apart, QS0 flipped 0.44 mV into the rising window and flipped again 5 ns later, and the run ended there with ``extra_edges`` at 1.
+The fault weak_feedback draws every comparator's cross-coupled load at 0.42 um, two fingers a side, so that alpha_eff falls to 0.17 at tt and the hysteresis vanishes. In the same sign-off run the fault failed row chatter at all three corners through ``extra_edges``. At tt the thresholds lay 0.05 mV apart, QS0 flipped 0.44 mV into the rising window and again 5 ns later, and the run ended there, 22 us after its start. At ss_hot and ff_cold the runs ended at their first extra edge after 30 us and 3 us.
