@@ -355,6 +355,13 @@ The run pauses at every edge and prints it with the input's level, and it ends a
 
 The noise comes from ngspice's ``trrandom``, which repeats under signoff's fixed seed. ``trnoise`` draws a new waveform in every run whatever the seed, so a row on it would pass or fail by chance. The deck holds both kinds, and in CI the trnoise sources have no amplitude, although signoff still notes a deck with trnoise. ``tests/test_chatter_bench.py`` measures both kinds on their own waveforms, 2 mV rms for ``trrandom(2 50n 0 2m 0)`` and for ``trnoise(2.45m 50n 0 0)``, whose linearly joined samples keep sqrt(2/3) of their rms.
 
+The long form runs outside CI. Each window runs from 8 mV before the static thresholds to 5 mV past them, about 610 us of the block, so a run takes about 100 minutes on one core. Its configuration, ``signoff/chatter_long.toml``, holds the specification's corners and a time limit fit for that. You run it at one corner with trrandom, and at tt with trnoise as well, with
+
+::
+
+    signoff sim signoff/chatter_long.toml chatter --corner tt --samples 0 --at lead=8m --at past=5m
+    signoff sim signoff/chatter_long.toml chatter --corner tt --samples 0 --at lead=8m --at past=5m --at random_rms=0 --at trnoise_rms=2.45m
+
 Chatter results
 ---------------
 

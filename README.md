@@ -57,7 +57,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `concord_taps/cells/` | one cell in each file: `interp10.py`, `comparator.py` and `bias.py` |
 | `design/` | the chosen sizes of every cell, in TOML |
 | `benches/` | ngspice decks of the specification, and `chatter.py`, which counts the edges of each chatter run for signoff |
-| `signoff/` | `taps.toml`, the locked `taps.limits.toml`, and the open list `pending` |
+| `signoff/` | `taps.toml`, the locked `taps.limits.toml`, the open list `pending`, and the configurations of runs outside CI, `crossings.toml` for the crossings study and `chatter_long.toml` for the chatter bench's long form |
 | `tests/` | the pytest tests |
 | `tests/cases/` | the tests' own inputs |
 | `tests/fixtures/` | files taken from elsewhere, once a test needs one |
