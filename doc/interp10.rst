@@ -402,4 +402,38 @@ The sign-off run of ``.ci/run`` at commit 1883c8f gave these figures on the extr
 
 Every comparator flipped once in each window, and its first flip came at most 0.46 mV before its static threshold. The comparator's delay of about 260 ns filters the noise. Unfiltered, the noise would flip a comparator 4 mV to 6 mV early, by the estimate in the plan's section "Verification". The three corners show nearly the same first flips, because the noise waveform is the same under the fixed seed and the comparator filters it alike.
 
+The long form ran at commit 02ea4a1 with the commands above, four runs side by side, each taking about 95 minutes. It found no chatter outside the short form's windows either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure, long form
+     - tt, trrandom
+     - tt, trnoise
+     - ss_hot, trrandom
+     - ff_cold, trrandom
+   * - ``extra_edges``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``missing_edges``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``lead_mv``
+     - 7.65 mV
+     - 7.67 mV
+     - 7.64 mV
+     - 7.65 mV
+   * - ``early_mv``
+     - 0.35 mV
+     - 0.33 mV
+     - 0.36 mV
+     - 0.35 mV
+
+Over 8 mV before its threshold no comparator flipped early, and over 5 mV past it none flipped back. The first flips came 0.36 mV or less before the static thresholds, a little closer than in the short form, because the noise waveform differs once the window starts earlier. The run with trnoise draws its own waveform, so another run of it gives other first flips.
+
 The fault weak_feedback draws every comparator's cross-coupled load at 0.42 um, two fingers a side, so that alpha_eff falls to 0.17 at tt and the hysteresis vanishes. In the same sign-off run the fault failed row chatter at all three corners through ``extra_edges``. At tt the thresholds lay 0.05 mV apart, QS0 flipped 0.44 mV into the rising window and again 5 ns later, and the run ended there, 22 us after its start. At ss_hot and ff_cold the runs ended at their first extra edge after 30 us and 3 us.
