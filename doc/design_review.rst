@@ -68,7 +68,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - O4
      - Chatter windows start before the noisy first flip, from a known state, and count every edge
      - the chatter bench in ``signoff run``, its own rows ``chatter_lead`` and ``chatter_missing``, the weak_feedback ``[[fault]]``, and the long form outside CI (doc/interp10.rst)
-     - met. In the sign-off run of ``.ci/run`` at commit 1883c8f every comparator gave one edge in each window at the three corners, and the least lead was 1.54 mV. Each window starts 5 mV beyond the far threshold and counts every edge from time zero
+     - met. In the sign-off run of ``.ci/run`` at commit 1883c8f every comparator gave one edge in each window at the three corners, and the least lead was 1.54 mV. Each window starts 5 mV beyond the far threshold and counts every edge from time zero. The long form, from 8 mV before the thresholds to 5 mV past, found no extra or missing edge at tt with trrandom and with trnoise and at ss_hot and ff_cold, in runs outside CI at commit 02ea4a1
    * - O5
      - The CI budget of B3
      - as B3
