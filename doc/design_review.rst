@@ -24,7 +24,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - B3
      - The whole CI run fits 110 core-minutes and 60 minutes on 2 cores
      - the step times of ``.ci/run`` and the core-minutes of each sign-off group, which ``.ci/core_minutes.py`` prints at the end of the CI log
-     - not met at step 5, as the plan expects until the comparator is sized (D1). The run of ``.ci/run`` on a clean clone at commit 1883c8f took 72.5 minutes on 2 cores, and its sign-off counted 146.9 core-minutes, 143.9 of them simulation, against the 110 and 90 allowed. The chatter bench's three runs alone counted 113.7 core-minutes there, because on 2 cores each waited for a core for about half its 38 minutes, and the spec group was capped at its wall time on both cores. The startup bench with its clean ramp now costs 1.4 core-minutes and its fault 1.9. The run at commit 58b240b, which changes only documents and the open list, took 27.5 minutes on 8 cores against 20, and its sign-off counted 149.5 core-minutes, of which the spec group took 21.1 minutes of wall time, almost all of it the chatter bench's three runs of about 18 minutes each. The overrun stands under ``concord:block:interp10``
+     - not met at step 5, as the plan expects until the comparator is sized (D1). The run of ``.ci/run`` on a clean clone at commit 1883c8f took 72.5 minutes on 2 cores, and its sign-off counted 146.9 core-minutes, 143.9 of them simulation, against the 110 and 90 allowed. The chatter bench's three runs alone counted 113.7 core-minutes there, because on 2 cores each waited for a core for about half its 38 minutes, and the spec group was capped at its wall time on both cores. The startup bench with its clean ramp now costs 1.4 core-minutes and its fault 1.9. The run at commit 58b240b, which changes only documents and the open list, took 27.5 minutes on 8 cores against 20, and its sign-off counted 149.5 core-minutes, of which the spec group took 21.1 minutes of wall time, almost all of it the chatter bench's three runs of about 18 minutes each. A run at commit 99a8544, which changes only documents, took 34.7 minutes on 8 cores and counted 183.8 core-minutes, with every bench slower, the sweep by 37 % and the chatter bench's runs by 22 %. The overrun stands under ``concord:block:interp10``
    * - B4
      - Block current stays within its limit at the fast, hot, high-supply crossing with resistors low
      - ``idd_ua`` of the edges bench in the crossings study, on the extracted block
