@@ -434,6 +434,6 @@ The long form ran at commit 02ea4a1 with the commands above, four runs side by s
      - 0.36 mV
      - 0.35 mV
 
-Over 8 mV before its threshold no comparator flipped early, and over 5 mV past it none flipped back. The first flips came 0.36 mV or less before the static thresholds, a little closer than in the short form, because the noise waveform differs once the window starts earlier. The run with trnoise draws its own waveform, so another run of it gives other first flips.
+Starting 8 mV before the thresholds, every comparator flipped once, 0.36 mV or less before its static threshold, and none flipped back in the 5 mV past them. These first flips came a little closer than in the short form, because the noise waveform differs once the window starts earlier. The run with trnoise draws its own waveform, so another run of it gives other first flips.
 
 The fault weak_feedback draws every comparator's cross-coupled load at 0.42 um, two fingers a side, so that alpha_eff falls to 0.17 at tt and the hysteresis vanishes. In the same sign-off run the fault failed row chatter at all three corners through ``extra_edges``. At tt the thresholds lay 0.05 mV apart, QS0 flipped 0.44 mV into the rising window and again 5 ns later, and the run ended there, 22 us after its start. At ss_hot and ff_cold the runs ended at their first extra edge after 30 us and 3 us.
