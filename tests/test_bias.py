@@ -247,12 +247,12 @@ def test_netlist_connections(tmp_path, sizes, variant):
     assert found["XNinject1"][0] == ["PG", "SU", "VSS", "VSS"]
     assert found["XNkill1"][0] == ["SU", "VBN", "VSS", "VSS"]
 
-    # Follow the pull-up from VDD to SU, every gate on VSS
+    # Follow the pull-up from VDD to SU, every gate on VBN
     pullups = sorted((name for name in found if name.startswith("XUpullup")), key=lambda name: int(name[8:]))
     node = "VDD"
     for name in pullups:
         drain, gate, source, _ = found[name][0]
-        assert (source, gate) == (node, "VSS"), name
+        assert (source, gate) == (node, "VBN"), name
         node = drain
     assert node == "SU"
 

@@ -12,7 +12,7 @@ from ..model import strings
 from ..primitives.fingers import FingerPrimitive, PrimitiveError, Rows, card, check_nets, check_sizes
 from ..primitives.mirror import Mirror
 from ..primitives.resistor_string import ResistorString, StringError
-from ..routing import RISER_PITCH, Risers, extent, moved, ring_side
+from ..routing import Risers, extent, moved, ring_side
 from ..views import DesignError
 
 NAME = "bias"
@@ -116,10 +116,10 @@ def core_members(sizes):
 
 
 def startup_members(sizes):
-    """The pull-up's devices in series from VDD to SU, their gates on VSS."""
+    """The pull-up's devices in series from VDD to SU, their gates on VBN."""
     count = sizes["startup"]["devices"]
     nodes = ["VDD", *(f"SM{index}" for index in range(1, count)), "SU"]
-    return [("pullup", "VSS", nodes[index + 1], nodes[index]) for index in range(count)]
+    return [("pullup", "VBN", nodes[index + 1], nodes[index]) for index in range(count)]
 
 
 def build(sizes, path="the sizes"):
@@ -190,13 +190,16 @@ def spice(sizes):
 
 
 # Floorplan, in um
-WELL_GAP = 1.4          # between two primitives, above nwell.2a, so that a pfet's n-well keeps its distance
+WELL_GAP = 1.4          # between an nfet primitive and a pfet one, above nwell.2a, so that a pfet's n-well keeps its distance
+COLUMN_GAP = 0.6        # from the stack of transistors to the resistor's substrate ties, above difftap.11
+STACK = ("core", "reference", "mirror", "startup")
+BODIES = {"core": "VSS", "reference": "VSS", "mirror": "VDD", "startup": "VDD"}
 
 
 def layout(sizes, run_folder):
     """The layout of the bias: Magic draws the devices, klayout.db places and wires them."""
     made = build(sizes)
-    wanted = [device for group in ("core", "mirror", "reference", "startup") for device in made[group].devices()]
+    wanted = [device for group in STACK for device in made[group].devices()]
     wanted += made["resistor"].devices()
     drawn = magic.generate(wanted, Path(run_folder) / "magic", sizes["kit"])
     target = db.Layout()
@@ -205,37 +208,37 @@ def layout(sizes, run_folder):
 
     # Draw each primitive
     cells, nodes = {}, {}
-    for group in ("core", "mirror", "reference", "startup"):
+    for group in STACK:
         cells[group], nodes[group] = made[group].draw(target, drawn)
     resistors = {device.name: device for device in drawn.values() if device.generator == "sky130_fd_pr__res_high_po_0p69"}
     cells["resistor"], found = made["resistor"].draw(target, resistors)
     nodes["resistor"] = {key: ("met1", box) for key, box in found.items()}
     boxes = {group: cell.dbbox() for group, cell in cells.items()}
 
-    # Place the core at the bottom, the reference and the mirror above its left end, the resistor above its right end,
-    # and the pull-up across the top
+    # Stack the transistors from the core up to the pull-up, and stand the resistor beside them.
+    # Two primitives on one body share the edge of their tap rings, so that their taps, implants and n-wells merge.
     places = {}
 
     def place(group, left, bottom):
         box = boxes[group]
         places[group] = db.DTrans(kit.snap(left - box.left), kit.snap(bottom - box.bottom))
 
-    place("core", 0.0, 0.0)
-    above = boxes["core"].height() + WELL_GAP
-    place("reference", 0.0, above)
-    place("mirror", 0.0, above + boxes["reference"].height() + WELL_GAP)
-    place("resistor", boxes["core"].width() - boxes["resistor"].width(), above)
-    left_column = max(boxes[group].width() for group in ("reference", "mirror"))
-    if left_column + WELL_GAP + RISER_PITCH > boxes["core"].width() - boxes["resistor"].width():
-        raise DesignError("the bias's reference and mirror leave no room for its resistor above the core")
-    middle = max(above + boxes["resistor"].height(), above + boxes["reference"].height() + WELL_GAP + boxes["mirror"].height())
-    place("startup", 0.0, middle + WELL_GAP)
+    taps = {group: extent(cells[group], ["tap"]) for group in STACK}
+    bottom = 0.0
+    place(STACK[0], 0.0, bottom)
+    for below, group in zip(STACK, STACK[1:]):
+        if BODIES[below] == BODIES[group]:
+            bottom += taps[below].top - boxes[below].bottom - (taps[group].bottom - boxes[group].bottom)
+        else:
+            bottom += boxes[below].height() + WELL_GAP
+        place(group, 0.0, bottom)
+    column = max(boxes[group].width() for group in STACK)
+    place("resistor", column + COLUMN_GAP, 0.0)
     for group, cell in cells.items():
         top.insert(db.DCellInstArray(cell.cell_index(), places[group]))
 
-    placed = {group: boxes[group].transformed(places[group]) for group in cells}
     ports = {group: {port: moved(places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
-    rings = {group: extent(cells[group], ["tap"]).transformed(places[group]) for group in ("core", "mirror", "reference", "startup")}
+    rings = {group: extent(cells[group], ["tap"]).transformed(places[group]) for group in STACK}
 
     def track(group, port):
         return routing.track(ports[group][port], rings[group])
@@ -248,17 +251,24 @@ def layout(sizes, run_folder):
         x, y = kit.snap((box[0] + box[2]) / 2), kit.snap((box[1] + box[3]) / 2)
         return ("strip", (x, x), y, box)
 
-    # Join the nets with metal 3 risers
+    def stretched(landing, x):
+        """A landing on a core track that runs on in metal 2 past the core's ring to x."""
+        kind, (low, high), y, box = landing
+        return (kind, (min(low, x), max(high, x)), y, box)
+
+    # Join the nets with metal 3 risers, the resistor's ends over the resistor on the core's tracks run out to them.
+    # Land on one of two rings that share an edge, since vias on both would stand closer than m2.2 allows.
     risers = Risers(top, NAME)
+    first, last = point("resistor", "first"), point("resistor", "last")
+    risers.add("RTOP", [stretched(track("core", "RTOP"), first[1][0]), first])
+    risers.add("VSS", [stretched(track("core", "VSS"), last[1][0]), last])
     risers.add("NG", [track("core", "NG"), track("mirror", "D1")])
     risers.add("PG", [track("core", "PG"), track("mirror", "REF")])
-    risers.add("VBN", [track("core", "VBN.gate"), track("reference", "REF"), track("reference", "D1"), track("mirror", "D2")])
+    risers.add("VBN", [track("core", "VBN.gate"), track("reference", "REF"), track("reference", "D1"), track("mirror", "D2"),
+                       track("startup", "VBN.gate")])
     risers.add("SU", [track("core", "SU"), track("core", "SU.gate"), track("startup", "SU")])
-    risers.add("RTOP", [track("core", "RTOP"), point("resistor", "first")])
-    risers.add("VSS", [track("core", "VSS"), ring("core", "top"), ring("reference", "bottom"), track("reference", "S")])
-    risers.add("VSS", [ring("reference", "top"), track("startup", "VSS.gate")])
-    risers.add("VSS", [point("resistor", "last"), ring("core", "top")])
-    risers.add("VDD", [track("mirror", "S"), ring("mirror", "top"), ring("startup", "bottom"), track("startup", "VDD")])
+    risers.add("VSS", [track("core", "VSS"), ring("core", "top"), track("reference", "S")])
+    risers.add("VDD", [track("mirror", "S"), ring("mirror", "top"), track("startup", "VDD")])
 
     # Bring every port to a metal 4 stub on the cell's edge, VDD up and the rest down
     landings = {"VDD": ("up", ring("startup", "top")), "VSS": ("down", ring("core", "bottom")),
