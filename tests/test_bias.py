@@ -287,3 +287,17 @@ def test_block_holds_the_bias_on_rbias(sizes):
     assert instances == [["Xbias", "VDD", "VSS", "VBN", "RBIAS", "bias"]]
     assert bias.PORTS == ["VDD", "VSS", "VBN", "RTOP"]
     assert text.count(".subckt bias ") == 1
+
+
+# Outline against the comparator's row
+
+@pytest.mark.parametrize("case", ["design/bias.toml", "tests/cases/short_reference_bias.toml"])
+def test_layout_fits_the_comparator_row(tmp_path, case):
+    need("magic")
+    sizes = bias.read_sizes(ROOT / case)
+    drawn = bias.layout(sizes, tmp_path / "run")
+    outline = drawn.top_cell().dbbox()
+    reference = sizes["reference"]
+    print(f"{case}: reference unit {reference['width']} um by {reference['length']} um, "
+          f"bias {outline.width():.2f} um by {outline.height():.2f} um")
+    assert outline.height() <= interp10.COMPARATOR_BUDGET[1]

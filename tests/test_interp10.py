@@ -2,6 +2,7 @@
 
 import shutil
 import subprocess
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -154,3 +155,31 @@ def test_island_pwell_is_its_own_net(tmp_path):
     assert set(bodies["sky130_fd_pr__pfet_01v8"]) == {"VDD"}
     resistors = bodies["sky130_fd_pr__res_high_po_0p69"]
     assert (resistors.count("VSUB"), resistors.count("VSS")) == (2 * (2 * 10 + 2), 4 + 2)
+
+
+# Outline against the comparator's
+
+def test_block_outline_follows_the_comparator(tmp_path):
+    need("magic")
+    sizes = interp10.read_sizes(ROOT / "design/interp10.toml")
+    bias_sizes = bias.read_sizes(ROOT / "design/bias.toml")
+    count = sizes["segments"]
+
+    # Take the margins from the design and draw the block again around another comparator's outline
+    drawn, _ = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), bias_sizes, tmp_path / "design")
+    margins = interp10.outline_margins(drawn, count)
+    other, _ = interp10.layout(sizes, comparator.read_sizes(CASES / "weak_feedback_comparator.toml"), bias_sizes, tmp_path / "other")
+    cells = {name: other.cell(name).dbbox() for name in (comparator.NAME, bias.NAME)}
+    width, height = interp10.block_outline(*((box.width(), box.height()) for box in cells.values()), margins, count)
+    box = other.cell(interp10.NAME).dbbox()
+    print(f"margins {margins[0]:.2f} um by {margins[1]:.2f} um; comparator {cells[comparator.NAME].width():.2f} um by "
+          f"{cells[comparator.NAME].height():.2f} um gives {width:.2f} um by {height:.2f} um, drawn {box.width():.2f} um by {box.height():.2f} um")
+    assert cells[comparator.NAME] != drawn.cell(comparator.NAME).dbbox()
+    assert (width, height) == (pytest.approx(box.width(), abs=kit.GRID), pytest.approx(box.height(), abs=kit.GRID))
+
+    # Check the area with a comparator of the plan's budget against the stretch row
+    limit = next(row["max"] for row in tomllib.loads((ROOT / "signoff/taps.limits.toml").read_text())["spec"] if row["name"] == "area")
+    budget = interp10.block_outline(interp10.COMPARATOR_BUDGET, (cells[bias.NAME].width(), cells[bias.NAME].height()), margins, count)
+    print(f"with a {interp10.COMPARATOR_BUDGET[0]:g} um by {interp10.COMPARATOR_BUDGET[1]:g} um comparator the block is "
+          f"{budget[0]:.2f} um by {budget[1]:.2f} um, {budget[0] * budget[1]:.0f} um2 against {limit} um2")
+    assert budget[0] * budget[1] <= limit

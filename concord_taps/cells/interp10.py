@@ -100,19 +100,21 @@ def spice(sizes, bias_sizes):
 
 # Floorplan, in um
 COMPARATOR_GAP = 1.4    # between neighbouring comparators, above nwell.2a, so that their n-wells never come close
-CHANNEL_HALF = 4.2      # from the channel's centre line to each row of comparators
-OUTPUT_ZONE = 1.6       # where each row's output stubs end in the channel, with their labels
-BUSES = {"VSS": (1.8, 0.8), "VBN": (0.6, 0.6), "VREF": (-0.6, 0.6)}   # channel buses in metal 3: centre and width
-VDD_OFFSET = 1.2        # from a row's outer edge to its VDD bus
+CHANNEL_HALF = 2.1      # from the channel's centre line to each row of comparators
+OUTPUT_ZONE = 0.8       # where each row's output stubs end in the channel, with their labels, clear of the buses
+BUSES = {"VSS": (0.9, 0.8), "VBN": (-0.1, 0.6), "VREF": (-1.0, 0.6)}   # channel buses in metal 3: centre and width
+VDD_OFFSET = 0.8        # from a row's outer edge to its VDD bus, which keeps m3.2 from a cell's metal 3 at its edge
 VDD_WIDTH = 0.8
-ISLAND_MARGIN = 0.6     # from the comparators and buses to the island's free box
+ISLAND_MARGIN = 0.3     # from the comparators and buses to the island's free box
 TRACK_WIDTH = 0.4       # fan-out tracks in metal 3 between a string and its row
-TRACK_PITCH = 0.8
-FAN_GAP = 1.0           # from the island's n-well and from a string to the nearest track
-LINK_GAP = 1.5          # from the island's n-well to the metal 4 wire that takes COS to string C
+TRACK_PITCH = 0.7
+FAN_GAP = 0.5           # from the island's n-well and from a string to the nearest track
+LINK_INSET = 0.7        # from the island's outer edge in to the metal 4 wire that takes COS to string C, over the n-well ring
 STUB = 0.4
-BIAS_GAP = 2.0          # from the bias to the first comparator of row S
-GUARD_CLEARANCE = 2.0   # the guard ring's clearance from everything it encloses
+BIAS_GAP = 0.6          # from the bias's resistor to the first comparator of row S, above difftap.11
+GUARD_CLEARANCE = 2.0   # from the guard ring to the island's n-well, so that the deep n-well lies more than 2 um inside it
+STRING_CLEARANCE = 0.6  # from the guard ring to the outer edge of each string, whose substrate ties keep psd.2 from its implant
+COMPARATOR_BUDGET = (30.0, 35.0)   # the plan's outline of one comparator, width and height
 PAD = kit.VIA_SIZE / 2 + kit.VIA_MET1_ENCLOSURE
 
 
@@ -274,7 +276,7 @@ def layout(sizes, comparator_sizes, bias_sizes, run_folder):
         nodes[name] = {key: _moved(string_places[name], box) for key, box in found.items()}
 
     # Fan the taps out to the comparators' inputs: metal 2 down from the tap, metal 3 along a track, metal 4 into the row
-    link_x = kit.snap(outer.left - LINK_GAP)
+    link_x = kit.snap(outer.left + LINK_INSET)
     for name, side in sense.items():
         edge = outer.top if side > 0 else outer.bottom
         first_track = kit.snap(edge + side * (FAN_GAP + TRACK_WIDTH / 2))
@@ -308,10 +310,12 @@ def layout(sizes, comparator_sizes, bias_sizes, run_folder):
     geometry.via3(top, link_x, lower)
     geometry.box(top, "met4", link_x - STUB / 2, lower, link_x + STUB / 2, track)
 
-    # Put the guard ring around the island, both strings and the COS wire
+    # Put the guard ring around the island and both strings, the strings standing above and below the island
     inside = top.dbbox()
+    around = (min(inside.left, outer.left - GUARD_CLEARANCE), inside.bottom - STRING_CLEARANCE,
+              max(inside.right, outer.right + GUARD_CLEARANCE), inside.top + STRING_CLEARANCE)
     try:
-        ring = GuardRing((inside.left, inside.bottom, inside.right, inside.top), GUARD_CLEARANCE, "VSUB", kit_name=sizes["kit"])
+        ring = GuardRing(around, 0.0, "VSUB", kit_name=sizes["kit"])
     except (ValueError, kit.KitError) as error:
         raise DesignError(f"the guard ring: {error}") from None
     guard = ring.draw(top)
@@ -362,6 +366,45 @@ def figures(sizes, rows, gradient=1e-4):
     return found
 
 
+def block_outline(comparator_outline, bias_outline, margins, count):
+    """The block's width and height in um for a comparator and a bias of these outlines, each (width, height).
+
+    margins is what the block holds beyond its rows and its bias, from outline_margins(), which no cell's outline changes.
+    """
+    rows = count * kit.snap(comparator_outline[0] + COMPARATOR_GAP) - COMPARATOR_GAP
+    heights = row_heights(comparator_outline[1], bias_outline[1])
+    return rows + BIAS_GAP + bias_outline[0] + margins[0], heights["S"] + heights["C"] + margins[1]
+
+
+def outline_margins(drawn, count):
+    """The block's width and height in um less its rows and its bias, from a layout that layout() drew."""
+    cells = {name: drawn.cell(name).dbbox() for name in (comparator.NAME, bias.NAME)}
+    width, height = block_outline(*((box.width(), box.height()) for box in cells.values()), (0.0, 0.0), count)
+    box = drawn.cell(NAME).dbbox()
+    return kit.snap(box.width() - width), kit.snap(box.height() - height)
+
+
+def outline_figures(drawn, count):
+    """The block's outline as drawn, and its area with a comparator of the plan's budget, as (name, value, unit)."""
+    margins = outline_margins(drawn, count)
+    cells = {name: drawn.cell(name).dbbox() for name in (comparator.NAME, bias.NAME)}
+    outlines = {name: (box.width(), box.height()) for name, box in cells.items()}
+    width, height = block_outline(outlines[comparator.NAME], outlines[bias.NAME], margins, count)
+    budget = block_outline(COMPARATOR_BUDGET, outlines[bias.NAME], margins, count)
+    return [
+        ("comparator width as drawn", outlines[comparator.NAME][0], "um"),
+        ("comparator height as drawn", outlines[comparator.NAME][1], "um"),
+        ("bias width as drawn", outlines[bias.NAME][0], "um"),
+        ("bias height as drawn", outlines[bias.NAME][1], "um"),
+        ("block width beyond its rows and its bias", margins[0], "um"),
+        ("block height beyond its rows", margins[1], "um"),
+        ("block width as drawn", width, "um"),
+        ("block height as drawn", height, "um"),
+        ("block area as drawn", width * height, "um2"),
+        (f"block area with a {COMPARATOR_BUDGET[0]:g} um by {COMPARATOR_BUDGET[1]:g} um comparator", budget[0] * budget[1], "um2"),
+    ]
+
+
 def _moved(trans, box):
     moved = db.DBox(*box).transformed(trans)
     return (moved.left, moved.bottom, moved.right, moved.top)
@@ -391,7 +434,7 @@ def main(argv=None):
         if args.gds or args.figures:
             print(f"interp10: drawing devices with Magic in {args.run}")
             drawn, rows = layout(sizes, comparator_sizes, bias_sizes, args.run)
-            found = figures(sizes, rows) if args.figures else None
+            found = figures(sizes, rows) + outline_figures(drawn, sizes["segments"]) if args.figures else None
             drawn = drawn if args.gds else None
         views.write_views("interp10", args.spice, text, args.gds, drawn)
         if args.figures:
