@@ -22,24 +22,47 @@ where n = q / (kT gm/Id) of the diode and gmb/gm is that of the degenerated devi
      - Devices
      - Role
    * - core
-     - one row of nfet_01v8 fingers, 16 um by 1 um: 2 diode units, 16 degenerated units, the kill device and the injection device
-     - the beta multiplier, with K = 8
+     - one row of nfet_01v8 fingers, 4 um by 0.5 um: 1 diode unit, 4 degenerated units, the kill device and the injection device
+     - the beta multiplier, with K = 4
    * - resistor
-     - four res_high_po_0p69 devices in series, 54.4 kohm in all, with a dummy at each end
+     - four res_high_po_0p69 devices in series, 40.2 kohm in all, with a dummy at each end
      - sets the current to 1.25 uA a branch at tt
    * - mirror
-     - pfet_01v8, 8 um by 2 um: a diode unit on the degenerated side, one unit into the nfet diode and two into the reference
+     - pfet_01v8, 2 um by 2 um: a diode unit on the degenerated side, one unit into the nfet diode and two into the reference
      - closes the loop and feeds the reference
    * - reference
      - nfet_01v8, 2 um by 4 um, two diode units
      - gives VBN, at 1.25 uA a unit
    * - start-up pull-up
-     - pfet_01v8, 0.42 um by 8 um, two in series, gates on VSS
+     - pfet_01v8, 0.42 um by 2 um, two in series, gates on VBN
      - holds node SU high while the loop is off
 
-The start-up works as follows. While no current flows, VBN is low, the kill device is off and the pull-up holds SU high. SU turns on the injection device, which pulls the mirror's gate down, so current flows into the nfet diode and the loop starts. Once VBN rises, the kill device pulls SU down, to 1.7 mV at tt in the DC run of ``tests/test_bias.py`` at commit 8047850, and the injection device carries no current.
+The start-up works as follows. While no current flows, VBN is low, the kill device is off and the pull-up holds SU high. SU turns on the injection device, which pulls the mirror's gate down, so current flows into the nfet diode and the loop starts. Once VBN rises, the pull-up turns nearly off and the kill device pulls SU down, to 1.3 mV at tt in the DC run of ``tests/test_bias.py`` at commit 6ed5d7f, and the injection device carries no current. The pull-up's gates sit on VBN rather than VSS because the kill device is a single small unit of the core. In DC runs of the bias's schematic at tt, ss_hot, ff_cold and at ff, 125 C, 1.98 V, SU stayed below 8 mV with the reference of 2 um by 4 um and below 23 mV with one of 2 um by 1 um.
 
 Each comparator's tail is four units of 2 um by 4 um on VBN, so it carries about 5 uA. The reference is made of the same unit, and interp10 refuses a bias whose reference unit differs from the comparator's tail unit.
+
+Layout
+------
+
+The core, the reference, the mirror and the pull-up stand in one column, from the bottom up, and the resistor stands on their right. Two rows on one body share the edge of their tap rings, so their taps and n-wells merge, and the column keeps 1.4 um between the reference and the mirror. The core's RTOP and VSS tracks run on in metal 2 under the resistor, where two risers take them up to its ends. VSS, VBN and RTOP leave the cell on its bottom edge and VDD on its top edge, as metal 4 stubs.
+
+The cell must stay within the height of the comparator's row, which the plan sets at 35 um. Its width follows the widest row of the column, which is the reference while its units are 4 um long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Reference unit
+     - Width
+     - Height
+   * - 2 um by 4 um, the design
+     - 38.87 um
+     - 31.99 um
+   * - 2 um by 1 um, ``tests/cases/short_reference_bias.toml``
+     - 36.68 um
+     - 31.99 um
+
+``tests/test_bias.py::test_layout_fits_the_comparator_row`` draws both and holds their height to the plan's 35 um. Built into interp10 with a comparator whose tail unit is 2 um by 1 um (``tests/cases/short_tail_comparator.toml``), the short reference passed signoff's DRC and LVS at commit 6ed5d7f, as the design does. Before this layout the bias was 43.23 um wide and 68.27 um high, with K = 8 and a core of 16 um by 1 um.
 
 Ports
 -----
@@ -77,7 +100,7 @@ The sizes are in ``design/bias.toml``. You build the bias on its own with
 
 interp10 reads the same file, which its ``--bias`` option can change, and writes the bias's subcircuit into its own netlist. A sizes file that is missing or wrong stops the build with an error that names the file, and nothing is written.
 
-``tests/test_bias.py`` holds the current at tt, 27 C, against the hand figure above, from a DC run of the bias's schematic. Its run at commit 8047850 gave 1.248 uA, and the hand figure with n = 1.629 and gmb/gm = 0.252 from the same run gives 1.286 uA. Without the body term the figure would be 1.610 uA.
+``tests/test_bias.py`` holds the current at tt, 27 C, against the hand figure above, from a DC run of the bias's schematic. Its run at commit 6ed5d7f gave 1.251 uA, and the hand figure with n = 1.794 and gmb/gm = 0.225 from the same run gives 1.307 uA. Without the body term the figure would be 1.600 uA. The hand figure, which takes n from the diode alone, lies 4 % high.
 
 Start-up
 --------
@@ -103,7 +126,7 @@ The project's own row ``startup`` holds ``ibias_ratio`` to at least 0.5 at every
 
 The fault no_startup leaves the injection device out of the layout and the schematic, and it must fail that row. On the extracted block the bias still starts without it, through junction leakage, but later than the design's and at a time that depends on the time step, as the plan's section "Bias and current" in "concord-taps architecture" describes. The row therefore reads the bias soon after the ramp, with the step bounded. At ss_hot the leakage is largest and the faulted bias starts during the ramp, so no power-up can tell it from the design there.
 
-The design's figures below come from runs of this command at commit e578a47, and of the same with ``--corner ss_hot`` and ``--corner ff_cold``:
+The design's figures below come from runs of this command at commit 6ed5d7f, and of the same with ``--corner ss_hot,ff_cold``:
 
 ::
 
@@ -129,26 +152,28 @@ The fault's come from the same runs in a copy of the project at that commit, wit
      - 1.000
      - 1.000
    * - ``start_vdd``, design
-     - 1.227 V
-     - 1.121 V
-     - 1.310 V
+     - 1.184 V
+     - 1.043 V
+     - 1.282 V
    * - ``ibias_ratio``, no_startup
-     - 0.035
+     - 0.00095
      - 1.000
-     - 0.0026
+     - 0.00031
    * - ``start_vdd``, no_startup
      - 10 V, never
-     - 1.445 V
+     - 1.576 V
      - 10 V, never
 
 The design starts during the ramp at every corner and meets the row. The fault fails the row at tt and ff_cold, and passes at ss_hot.
 
-``tests/test_startup_bench.py`` runs the bench at tt on the bias with its 80 tail units alone, on the schematic, since a run of the whole block's schematic takes about 18 s and the bias with its tails about 2 s. In a run of the test at commit e578a47 the design gave a ratio of 1.000 and a ``start_vdd`` of 1.188 V, and without the injection device the ratio was 0.0005 and the bias never reached half. The test also sweeps VDD down from 1.8 V on the same netlist, and the running bias held half its current down to 1.097 V, just below the 1.188 V at which the power-up reaches it.
+How soon the faulted bias starts depends on the leakage into the loop and on the capacitance of its nodes, so a smaller bias starts sooner without its injection device. At commit 319b546 the mirror's units were 1 um long, and there the fault reached its full current by 12 us at tt on the extracted block, so that only ff_cold caught it. The mirror's units are therefore 2 um long, which brought the fault's ratio at tt down to 0.00095. Keep this in mind when you shrink the bias's devices, and rerun the fault at tt.
+
+``tests/test_startup_bench.py`` runs the bench at tt on the bias with its 80 tail units alone, on the schematic, since a run of the whole block's schematic takes about 18 s and the bias with its tails about 2 s. In a run of the test at commit 6ed5d7f the design gave a ratio of 1.000 and a ``start_vdd`` of 1.166 V, and without the injection device the ratio was 0.00032 and the bias never reached half. The test also sweeps VDD down from 1.8 V on the same netlist, and the running bias held half its current down to 1.158 V, just below the 1.166 V at which the power-up reaches it.
 
 Results
 -------
 
-The sign-off run of ``.ci/run`` at commit 935a721 gave these figures on the extracted block, and ``startup.ibias_ratio`` comes from the sign-off run at commit 1883c8f, after the startup bench's change to a clean ramp. The other figures of that run are the same to the digits shown.
+Runs of the startup bench on the extracted block at commit 6ed5d7f, with the commands of "Start-up", gave these figures. A run of the edges bench at tt on the same block, with ``signoff sim -j 1 signoff/taps.toml edges --corner tt --samples 0``, gave the block's current.
 
 .. list-table::
    :header-rows: 1
@@ -159,24 +184,24 @@ The sign-off run of ``.ci/run`` at commit 935a721 gave these figures on the extr
      - ss_hot
      - ff_cold
    * - V(RBIAS) at the operating point
-     - 67.90 mV
-     - 88.13 mV
-     - 55.51 mV
+     - 50.27 mV
+     - 63.33 mV
+     - 43.34 mV
    * - ``startup.ibias_ratio``
      - 1.000
      - 1.000
      - 1.000
    * - ``edges.idd_ua``, the whole block
-     - 124.4 uA
-     - 136.4 uA
-     - 120.9 uA
+     - 124.0 uA
+     - not run
+     - not run
 
-V(RBIAS) is n kT/q ln(K) / (1 + gmb/gm), whatever the resistor, so it follows the temperature. It rises by 30 % from tt to ss_hot and falls by 18 % to ff_cold. The current is V(RBIAS) over the resistor, whose corner works against the temperature at both signed-off extremes, so the block's current moves less. The bias starts at every corner.
+V(RBIAS) is n kT/q ln(K) / (1 + gmb/gm), whatever the resistor, so it follows the temperature. It rises by 26 % from tt to ss_hot and falls by 14 % to ff_cold. The current is V(RBIAS) over the resistor, whose corner works against the temperature at both signed-off extremes, so the block's current moves less. The bias starts at every corner. With the bias before commit 319b546 the sign-off run of ``.ci/run`` at commit 935a721 gave 124.4 uA, 136.4 uA and 120.9 uA for ``edges.idd_ua`` at the three corners.
 
 Crossings
 ---------
 
-The bias current is highest where a crossing pairs a hot die with low resistors, and lowest where it pairs a cold die with high ones (review rows B4 and L1). The edges bench has run once outside CI at three such crossings, on the extracted block of commit fdecb52, with
+The bias current is highest where a crossing pairs a hot die with low resistors, and lowest where it pairs a cold die with high ones (review rows B4 and L1). The runs below hold the bias as it was before commit 319b546, with K = 8 and a resistor of 54.4 kohm, and they have not been repeated with the present one. The edges bench has run once outside CI at three such crossings, on the extracted block of commit fdecb52, with
 
 ::
 

@@ -15,6 +15,7 @@ from conftest import CASES, ROOT, need, run_python
 from test_comparator_bench import load_ratio
 
 CASE = CASES / "weak_feedback_comparator.toml"
+TALL_BIAS = CASES / "tall_bias.toml"
 PATCH = ROOT / "tests/faults/weak_feedback.patch"
 METALS = ("met1", "met2", "met3")
 PFET_WINT = 0.0073        # wint of the kit's pfet_01v8 model at tt in um, alike in the bins of both loads
@@ -74,27 +75,31 @@ def test_block_with_the_fault_passes_lvs(tmp_path):
     print(done.stdout)
     assert done.returncode == 0, done.stdout + done.stderr
 
-    # Count the cross fingers in the extracted block, the dummies aside
+    # Count the cross fingers in the extracted block, the dummies aside, and the bias's pull-up devices of their size
     fingers = comparator.read_sizes(CASE)["load_cross"]["fingers"]
+    pullups = [line for line in bias.spice(bias.read_sizes(ROOT / "design/bias.toml")).split("\n")
+               if line.startswith("XUpullup") and line.endswith("w=0.420 l=2.000")]
     found = 0
     for line in (tmp_path / "build/extracted/interp10.spice").read_text().split("\n"):
         words = line.split()
         if words[:1] and words[0].startswith("X") and "sky130_fd_pr__pfet_01v8" in words:
             terminals = words[1:words.index("sky130_fd_pr__pfet_01v8")]
             found += "w=0.42" in words and "l=2" in words and set(terminals) != {"VDD"}
-    print(f"{found} cross fingers of 0.42 um by 2 um")
-    assert found == 20 * 2 * fingers
+    print(f"{found} pfets of 0.42 um by 2 um, {len(pullups)} of them in the bias's pull-up")
+    assert found == 20 * 2 * fingers + len(pullups)
 
 
 # Bias beside short comparators
+# The design's bias is lower than any comparator drawn so far, so these cases take a bias with a wide core and
+# mirror, taller than the fault's comparator, as the design's bias was when the fault ran through it.
 
 @pytest.fixture(scope="module")
 def heights(tmp_path_factory):
-    """The height of the fault's comparator and of the bias, in um."""
+    """The height of the fault's comparator and of the tall bias, in um."""
     need("magic")
     folder = tmp_path_factory.mktemp("heights")
     drawn = {"comparator": comparator.layout(comparator.read_sizes(CASE), folder / "comparator"),
-             "bias": bias.layout(bias.read_sizes(ROOT / "design/bias.toml"), folder / "bias")}
+             "bias": bias.layout(bias.read_sizes(TALL_BIAS), folder / "bias")}
     low, tall = (drawn[name].top_cell().dbbox() for name in ("comparator", "bias"))
     print(f"comparator {low.height():.2f} um high, bias {tall.height():.2f} um")
     return low.height(), tall.height()
@@ -115,7 +120,7 @@ def test_upper_bus_clears_the_bias(tmp_path, heights, steps):
         sizes = copy.deepcopy(sizes)
         sizes["load_cross"]["width"] = kit.snap(sizes["load_cross"]["width"] + tall - low + steps * SIZE_STEP)
     print(f"building interp10 with a cross load {sizes['load_cross']['width']} um wide")
-    layout, _ = interp10.layout(interp10.read_sizes(ROOT / "design/interp10.toml"), sizes, bias.read_sizes(ROOT / "design/bias.toml"),
+    layout, _ = interp10.layout(interp10.read_sizes(ROOT / "design/interp10.toml"), sizes, bias.read_sizes(TALL_BIAS),
                                 tmp_path / "run")
     top = layout.cell(interp10.NAME)
     placed = {}
