@@ -247,12 +247,12 @@ def test_netlist_connections(tmp_path, sizes, variant):
     assert found["XNinject1"][0] == ["PG", "SU", "VSS", "VSS"]
     assert found["XNkill1"][0] == ["SU", "VBN", "VSS", "VSS"]
 
-    # Follow the pull-up from VDD to SU, every gate on VSS
+    # Follow the pull-up from VDD to SU, every gate on VBN
     pullups = sorted((name for name in found if name.startswith("XUpullup")), key=lambda name: int(name[8:]))
     node = "VDD"
     for name in pullups:
         drain, gate, source, _ = found[name][0]
-        assert (source, gate) == (node, "VSS"), name
+        assert (source, gate) == (node, "VBN"), name
         node = drain
     assert node == "SU"
 
@@ -287,3 +287,17 @@ def test_block_holds_the_bias_on_rbias(sizes):
     assert instances == [["Xbias", "VDD", "VSS", "VBN", "RBIAS", "bias"]]
     assert bias.PORTS == ["VDD", "VSS", "VBN", "RTOP"]
     assert text.count(".subckt bias ") == 1
+
+
+# Outline against the comparator's row
+
+@pytest.mark.parametrize("case", ["design/bias.toml", "tests/cases/short_reference_bias.toml"])
+def test_layout_fits_the_comparator_row(tmp_path, case):
+    need("magic")
+    sizes = bias.read_sizes(ROOT / case)
+    drawn = bias.layout(sizes, tmp_path / "run")
+    outline = drawn.top_cell().dbbox()
+    reference = sizes["reference"]
+    print(f"{case}: reference unit {reference['width']} um by {reference['length']} um, "
+          f"bias {outline.width():.2f} um by {outline.height():.2f} um")
+    assert outline.height() <= interp10.COMPARATOR_BUDGET[1]
