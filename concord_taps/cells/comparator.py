@@ -122,11 +122,9 @@ def spice(sizes):
 
 # Floorplan and routing, in um
 WELL_GAP = 0.6          # between an nfet cell and a pfet cell
-SAME_GAP = 0.4          # between two cells of one kind, so that their tap implants keep nsd.2 and psd.2
 CHANNEL_MARGIN = 0.3    # from a row to the metal 2 wires of the channel below it
 CHANNEL_PITCH = 0.6
 WIRE = 0.32
-RISERS_BESIDE = 3       # VDD, VSS and VSUB pass the inverters, beside I1's input
 PAD = kit.VIA_SIZE / 2 + kit.VIA_MET1_ENCLOSURE
 
 # Inverters, in um
@@ -206,8 +204,11 @@ class Inverters:
         self.top = kit.snap(self.ntap[1] + kit.NWELL_TAP_ENCLOSURE)
         self.core = (kit.snap(self.via_x - PAD - kit.NWELL_TAP_ENCLOSURE), kit.snap(self.pitch + self.bracket[1]))
 
-    def draw(self, top, x, y, left, right):
-        """Draw both inverters into top with I1's gate at (x, y), the rail and taps from left to right; return the nodes."""
+    def draw(self, top, x, y, left, right, ptap_left=None):
+        """Draw both inverters into top with I1's gate at (x, y), the rail and taps from left to right; return the nodes.
+
+        With ptap_left the p+ tap reaches left to that x, to touch the tap of a cell beside the inverters.
+        """
         nfet, pfet = self.devices["nfet"], self.devices["pfet"]
         gate_n, gate_p = db.DBox(*nfet.terminals[2]), _mirrored(db.DBox(*pfet.terminals[2]), self.shift)
         bar = (max(gate_n.left, gate_p.left), min(gate_n.right, gate_p.right))
@@ -238,7 +239,7 @@ class Inverters:
 
         # Draw the rail, the taps and the well
         geometry.box(top, "met1", left, rail[0], right, rail[1])
-        geometry.tap_strip(top, left, ptap[0], right, ptap[1], implant="psdm")
+        geometry.tap_strip(top, left if ptap_left is None else ptap_left, ptap[0], right, ptap[1], implant="psdm")
         geometry.tap_strip(top, left, ntap[0], right, ntap[1], implant="nsdm")
         grow = kit.NWELL_TAP_ENCLOSURE
         geometry.box(top, "nwell", left - grow, y + self.well_bottom, right + grow, ntap[1] + grow)
@@ -269,56 +270,27 @@ def layout(sizes, run_folder):
     for group, primitive in made.items():
         cells[group], nodes[group] = primitive.draw(target, drawn)
     inverters = Inverters(target, drawn, sizes)
-    boxes = {group: cell.dbbox() for group, cell in cells.items()}
-    width = {group: box.width() for group, box in boxes.items()}
 
-    # Plan the rows: the loads at the top, the second pair beside its mirror, the input pair beside the inverters, the tail below
-    inverter_width = inverters.core[1] - inverters.core[0] + 2 * kit.NWELL_TAP_ENCLOSURE + RISERS_BESIDE * RISER_PITCH
-    span = kit.snap(max(width["second_pair"] + WELL_GAP + width["second_mirror"], width["load_cross"], width["load_diode"],
-                        width["tail"], width["input_pair"] + WELL_GAP + inverter_width))
-    places = {}
-
-    def place(group, left, bottom):
-        box = boxes[group]
-        places[group] = db.DTrans(kit.snap(left - box.left), kit.snap(bottom - box.bottom))
-
-    # Centre the left cell of a shared row as far as its neighbour on the right allows
-    def centred(group, beside):
-        return max(0.0, min((span - width[group]) / 2, span - width[group] - WELL_GAP - beside))
-
-    place("tail", (span - width["tail"]) / 2, 0.0)
-    ground_vsub = kit.snap(boxes["tail"].height() + CHANNEL_MARGIN + WIRE / 2)
-    ground_vss = kit.snap(ground_vsub + CHANNEL_PITCH)
-    row_d = kit.snap(ground_vss + WIRE / 2 + CHANNEL_MARGIN)
-    place("input_pair", centred("input_pair", inverter_width), row_d)
-    row_d_top = row_d + max(boxes["input_pair"].height(), inverters.top - inverters.bottom)
-    channel_vdd = kit.snap(row_d_top + CHANNEL_MARGIN + WIRE / 2)
-    channel_y = kit.snap(channel_vdd + CHANNEL_PITCH)
-    channel_x = kit.snap(channel_y + CHANNEL_PITCH)
-    row_c = kit.snap(channel_x + WIRE / 2 + CHANNEL_MARGIN)
-    place("second_pair", centred("second_pair", width["second_mirror"]), row_c)
-    place("second_mirror", span - width["second_mirror"], row_c)
-    row_b = kit.snap(row_c + max(boxes["second_pair"].height(), boxes["second_mirror"].height()) + WELL_GAP)
-    place("load_diode", (span - width["load_diode"]) / 2, row_b)
-    place("load_cross", (span - width["load_cross"]) / 2, row_b + boxes["load_diode"].height() + SAME_GAP)
+    # Plan the bands and place the cells
+    plan = Floorplan(cells, inverters)
+    ports = {group: {port: moved(plan.places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
     for group, cell in cells.items():
-        top.insert(db.DCellInstArray(cell.cell_index(), places[group]))
-    placed = {group: boxes[group].transformed(places[group]) for group in cells}
-    ports = {group: {port: moved(places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
-    rings = {group: extent(cells[group], ["tap"]).transformed(places[group]) for group in cells}
+        top.insert(db.DCellInstArray(cell.cell_index(), plan.places[group]))
+    placed, rings = plan.placed, plan.rings
+    span = plan.span
 
-    # Merge the n-wells of the pfet primitives above one another
-    for upper, lower in (("load_cross", "load_diode"), ("load_diode", "second_pair")):
+    # Fill the n-well between pfet cells whose wells don't touch
+    for upper, lower in plan.stacked_wells():
         high, low = placed[upper], placed[lower]
-        if high.bottom - low.top < kit.NWELL_SPACE:
+        if 0 < high.bottom - low.top < kit.NWELL_SPACE:
             geometry.box(top, "nwell", max(high.left, low.left), low.top, min(high.right, low.right), high.bottom)
 
-    # Draw the inverters at the top of the slot beside the input pair, I1's input under the mirror's X track
-    slot = (kit.snap(placed["input_pair"].right + WELL_GAP + kit.NWELL_TAP_ENCLOSURE), kit.snap(span - kit.NWELL_TAP_ENCLOSURE))
+    # Draw the inverters at the top of the slot beside the tail, I1's input under the mirror's X track
+    slot = (kit.snap(placed["tail"].right + WELL_GAP + kit.NWELL_TAP_ENCLOSURE), kit.snap(span - kit.NWELL_TAP_ENCLOSURE))
     aim = (ports["second_mirror"]["D1"][0] + ports["second_mirror"]["D1"][2]) / 2 - inverters.via_x
     x = kit.snap(min(max(aim, slot[0] - inverters.core[0]), slot[1] - inverters.core[1]))
-    y = kit.snap(row_d_top - inverters.top)
-    inverter_nodes = inverters.draw(top, x, y, *slot)
+    y = kit.snap(plan.first_top - inverters.top)
+    inverter_nodes = inverters.draw(top, x, y, *slot, ptap_left=rings["tail"].right)
 
     def track(group, port):
         return routing.track(ports[group][port], rings[group])
@@ -326,46 +298,179 @@ def layout(sizes, run_folder):
     def ring(group, side):
         return ring_side(rings[group], side)
 
-    # Draw the channel wires of X, Y and VDD below the second stage
+    def column(group, port, end):
+        """Landing on a vertical metal 2 track of the turned tail, at its lower or upper end."""
+        left, bottom, right, upper = ports[group][port]
+        middle = kit.snap((left + right) / 2)
+        return ("wire", (middle, middle), kit.snap(bottom + LANDING if end == "bottom" else upper - LANDING), None)
+
+    def gate(group, net):
+        return next(port for port in ("GA", "GB") if NETS[group][port] == net)
+
+    # Join the tail's drain to the input pair's source in metal 2, lengthening the tail's track to the pair's
+    source, drain = ports["input_pair"]["S"], ports["tail"]["D1"]
+    level = (source[1] + source[3]) / 2
+    geometry.box(top, "met2", source[2] - LANDING, source[1], drain[2], source[3])
+    geometry.box(top, "met2", drain[0], min(drain[1], source[1]), drain[2], max(drain[3], source[3]))
+
+    # Join the loads' drain and source tracks straight across when they stand side by side
+    loads = plan.loads
+    lines = {}
+    if plan.side_by_side:
+        left, right = loads
+        for net, port in (("D1", "DA"), ("D2", "DB"), ("VDD", "S")):
+            first, second = ports[left][port], ports[right][port]
+            if abs(first[1] - second[1]) > kit.GRID / 2:
+                raise DesignError(f"the loads stand side by side, and their {port} tracks lie at {first[1]:.3f} um and {second[1]:.3f} um")
+            joined = (first[0], first[1], second[2], first[3])
+            geometry.box(top, "met2", *joined)
+            lines[net] = routing.track(joined, rings[left] + rings[right])
+
     risers = Risers(top, NAME)
     edges = (0.0, span)
+
+    # Draw the channel wires of X and Y below the second stage
     x_via, y_stub = inverter_nodes["X"]
-    x_right = risers.add("X", [track("second_mirror", "D1"), wire(*edges, channel_x), ("point", (x_via, x_via), y_stub, None)])
-    y_right = risers.add("Y", [track("second_mirror", "REF"), wire(*edges, channel_y)])
-    x_left = risers.add("X", [track("second_pair", "DA"), wire(*edges, channel_x)])
-    y_left = risers.add("Y", [track("second_pair", "DB"), wire(*edges, channel_y)])
-    vdd_left = risers.add("VDD", [track("load_cross", "S"), ring("load_cross", "bottom"), track("load_diode", "S"),
-                                  ring("load_diode", "bottom"), ring("second_pair", "top"), track("second_pair", "S"),
-                                  wire(*edges, channel_vdd)])
-    vdd_right = risers.add("VDD", [wire(*edges, channel_vdd), strip(*inverter_nodes["VDD"])], prefer=span)
-    for (low, high), level in (((x_left, x_right), channel_x), ((y_left, y_right), channel_y), ((vdd_left, vdd_right), channel_vdd)):
+    x_right = risers.add("X", [track("second_mirror", "D1"), wire(*edges, plan.channel_x), ("point", (x_via, x_via), y_stub, None)])
+    y_right = risers.add("Y", [track("second_mirror", "REF"), wire(*edges, plan.channel_y)])
+    x_left = risers.add("X", [track("second_pair", "DA"), wire(*edges, plan.channel_x)])
+    y_left = risers.add("Y", [track("second_pair", "DB"), wire(*edges, plan.channel_y)])
+    for (low, high), level in (((x_left, x_right), plan.channel_x), ((y_left, y_right), plan.channel_y)):
         geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
+
+    # Tie the grounds: the tail's source and the inverters' rail up to the mirror's source
+    risers.add("VSS", [column("tail", "S", "top"), track("second_mirror", "S")])
+    risers.add("VSS", [strip(*inverter_nodes["VSS"]), track("second_mirror", "S")])
+
+    # Tie the mirror's ring to the tail's, which touches the input pair's ring and the inverters' p+ tap
+    risers.add("VSUB", [ring("tail", "top"), ring("second_mirror", "bottom")])
 
     # Run the first stage's drains down the left, through the loads and the second pair to the input pair
-    risers.add("D1", [track("load_cross", "DA"), track("load_cross", "GB"), track("load_diode", "DA"), track("load_diode", "GA"),
-                      track("second_pair", "GA"), track("input_pair", "DA")])
-    risers.add("D2", [track("load_cross", "DB"), track("load_cross", "GA"), track("load_diode", "DB"), track("load_diode", "GB"),
-                      track("second_pair", "GB"), track("input_pair", "DB")])
-    risers.add("TAIL", [track("input_pair", "S"), track("tail", "D1")])
+    first, second = loads
+    if plan.side_by_side:
+        risers.add("D1", [track(first, gate(first, "D1")), lines["D1"], track("second_pair", "GA"), track("input_pair", "DA")])
+        risers.add("D2", [track(first, gate(first, "D2")), lines["D2"], track("second_pair", "GB"), track("input_pair", "DB")])
+        risers.add("D1", [track(second, gate(second, "D1")), lines["D1"]])
+        risers.add("D2", [track(second, gate(second, "D2")), lines["D2"]])
+        vdd = [lines["VDD"], ring(first, "bottom"), track("second_pair", "S")]
+        if not plan.touching("second_pair", first):
+            vdd.append(ring("second_pair", "top"))
+        risers.add("VDD", vdd)
+        risers.add("VDD", [lines["VDD"], strip(*inverter_nodes["VDD"])], prefer=span)
+    else:
+        risers.add("D1", [track(group, port) for group in loads for port in ("DA", gate(group, "D1"))]
+                   + [track("second_pair", "GA"), track("input_pair", "DA")])
+        risers.add("D2", [track(group, port) for group in loads for port in ("DB", gate(group, "D2"))]
+                   + [track("second_pair", "GB"), track("input_pair", "DB")])
+        vdd = [track(group, "S") for group in loads] + [ring(second, "bottom"), track("second_pair", "S")]
+        for upper, lower in ((first, second), (second, "second_pair")):
+            if not plan.touching(lower, upper):
+                vdd += [ring(upper, "bottom"), ring(lower, "top")]
+        risers.add("VDD", vdd)
+        risers.add("VDD", [track(second, "S"), strip(*inverter_nodes["VDD"])], prefer=span)
 
-    # Tie the grounds and the bodies through the channel wires of VSS and VSUB above the tail
-    vss_right = risers.add("VSS", [track("second_mirror", "S"), strip(*inverter_nodes["VSS"]), wire(*edges, ground_vss)],
-                           prefer=span)
-    vss_left = risers.add("VSS", [track("tail", "S"), wire(*edges, ground_vss)])
-    vsub_right = risers.add("VSUB", [ring("second_mirror", "bottom"), strip(*inverter_nodes["VSUB"]), wire(*edges, ground_vsub)],
-                            prefer=span)
-    vsub_left = risers.add("VSUB", [ring("input_pair", "bottom"), wire(*edges, ground_vsub), ring("tail", "top")])
-    for (low, high), level in (((vss_left, vss_right), ground_vss), ((vsub_left, vsub_right), ground_vsub)):
-        geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
-
-    # Bring every port to a metal 4 stub on the cell's top or bottom edge, INP and VDD up and the rest down
+    # Bring every port to a metal 4 stub on the cell's top or bottom edge, INP and VDD up and the rest down.
+    # Place the ports whose stubs have one x first, since no two stubs come closer than their pitch.
     outline = top.dbbox()
-    landings = {"INP": ("up", track("input_pair", "GA")), "VDD": ("up", ring("load_cross", "top")),
-                "INN": ("down", track("input_pair", "GB")), "VBN": ("down", track("tail", "G")),
-                "VSS": ("down", track("tail", "S")), "VSUB": ("down", ring("tail", "bottom")),
-                "OUT": ("down", strip(*inverter_nodes["OUT_STRIP"]))}
+    highest = max(loads, key=lambda group: placed[group].top)
+    landings = {"VBN": ("down", column("tail", "G", "bottom")), "VSS": ("down", column("tail", "S", "bottom")),
+                "OUT": ("down", strip(*inverter_nodes["OUT_STRIP"])), "INP": ("up", track("input_pair", "GA")),
+                "INN": ("down", track("input_pair", "GB")), "VSUB": ("down", ring("input_pair", "bottom")),
+                "VDD": ("up", ring(highest, "top"))}
     risers.ports(landings, outline)
     return target
+
+
+class Floorplan:
+    """Where each primitive stands, in three bands from the bottom.
+
+    The first band holds the input pair, the tail turned a quarter turn with its ring touching the pair's,
+    and the inverters. Above a channel for X and Y, the second band holds the second pair at the left and its
+    mirror at the right. The third band holds the loads in one n-well with the second pair, side by side when
+    they fit the width of the bands below, one above the other when they don't. Cells of one kind touch ring
+    to ring, so their taps merge and no gap is spent between them.
+    """
+
+    def __init__(self, cells, inverters):
+        self.cells = cells
+        self.rings = {}
+        self.places = {}
+        self.placed = {}
+        self.turned = {group: db.DTrans.R270 if group == "tail" else db.DTrans.R0 for group in cells}
+        self.shapes = {group: (cell.dbbox().transformed(self.turned[group]), extent(cell, ["tap"]).transformed(self.turned[group]))
+                       for group, cell in cells.items()}
+
+        # Place the first band: the input pair, then the tail touching it ring to ring
+        self.put("input_pair", 0.0, 0.0)
+        pair = self.rings["input_pair"]
+        self.put_ring("tail", pair.right, pair.bottom)
+        inverter_width = inverters.core[1] - inverters.core[0] + 2 * kit.NWELL_TAP_ENCLOSURE
+        first_right = self.placed["tail"].right + WELL_GAP + inverter_width
+        self.first_top = kit.snap(max(self.placed["input_pair"].top, self.placed["tail"].top, inverters.top - inverters.bottom))
+
+        # Place the channel and the second band
+        self.channel_y = kit.snap(self.first_top + CHANNEL_MARGIN + WIRE / 2)
+        self.channel_x = kit.snap(self.channel_y + CHANNEL_PITCH)
+        second = kit.snap(self.channel_x + WIRE / 2 + CHANNEL_MARGIN)
+        second_right = self.size("second_pair")[0] + WELL_GAP + self.size("second_mirror")[0]
+
+        # Stand the loads side by side when they fit the width of the bands below
+        diode, cross = (self.size(group) for group in ("load_diode", "load_cross"))
+        overlap = 2 * kit.NWELL_TAP_ENCLOSURE
+        self.side_by_side = diode[0] + cross[0] - overlap <= max(first_right, second_right)
+        loads_width = diode[0] + cross[0] - overlap if self.side_by_side else max(diode[0], cross[0])
+        self.span = kit.snap(max(first_right, second_right, loads_width))
+
+        self.put("second_pair", 0.0, second)
+        # Stand the mirror over the tail where the width allows, so that one riser joins their sources
+        mirror_left = min(self.span - self.size("second_mirror")[0], self.placed["tail"].left)
+        self.put("second_mirror", max(mirror_left, self.size("second_pair")[0] + WELL_GAP), second)
+        lower_ring = self.rings["second_pair"]
+        floor = self.placed["second_mirror"].top + kit.TAP_NWELL_SPACE
+        if self.side_by_side:
+            self.loads = ("load_diode", "load_cross")
+            self.put("load_cross", self.span - cross[0], 0.0)
+            self.put_ring("load_diode", self.rings["load_cross"].left - self.shapes["load_diode"][1].width(), 0.0)
+            bottom = max(lower_ring.top, floor + self.rings["load_diode"].bottom - self.placed["load_diode"].bottom)
+            for group in self.loads:
+                self.put_ring(group, self.rings[group].left, bottom)
+        else:
+            self.loads = ("load_cross", "load_diode")
+            under = lower_ring.top
+            for group in ("load_diode", "load_cross"):
+                self.put(group, (self.span - self.size(group)[0]) / 2, 0.0)
+                lowest = floor + self.rings[group].bottom - self.placed[group].bottom if group == "load_diode" else under
+                self.put_ring(group, self.rings[group].left, max(under, lowest))
+                under = self.rings[group].top
+
+    def size(self, group):
+        box = self.shapes[group][0]
+        return (box.width(), box.height())
+
+    def put(self, group, left, bottom):
+        """Place a cell by the lower left corner of its box."""
+        box = self.shapes[group][0]
+        self.set(group, kit.snap(left - box.left), kit.snap(bottom - box.bottom))
+
+    def put_ring(self, group, left, bottom):
+        """Place a cell by the lower left corner of its ring of taps."""
+        ring = self.shapes[group][1]
+        self.set(group, kit.snap(left - ring.left), kit.snap(bottom - ring.bottom))
+
+    def set(self, group, x, y):
+        self.places[group] = db.DTrans(x, y) * self.turned[group]
+        shift = db.DTrans(x, y)
+        self.placed[group] = self.shapes[group][0].transformed(shift)
+        self.rings[group] = self.shapes[group][1].transformed(shift)
+
+    def touching(self, lower, upper):
+        return abs(self.rings[lower].top - self.rings[upper].bottom) < kit.GRID / 2
+
+    def stacked_wells(self):
+        """Pairs of pfet cells, upper over lower, whose n-wells must be one."""
+        if self.side_by_side:
+            return [(group, "second_pair") for group in self.loads]
+        return [(self.loads[0], self.loads[1]), (self.loads[1], "second_pair")]
 
 
 def main(argv=None):
