@@ -285,12 +285,12 @@ def layout(sizes, run_folder):
         if 0 < high.bottom - low.top < kit.NWELL_SPACE:
             geometry.box(top, "nwell", max(high.left, low.left), low.top, min(high.right, low.right), high.bottom)
 
-    # Draw the inverters at the top of the slot beside the tail, I1's input under the mirror's X track
-    slot = (kit.snap(placed["tail"].right + WELL_GAP + kit.NWELL_TAP_ENCLOSURE), kit.snap(span - kit.NWELL_TAP_ENCLOSURE))
+    # Draw the inverters at the top of the slot at the first band's right, I1's input under the mirror's X track
+    slot = (kit.snap(placed[plan.beside].right + WELL_GAP + kit.NWELL_TAP_ENCLOSURE), kit.snap(span - kit.NWELL_TAP_ENCLOSURE))
     aim = (ports["second_mirror"]["D1"][0] + ports["second_mirror"]["D1"][2]) / 2 - inverters.via_x
     x = kit.snap(min(max(aim, slot[0] - inverters.core[0]), slot[1] - inverters.core[1]))
     y = kit.snap(plan.first_top - inverters.top)
-    inverter_nodes = inverters.draw(top, x, y, *slot, ptap_left=rings["tail"].right)
+    inverter_nodes = inverters.draw(top, x, y, *slot, ptap_left=rings["tail"].right if plan.tail_turned else None)
 
     def track(group, port):
         return routing.track(ports[group][port], rings[group])
@@ -298,20 +298,22 @@ def layout(sizes, run_folder):
     def ring(group, side):
         return ring_side(rings[group], side)
 
-    def column(group, port, end):
-        """Landing on a vertical metal 2 track of the turned tail, at its lower or upper end."""
-        left, bottom, right, upper = ports[group][port]
+    def tail(port, end):
+        """Landing on a track of the tail; on a turned tail's vertical track, at its lower or upper end."""
+        if not plan.tail_turned:
+            return track("tail", port)
+        left, bottom, right, upper = ports["tail"][port]
         middle = kit.snap((left + right) / 2)
         return ("wire", (middle, middle), kit.snap(bottom + LANDING if end == "bottom" else upper - LANDING), None)
 
     def gate(group, net):
         return next(port for port in ("GA", "GB") if NETS[group][port] == net)
 
-    # Join the tail's drain to the input pair's source in metal 2, lengthening the tail's track to the pair's
-    source, drain = ports["input_pair"]["S"], ports["tail"]["D1"]
-    level = (source[1] + source[3]) / 2
-    geometry.box(top, "met2", source[2] - LANDING, source[1], drain[2], source[3])
-    geometry.box(top, "met2", drain[0], min(drain[1], source[1]), drain[2], max(drain[3], source[3]))
+    # Join a turned tail's drain to the input pair's source in metal 2, lengthening the tail's track to the pair's
+    if plan.tail_turned:
+        source, drain = ports["input_pair"]["S"], ports["tail"]["D1"]
+        geometry.box(top, "met2", source[2] - LANDING, source[1], drain[2], source[3])
+        geometry.box(top, "met2", drain[0], min(drain[1], source[1]), drain[2], max(drain[3], source[3]))
 
     # Join the loads' drain and source tracks straight across when they stand side by side
     loads = plan.loads
@@ -338,12 +340,20 @@ def layout(sizes, run_folder):
     for (low, high), level in (((x_left, x_right), plan.channel_x), ((y_left, y_right), plan.channel_y)):
         geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
 
-    # Tie the grounds: the tail's source and the inverters' rail up to the mirror's source
-    risers.add("VSS", [column("tail", "S", "top"), track("second_mirror", "S")])
-    risers.add("VSS", [strip(*inverter_nodes["VSS"]), track("second_mirror", "S")])
+    # Tie the grounds: the tail's source and the inverters' rail up to the mirror's source, the rail's riser at the left
+    # so that it leaves room for OUT's via stack at the right
+    if not plan.tail_turned:
+        risers.add("TAIL", [track("input_pair", "S"), track("tail", "D1")])
+    risers.add("VSS", [tail("S", "top"), track("second_mirror", "S")])
+    risers.add("VSS", [strip(*inverter_nodes["VSS"]), track("second_mirror", "S")], prefer=slot[0])
 
-    # Tie the mirror's ring to the tail's, which touches the input pair's ring and the inverters' p+ tap
-    risers.add("VSUB", [ring("tail", "top"), ring("second_mirror", "bottom")])
+    # Tie the mirror's ring to the first band's rings, which touch one another. A turned tail's ring touches the
+    # inverters' p+ tap too. Beside the input pair the tap stops short, since the pair's links stand beyond its ring.
+    if plan.tail_turned:
+        risers.add("VSUB", [ring("tail", "top"), ring("second_mirror", "bottom")])
+    else:
+        risers.add("VSUB", [strip(*inverter_nodes["VSUB"]), ring("second_mirror", "bottom")])
+        risers.add("VSUB", [strip(*inverter_nodes["VSUB"]), ring("tail", "top")])
 
     # Run the first stage's drains down the left, through the loads and the second pair to the input pair
     first, second = loads
@@ -373,7 +383,7 @@ def layout(sizes, run_folder):
     # Place the ports whose stubs have one x first, since no two stubs come closer than their pitch.
     outline = top.dbbox()
     highest = max(loads, key=lambda group: placed[group].top)
-    landings = {"VBN": ("down", column("tail", "G", "bottom")), "VSS": ("down", column("tail", "S", "bottom")),
+    landings = {"VBN": ("down", tail("G", "bottom")), "VSS": ("down", tail("S", "bottom")),
                 "OUT": ("down", strip(*inverter_nodes["OUT_STRIP"])), "INP": ("up", track("input_pair", "GA")),
                 "INN": ("down", track("input_pair", "GB")), "VSUB": ("down", ring("input_pair", "bottom")),
                 "VDD": ("up", ring(highest, "top"))}
@@ -384,8 +394,8 @@ def layout(sizes, run_folder):
 class Floorplan:
     """Where each primitive stands, in three bands from the bottom.
 
-    The first band holds the input pair, the tail turned a quarter turn with its ring touching the pair's,
-    and the inverters. Above a channel for X and Y, the second band holds the second pair at the left and its
+    The first band holds the input pair, the tail with its ring touching the pair's, and the inverters. The tail
+    stands turned a quarter turn beside the pair when it is no longer than the pair is high, and under it otherwise. Above a channel for X and Y, the second band holds the second pair at the left and its
     mirror at the right. The third band holds the loads in one n-well with the second pair, side by side when
     they fit the width of the bands below, one above the other when they don't. Cells of one kind touch ring
     to ring, so their taps merge and no gap is spent between them.
@@ -396,17 +406,28 @@ class Floorplan:
         self.rings = {}
         self.places = {}
         self.placed = {}
-        self.turned = {group: db.DTrans.R270 if group == "tail" else db.DTrans.R0 for group in cells}
+        # Turn the tail beside the input pair when it is no taller so, and stand it under the pair when it is longer
+        tail = cells["tail"].dbbox()
+        self.tail_turned = tail.width() <= cells["input_pair"].dbbox().height()
+        self.turned = {group: db.DTrans.R270 if group == "tail" and self.tail_turned else db.DTrans.R0 for group in cells}
         self.shapes = {group: (cell.dbbox().transformed(self.turned[group]), extent(cell, ["tap"]).transformed(self.turned[group]))
                        for group, cell in cells.items()}
 
-        # Place the first band: the input pair, then the tail touching it ring to ring
-        self.put("input_pair", 0.0, 0.0)
-        pair = self.rings["input_pair"]
-        self.put_ring("tail", pair.right, pair.bottom)
+        # Place the first band: the input pair and the tail, ring touching ring
+        if self.tail_turned:
+            self.put("input_pair", 0.0, 0.0)
+            pair = self.rings["input_pair"]
+            self.put_ring("tail", pair.right, pair.bottom)
+            self.beside = "tail"
+        else:
+            self.put("tail", 0.0, 0.0)
+            self.put("input_pair", 0.0, 0.0)
+            self.put_ring("input_pair", self.rings["input_pair"].left, self.rings["tail"].top)
+            self.beside = "input_pair"
         inverter_width = inverters.core[1] - inverters.core[0] + 2 * kit.NWELL_TAP_ENCLOSURE
-        first_right = self.placed["tail"].right + WELL_GAP + inverter_width
-        self.first_top = kit.snap(max(self.placed["input_pair"].top, self.placed["tail"].top, inverters.top - inverters.bottom))
+        first_right = max(self.placed[self.beside].right + WELL_GAP + inverter_width, self.placed["tail"].right)
+        self.first_top = kit.snap(max(self.placed["input_pair"].top, self.placed["tail"].top,
+                                      self.placed[self.beside].bottom + inverters.top - inverters.bottom))
 
         # Place the channel and the second band
         self.channel_y = kit.snap(self.first_top + CHANNEL_MARGIN + WIRE / 2)
