@@ -62,13 +62,13 @@ def build(sizes, path="the sizes"):
             found = sizes[group]
             if kind == "pair":
                 made[group] = CommonCentroidPair(found["device"], float(found["width"]), float(found["length"]),
-                                                 found["fingers"], found["pattern"], sizes["kit"])
+                                                 found["fingers"], found["pattern"], sizes["kit"], dense=True)
             elif kind == "outputs":
                 made[group] = Mirror(found["device"], float(found["width"]), float(found["length"]),
-                                     [found["units"]], reference=False, kit_name=sizes["kit"])
+                                     [found["units"]], reference=False, kit_name=sizes["kit"], dense=True)
             elif kind == "mirror":
                 made[group] = Mirror(found["device"], float(found["width"]), float(found["length"]),
-                                     [found["ratio"]], reference=True, kit_name=sizes["kit"])
+                                     [found["ratio"]], reference=True, kit_name=sizes["kit"], dense=True)
     except (ValueError, kit.KitError) as error:
         raise DesignError(f"{path}: {group}: {error}") from None
     for key in ("nfet", "pfet"):

@@ -9,9 +9,12 @@ PATTERNS = ("abba", "cross")
 
 
 class CommonCentroidPair(FingerPrimitive):
-    """Devices A and B of equal fingers about one centre: "abba" in one row, or "cross" in two rows (A B over B A)."""
+    """Devices A and B of equal fingers about one centre: "abba" in one row, or "cross" in two rows (A B over B A).
 
-    def __init__(self, device, width, length, fingers, pattern="abba", kit_name="sky130"):
+    With dense=True the metal 2 tracks stand at 0.5 um pitch instead of 0.6 um, and the cell is lower.
+    """
+
+    def __init__(self, device, width, length, fingers, pattern="abba", kit_name="sky130", dense=False):
         self.generator = check_sizes(device, width, length, kit_name)
         self.fingers = check_count("fingers", fingers, even=True)
         if pattern not in PATTERNS:
@@ -21,8 +24,9 @@ class CommonCentroidPair(FingerPrimitive):
         self.length = kit.snap(length)
         self.pattern = pattern
         self.kit_name = kit_name
-        self.name = "concord_cc_" + hashlib.sha1(
-            repr((device, self.width, self.length, self.fingers, pattern)).encode()).hexdigest()[:10]
+        self.dense = bool(dense)
+        drawn = (device, self.width, self.length, self.fingers, pattern) + (("dense",) if self.dense else ())
+        self.name = "concord_cc_" + hashlib.sha1(repr(drawn).encode()).hexdigest()[:10]
         self.rows()
 
     def ports(self):
@@ -44,7 +48,7 @@ class CommonCentroidPair(FingerPrimitive):
                 counts[role] += 1
                 members.append((role, f"{role}{counts[role]}", f"G{role}", f"D{role}", "S"))
             rows.append(members)
-        return Rows(self.generator, self.width, self.length, rows, ["GA", "GB"], ["S", "DA", "DB"])
+        return Rows(self.generator, self.width, self.length, rows, ["GA", "GB"], ["S", "DA", "DB"], dense=self.dense)
 
     # Layout
 

@@ -19,6 +19,8 @@ WIRE = 0.23
 TRACK = kit.VIA_SIZE + 2 * kit.VIA_MET2_ENCLOSURE
 TRACK_PITCH = 0.6
 FIRST_TRACK = 0.6       # from the diffusion edge, or from the gate contact's outer edge, to the first track's centre
+DENSE_PITCH = 0.5       # the tracks of a dense primitive, 0.18 um apart for m2.2
+DENSE_FIRST = 0.5
 DUMMY_BAR = 0.35        # from the diffusion edge to the bar that ties a dummy's diffusion strips
 LINK_GAP = 1.0          # diffusion gap that leaves room for a metal 1 link between two fingers
 TAP_GAP = 0.5
@@ -90,8 +92,9 @@ class Rows:
     so that no drain reaches past the source track to meet the other row's.
     """
 
-    def __init__(self, generator, width, length, rows, gate_nets, diffusion_nets, link_after=None):
+    def __init__(self, generator, width, length, rows, gate_nets, diffusion_nets, link_after=None, dense=False):
         self.generator = generator
+        self.track_pitch, self.first_track = (DENSE_PITCH, DENSE_FIRST) if dense else (TRACK_PITCH, FIRST_TRACK)
         self.width = width
         self.length = length
         self.rows = rows
@@ -103,18 +106,18 @@ class Rows:
         if len(rows) == 2:
             drains = diffusion_nets[1:]
             self.levels = [(net, 0) for net in drains] + [(diffusion_nets[0], 0)] + [(net, 2) for net in drains]
-        self.row_pitch = kit.snap(width + 2 * FIRST_TRACK + (len(self.levels) - 1) * TRACK_PITCH)
+        self.row_pitch = kit.snap(width + 2 * self.first_track + (len(self.levels) - 1) * self.track_pitch)
         if (reach := self.tap_reach()) >= kit.LATCHUP_TAP_DISTANCE:
             raise PrimitiveError(f"fingers {width} um wide leave diffusion up to {reach:.2f} um from the nearest tap, "
                                  f"and LU.2 and LU.3 ask for less than {kit.LATCHUP_TAP_DISTANCE} um")
 
     def tap_reach(self):
         """The greatest distance in um from a finger's diffusion to the taps above and below it."""
-        stack = FIRST_TRACK + TRACK / 2 + TAP_REACH
-        above = GATE_REACH + stack + (len(self.gate_nets) - 1) * TRACK_PITCH
+        stack = self.first_track + TRACK / 2 + TAP_REACH
+        above = GATE_REACH + stack + (len(self.gate_nets) - 1) * self.track_pitch
         if len(self.rows) == 2:
             return self.width + above
-        below = stack + (len(self.levels) - 1) * TRACK_PITCH
+        below = stack + (len(self.levels) - 1) * self.track_pitch
         return min(self.width + above, self.width + below, (self.width + above + below) / 2)
 
     def row_y(self, row):
@@ -198,11 +201,11 @@ class Rows:
         levels = {}
         upper = self.row_y(0) + self.width / 2
         for index, net in enumerate(self.gate_nets):
-            levels[net, 1] = kit.snap(upper + max(gate_reach, GATE_REACH) + FIRST_TRACK + index * TRACK_PITCH)
+            levels[net, 1] = kit.snap(upper + max(gate_reach, GATE_REACH) + self.first_track + index * self.track_pitch)
             if len(self.rows) == 2:
                 levels[net, -1] = kit.snap(-levels[net, 1])
         for index, key in enumerate(self.levels):
-            levels[key] = kit.snap(self.row_y(0) - self.width / 2 - FIRST_TRACK - index * TRACK_PITCH)
+            levels[key] = kit.snap(self.row_y(0) - self.width / 2 - self.first_track - index * self.track_pitch)
 
         def drop(x, start, net, level, width=WIRE):
             y = levels[net, level]

@@ -11,10 +11,10 @@ class Mirror(FingerPrimitive):
     """A diode-connected reference unit and outputs of whole ratios, interdigitated in one row of equal fingers.
 
     Output j is ratio j unit fingers, each a card of its own. With reference=False the row holds the outputs
-    only, and their common gate is the port G.
+    only, and their common gate is the port G. With dense=True the metal 2 tracks stand at 0.5 um pitch.
     """
 
-    def __init__(self, device, width, length, outputs, reference=True, kit_name="sky130"):
+    def __init__(self, device, width, length, outputs, reference=True, kit_name="sky130", dense=False):
         self.generator = check_sizes(device, width, length, kit_name)
         if isinstance(outputs, (str, bytes)) or not hasattr(outputs, "__iter__"):
             raise PrimitiveError(f"outputs is a list of whole ratios, not {outputs!r}")
@@ -33,8 +33,9 @@ class Mirror(FingerPrimitive):
         self.outputs = tuple(outputs)
         self.reference = reference
         self.kit_name = kit_name
-        self.name = "concord_mirror_" + hashlib.sha1(
-            repr((device, self.width, self.length, self.outputs, reference)).encode()).hexdigest()[:10]
+        self.dense = bool(dense)
+        drawn = (device, self.width, self.length, self.outputs, reference) + (("dense",) if self.dense else ())
+        self.name = "concord_mirror_" + hashlib.sha1(repr(drawn).encode()).hexdigest()[:10]
         self.rows()
 
     def ports(self):
@@ -71,7 +72,7 @@ class Mirror(FingerPrimitive):
         links = (gate + ".gate", "REF") if self.reference else None
         return Rows(self.generator, self.width, self.length, [members], [gate + ".gate"],
                     ["S", *(["REF"] if self.reference else []), *(f"D{index}" for index in range(1, len(self.outputs) + 1))],
-                    link_after=links)
+                    link_after=links, dense=self.dense)
 
     # Layout
 
