@@ -122,6 +122,8 @@ def spice(sizes):
 
 # Floorplan and routing, in um
 WELL_GAP = 0.6          # between an nfet cell and a pfet cell
+BAND_GAP = 0.4          # between the first band and the second, so that tap implants keep nsd.2 and psd.2
+LINK_GAP = 0.3          # from the input pair's links beyond its ring to the tail's ring
 CHANNEL_MARGIN = 0.3    # from a row to the metal 2 wires of the channel below it
 CHANNEL_PITCH = 0.6
 WIRE = 0.32
@@ -204,10 +206,10 @@ class Inverters:
         self.top = kit.snap(self.ntap[1] + kit.NWELL_TAP_ENCLOSURE)
         self.core = (kit.snap(self.via_x - PAD - kit.NWELL_TAP_ENCLOSURE), kit.snap(self.pitch + self.bracket[1]))
 
-    def draw(self, top, x, y, left, right, ptap_left=None):
+    def draw(self, top, x, y, left, right, ptap_left=None, ntap_left=None):
         """Draw both inverters into top with I1's gate at (x, y), the rail and taps from left to right; return the nodes.
 
-        With ptap_left the p+ tap reaches left to that x, to touch the tap of a cell beside the inverters.
+        With ptap_left or ntap_left the p+ or the n+ tap reaches left to that x, to touch the tap of a cell beside them.
         """
         nfet, pfet = self.devices["nfet"], self.devices["pfet"]
         gate_n, gate_p = db.DBox(*nfet.terminals[2]), _mirrored(db.DBox(*pfet.terminals[2]), self.shift)
@@ -240,7 +242,7 @@ class Inverters:
         # Draw the rail, the taps and the well
         geometry.box(top, "met1", left, rail[0], right, rail[1])
         geometry.tap_strip(top, left if ptap_left is None else ptap_left, ptap[0], right, ptap[1], implant="psdm")
-        geometry.tap_strip(top, left, ntap[0], right, ntap[1], implant="nsdm")
+        geometry.tap_strip(top, left if ntap_left is None else ntap_left, ntap[0], right, ntap[1], implant="nsdm")
         grow = kit.NWELL_TAP_ENCLOSURE
         geometry.box(top, "nwell", left - grow, y + self.well_bottom, right + grow, ntap[1] + grow)
         out = (x + self.pitch + self.bracket[0], y + self.nfet_strips[1].bottom,
@@ -263,7 +265,6 @@ def layout(sizes, run_folder):
     drawn = magic.generate(wanted, Path(run_folder) / "magic", sizes["kit"])
     target = db.Layout()
     target.dbu = 0.001
-    top = target.create_cell(NAME)
 
     # Draw each primitive and the inverters
     cells, nodes = {}, {}
@@ -271,8 +272,20 @@ def layout(sizes, run_folder):
         cells[group], nodes[group] = primitive.draw(target, drawn)
     inverters = Inverters(target, drawn, sizes)
 
-    # Plan the bands and place the cells
-    plan = Floorplan(cells, inverters)
+    # Plan the bands both ways, and route the smaller plan first
+    plans = sorted((Floorplan(cells, inverters, beside) for beside in ("first", "loads")), key=lambda plan: plan.area())
+    for index, plan in enumerate(plans):
+        try:
+            return route(target, plan, cells, nodes, inverters)
+        except DesignError:
+            target.delete_cell(target.cell_by_name(NAME))
+            if index == len(plans) - 1:
+                raise
+
+
+def route(target, plan, cells, nodes, inverters):
+    """Place the cells of a plan in a new top cell, and wire them; return the layout."""
+    top = target.create_cell(NAME)
     ports = {group: {port: moved(plan.places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
     for group, cell in cells.items():
         top.insert(db.DCellInstArray(cell.cell_index(), plan.places[group]))
@@ -285,12 +298,18 @@ def layout(sizes, run_folder):
         if 0 < high.bottom - low.top < kit.NWELL_SPACE:
             geometry.box(top, "nwell", max(high.left, low.left), low.top, min(high.right, low.right), high.bottom)
 
-    # Draw the inverters at the top of the slot at the first band's right, I1's input under the mirror's X track
-    slot = (kit.snap(placed[plan.beside].right + WELL_GAP + kit.NWELL_TAP_ENCLOSURE), kit.snap(span - kit.NWELL_TAP_ENCLOSURE))
+    # Join the input pair's ring to a tail that stands beyond the pair's links, under the links
+    if plan.bridge:
+        geometry.tap_strip(top, *plan.bridge, implant="psdm")
+
+    # Draw the inverters, I1's input under the mirror's X track as far as the slot allows
+    slot = plan.slot
     aim = (ports["second_mirror"]["D1"][0] + ports["second_mirror"]["D1"][2]) / 2 - inverters.via_x
     x = kit.snap(min(max(aim, slot[0] - inverters.core[0]), slot[1] - inverters.core[1]))
-    y = kit.snap(plan.first_top - inverters.top)
-    inverter_nodes = inverters.draw(top, x, y, *slot, ptap_left=rings["tail"].right if plan.tail_turned else None)
+    touching = {"ptap_left": rings["tail"].right} if plan.beside == "first" and plan.tail_turned else {}
+    if plan.beside == "loads":
+        touching = {"ntap_left": rings[plan.loads[1]].right}
+    inverter_nodes = inverters.draw(top, x, plan.inverter_y, *slot, **touching)
 
     def track(group, port):
         return routing.track(ports[group][port], rings[group])
@@ -331,25 +350,28 @@ def layout(sizes, run_folder):
     risers = Risers(top, NAME)
     edges = (0.0, span)
 
-    # Draw the channel wires of X and Y below the second stage
-    x_via, y_stub = inverter_nodes["X"]
-    x_right = risers.add("X", [track("second_mirror", "D1"), wire(*edges, plan.channel_x), ("point", (x_via, x_via), y_stub, None)])
-    y_right = risers.add("Y", [track("second_mirror", "REF"), wire(*edges, plan.channel_y)])
-    x_left = risers.add("X", [track("second_pair", "DA"), wire(*edges, plan.channel_x)])
-    y_left = risers.add("Y", [track("second_pair", "DB"), wire(*edges, plan.channel_y)])
-    for (low, high), level in (((x_left, x_right), plan.channel_x), ((y_left, y_right), plan.channel_y)):
-        geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
-
-    # Tie the grounds: the tail's source and the inverters' rail up to the mirror's source, the rail's riser at the left
-    # so that it leaves room for OUT's via stack at the right
+    # Tie the grounds: the tail's source and, after X, the inverters' rail to the mirror's source. Place the turned
+    # tail's riser first, since its x is fixed, and the rail's as far left as X allows, to leave room for OUT's via stack.
     if not plan.tail_turned:
         risers.add("TAIL", [track("input_pair", "S"), track("tail", "D1")])
     risers.add("VSS", [tail("S", "top"), track("second_mirror", "S")])
+
+    # Draw the wires of X and Y across the second band, through its rows or in a channel below it
+    x_via, y_stub = inverter_nodes["X"]
+    x_right = risers.add("X", [track("second_mirror", "D1"), wire(*edges, plan.wire_x), ("point", (x_via, x_via), y_stub, None)])
+    y_right = risers.add("Y", [track("second_mirror", "REF"), wire(*edges, plan.wire_y)])
+    x_left = risers.add("X", [track("second_pair", "DA"), wire(*edges, plan.wire_x)])
+    y_left = risers.add("Y", [track("second_pair", "DB"), wire(*edges, plan.wire_y)])
+    for (low, high), level in (((x_left, x_right), plan.wire_x), ((y_left, y_right), plan.wire_y)):
+        geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
     risers.add("VSS", [strip(*inverter_nodes["VSS"]), track("second_mirror", "S")], prefer=slot[0])
 
-    # Tie the mirror's ring to the first band's rings, which touch one another. A turned tail's ring touches the
-    # inverters' p+ tap too. Beside the input pair the tap stops short, since the pair's links stand beyond its ring.
-    if plan.tail_turned:
+    # Tie the mirror's ring to the first band's rings, which touch one another or meet through the bridge. A turned
+    # tail's ring touches the inverters' p+ tap too. Beside the input pair the tap stops short of the pair's links.
+    if plan.beside == "loads":
+        risers.add("VSUB", [strip(*inverter_nodes["VSUB"]), ring("second_mirror", "top")])
+        risers.add("VSUB", [ring("tail" if plan.tail_turned else "input_pair", "top"), ring("second_mirror", "bottom")])
+    elif plan.tail_turned:
         risers.add("VSUB", [ring("tail", "top"), ring("second_mirror", "bottom")])
     else:
         risers.add("VSUB", [strip(*inverter_nodes["VSUB"]), ring("second_mirror", "bottom")])
@@ -366,7 +388,8 @@ def layout(sizes, run_folder):
         if not plan.touching("second_pair", first):
             vdd.append(ring("second_pair", "top"))
         risers.add("VDD", vdd)
-        risers.add("VDD", [lines["VDD"], strip(*inverter_nodes["VDD"])], prefer=span)
+        if plan.beside == "first":
+            risers.add("VDD", [lines["VDD"], strip(*inverter_nodes["VDD"])], prefer=span)
     else:
         risers.add("D1", [track(group, port) for group in loads for port in ("DA", gate(group, "D1"))]
                    + [track("second_pair", "GA"), track("input_pair", "DA")])
@@ -391,66 +414,105 @@ def layout(sizes, run_folder):
     return target
 
 
+def free_band(cell, trans):
+    """The widest span of y in a cell, as placed, that no metal 2 crosses."""
+    index = cell.layout().find_layer(*kit.LAYERS["met2"])
+    found = []
+    for item in db.Region(cell.begin_shapes_rec(index)).merged().each():
+        box = item.bbox().to_dtype(cell.layout().dbu).transformed(trans)
+        found.append((box.bottom, box.top))
+    found.sort()
+    widest, reach = (0.0, 0.0), None
+    for bottom, upper in found:
+        if reach is not None and bottom - reach > widest[1] - widest[0]:
+            widest = (reach, bottom)
+        reach = upper if reach is None else max(reach, upper)
+    return widest
+
+
 class Floorplan:
     """Where each primitive stands, in three bands from the bottom.
 
-    The first band holds the input pair, the tail with its ring touching the pair's, and the inverters. The tail
-    stands turned a quarter turn beside the pair when it is no longer than the pair is high, and under it otherwise. Above a channel for X and Y, the second band holds the second pair at the left and its
-    mirror at the right. The third band holds the loads in one n-well with the second pair, side by side when
-    they fit the width of the bands below, one above the other when they don't. Cells of one kind touch ring
-    to ring, so their taps merge and no gap is spent between them.
+    The first band holds the input pair and the tail with its ring touching the pair's. The tail stands turned a
+    quarter turn beside the pair when it is no longer than the pair is high, and under it otherwise. The second
+    band holds the second pair at the left and its mirror at the right, with X and Y in metal 2 through their rows
+    where both rows leave room, and in a channel below them otherwise. The third band holds the loads in one
+    n-well with the second pair, side by side when they fit the width of the bands below, one above the other when
+    they don't. The inverters stand at the right of the first band, or with beside="loads" at the right of the
+    loads, sharing their n-well. Cells of one kind touch ring to ring, so their taps merge and no gap is spent.
     """
 
-    def __init__(self, cells, inverters):
+    def __init__(self, cells, inverters, beside="first"):
         self.cells = cells
+        self.beside = beside
         self.rings = {}
         self.places = {}
         self.placed = {}
-        # Turn the tail beside the input pair when it is no taller so, and stand it under the pair when it is longer
+
+        # Turn the tail beside the input pair when it is no longer than the pair is high, and stand it under the pair otherwise
         tail = cells["tail"].dbbox()
         self.tail_turned = tail.width() <= cells["input_pair"].dbbox().height()
         self.turned = {group: db.DTrans.R270 if group == "tail" and self.tail_turned else db.DTrans.R0 for group in cells}
         self.shapes = {group: (cell.dbbox().transformed(self.turned[group]), extent(cell, ["tap"]).transformed(self.turned[group]))
                        for group, cell in cells.items()}
 
-        # Place the first band: the input pair and the tail, ring touching ring
+        # Place the first band: the input pair and the tail, ring touching ring or joined by a bridge under the pair's links
+        self.bridge = None
         if self.tail_turned:
             self.put("input_pair", 0.0, 0.0)
-            pair = self.rings["input_pair"]
+            pair, pair_box = self.rings["input_pair"], self.placed["input_pair"]
             self.put_ring("tail", pair.right, pair.bottom)
-            self.beside = "tail"
+            if pair_box.right - pair.right > kit.PSDM_TAP_ENCLOSURE + kit.GRID:
+                self.put("tail", pair_box.right + LINK_GAP, 0.0)
+                self.put_ring("tail", self.rings["tail"].left, pair.bottom)
+                self.bridge = (pair.right, pair.bottom, self.rings["tail"].left, kit.snap(pair.bottom + TAP_WIDTH))
+            first = "tail"
         else:
             self.put("tail", 0.0, 0.0)
             self.put("input_pair", 0.0, 0.0)
             self.put_ring("input_pair", self.rings["input_pair"].left, self.rings["tail"].top)
-            self.beside = "input_pair"
+            first = "input_pair"
+        self.first = first
+        height = inverters.top - inverters.bottom
         inverter_width = inverters.core[1] - inverters.core[0] + 2 * kit.NWELL_TAP_ENCLOSURE
-        first_right = max(self.placed[self.beside].right + WELL_GAP + inverter_width, self.placed["tail"].right)
-        self.first_top = kit.snap(max(self.placed["input_pair"].top, self.placed["tail"].top,
-                                      self.placed[self.beside].bottom + inverters.top - inverters.bottom))
+        first_right = self.placed["tail"].right
+        first_top = max(self.placed["input_pair"].top, self.placed["tail"].top)
+        if beside == "first":
+            first_right = max(first_right, self.placed[first].right + WELL_GAP + inverter_width)
+            first_top = max(first_top, self.placed[first].bottom + height)
+        first_top = kit.snap(first_top)
 
-        # Place the channel and the second band
-        self.channel_y = kit.snap(self.first_top + CHANNEL_MARGIN + WIRE / 2)
-        self.channel_x = kit.snap(self.channel_y + CHANNEL_PITCH)
-        second = kit.snap(self.channel_x + WIRE / 2 + CHANNEL_MARGIN)
+        # Place the second band, each cell by its ring's bottom, so that rows of like tracks stand level
         second_right = self.size("second_pair")[0] + WELL_GAP + self.size("second_mirror")[0]
-
-        # Stand the loads side by side when they fit the width of the bands below
         diode, cross = (self.size(group) for group in ("load_diode", "load_cross"))
         overlap = 2 * kit.NWELL_TAP_ENCLOSURE
-        self.side_by_side = diode[0] + cross[0] - overlap <= max(first_right, second_right)
+        self.side_by_side = beside == "loads" or diode[0] + cross[0] - overlap <= max(first_right, second_right)
         loads_width = diode[0] + cross[0] - overlap if self.side_by_side else max(diode[0], cross[0])
-        self.span = kit.snap(max(first_right, second_right, loads_width))
+        third_right = loads_width
+        if beside == "loads":
+            third_right = loads_width + kit.TAP_NWELL_SPACE + inverter_width - kit.NWELL_TAP_ENCLOSURE
+        self.span = kit.snap(max(first_right, second_right, third_right))
+        self.place_second(first_top + BAND_GAP)
 
-        self.put("second_pair", 0.0, second)
-        # Stand the mirror over the tail where the width allows, so that one riser joins their sources
-        mirror_left = min(self.span - self.size("second_mirror")[0], self.placed["tail"].left)
-        self.put("second_mirror", max(mirror_left, self.size("second_pair")[0] + WELL_GAP), second)
+        # Run X and Y through the second band's rows when both leave room, and in a channel below it otherwise
+        rows = [free_band(cells[group], self.places[group]) for group in ("second_pair", "second_mirror")]
+        low, high = max(row[0] for row in rows), min(row[1] for row in rows)
+        needed = 2 * kit.MET1_SPACE + 2 * LANDING + CHANNEL_PITCH
+        if high - low >= needed:
+            self.wire_y = kit.snap(low + kit.MET1_SPACE + LANDING)
+            self.wire_x = kit.snap(self.wire_y + CHANNEL_PITCH)
+        else:
+            self.wire_y = kit.snap(first_top + CHANNEL_MARGIN + WIRE / 2)
+            self.wire_x = kit.snap(self.wire_y + CHANNEL_PITCH)
+            self.place_second(kit.snap(self.wire_x + WIRE / 2 + CHANNEL_MARGIN))
+
+        # Place the loads on the second pair, their rings touching, and never closer to the mirror than difftap.11 allows
         lower_ring = self.rings["second_pair"]
         floor = self.placed["second_mirror"].top + kit.TAP_NWELL_SPACE
         if self.side_by_side:
             self.loads = ("load_diode", "load_cross")
-            self.put("load_cross", self.span - cross[0], 0.0)
+            right = self.span if beside == "first" else loads_width
+            self.put("load_cross", right - cross[0], 0.0)
             self.put_ring("load_diode", self.rings["load_cross"].left - self.shapes["load_diode"][1].width(), 0.0)
             bottom = max(lower_ring.top, floor + self.rings["load_diode"].bottom - self.placed["load_diode"].bottom)
             for group in self.loads:
@@ -463,6 +525,34 @@ class Floorplan:
                 lowest = floor + self.rings[group].bottom - self.placed[group].bottom if group == "load_diode" else under
                 self.put_ring(group, self.rings[group].left, max(under, lowest))
                 under = self.rings[group].top
+
+        # Place the inverters: at the top of the first band, or at the foot of the loads, clear of the mirror's implant
+        if beside == "first":
+            self.slot = (kit.snap(self.placed[first].right + WELL_GAP + kit.NWELL_TAP_ENCLOSURE),
+                         kit.snap(self.span - kit.NWELL_TAP_ENCLOSURE))
+            self.inverter_y = kit.snap(first_top - inverters.top)
+        else:
+            self.slot = (kit.snap(self.placed["load_cross"].right + kit.TAP_NWELL_SPACE), kit.snap(self.span - kit.NWELL_TAP_ENCLOSURE))
+            foot = max(self.placed["load_cross"].bottom, self.placed["second_mirror"].top + BAND_GAP)
+            self.inverter_y = kit.snap(foot - inverters.bottom)
+        self.top = max(box.top for box in self.placed.values())
+        if beside == "loads":
+            self.top = max(self.top, self.inverter_y + inverters.top)
+
+    def area(self):
+        return self.span * self.top
+
+    def place_second(self, bottom):
+        """Stand the second pair at the left and the mirror at the right, their rings' bottoms level, no box below bottom."""
+        pfet, nfet = (self.shapes[group] for group in ("second_pair", "second_mirror"))
+        ring = kit.snap(bottom + max(pfet[1].bottom - pfet[0].bottom, nfet[1].bottom - nfet[0].bottom))
+        self.put("second_pair", 0.0, 0.0)
+        self.put_ring("second_pair", self.rings["second_pair"].left, ring)
+
+        # Stand the mirror over the tail where the width allows, so that one riser joins their sources
+        mirror_left = min(self.span - self.size("second_mirror")[0], self.placed["tail"].left)
+        self.put("second_mirror", max(mirror_left, self.size("second_pair")[0] + WELL_GAP), 0.0)
+        self.put_ring("second_mirror", self.rings["second_mirror"].left, ring)
 
     def size(self, group):
         box = self.shapes[group][0]
