@@ -156,7 +156,7 @@ The drawn alpha is the cross load's width over the diode's, 11.0 / 8.0 or 1.375.
 Layout
 ------
 
-Magic's generators draw every finger, and klayout.db places the primitives in five bands, from top to bottom.
+Magic's generators draw every finger, and klayout.db places the primitives in three bands, from the bottom up. The layout is a function of the sizes, so the sizing step reads each trial's outline from ``comparator.layout(sizes, run_folder)``.
 
 .. list-table::
    :header-rows: 1
@@ -164,20 +164,47 @@ Magic's generators draw every finger, and klayout.db places the primitives in fi
 
    * - Band
      - Holds
-   * - A
-     - the cross load
-   * - B
-     - the diode load, in one n-well with band A
-   * - C
-     - the second-stage pair, with the second-stage mirror at its right
-   * - D
-     - the input pair, with the two inverters to its right
-   * - E
-     - the tail
+   * - first
+     - the input pair, with the tail beside it turned a quarter turn. A tail longer than the pair is high stands under the pair instead.
+   * - second
+     - the second-stage pair at the left and the second-stage mirror at the right, the mirror over the tail where the width allows
+   * - third
+     - the two loads side by side in one n-well with the second-stage pair, or one above the other when side by side they would be wider than the bands below
 
-Horizontal wires run on metal 2 in the channels between the bands, and vertical wires on metal 3. Each port rises to a short metal 4 stub that ends on the cell's edge and carries the port's label. INP and VDD end on the top edge, and INN, VBN, VSS, VSUB and OUT on the bottom edge, so interp10 joins each comparator to its buses at the edges without reaching into the cell.
+The two inverters stand at the right of the first band, or at the right of the loads in their n-well. The layout works out both places and draws the one with the smaller outline. Cells of one kind stand ring to ring, so their taps merge, and the loads' drain and source tracks run straight across both loads. Where the cross pair's links stand beyond its ring, the tail keeps clear of them and a tap under the links joins the two rings. The primitives are drawn with the option ``dense``, which sets their metal 2 tracks at 0.5 um pitch.
 
-With the committed sizes the cell is 33.54 um wide and 71.72 um high, as the layout test prints (``tests/test_comparator.py::test_every_port_is_labelled_on_metal``). It does not fit the floorplan's 30 um by 35 um. It is 3.54 um too wide and 36.72 um too tall, and its 2,405.5 um2, the figure ``comparator.area_um2`` of the sign-off run, are 2.3 times the budget's 1,050 um2. The tail and both loads are each wider than 30 um on their own, because every finger stands on its own diffusion and each primitive has its own ring of taps. The loads are 8 um and 11 um wide, which holds the hysteresis over mismatch within its row, and they make most of the height. The sizing step trades the area against the rows.
+X and Y run on metal 2 through the rows of the second band, where neither primitive has metal 2, and in a channel under the band when the two rows leave too little room. Other vertical wires run on metal 3. Each port rises to a short metal 4 stub that ends on the cell's edge and carries the port's label. INP and VDD end on the top edge, and INN, VBN, VSS, VSUB and OUT on the bottom edge, so interp10 joins each comparator to its buses at the edges without reaching into the cell.
+
+The floorplan gives each comparator 30 um by 35 um. The table gives the outline at the committed sizes and at the compact sizes of ``tests/cases/``, which span the likely range of the sizing step. ``tests/test_comparator.py::test_compact_sizes_fit_the_budget`` builds each compact case and holds it to the budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 15 15
+
+   * - Sizes
+     - Input pair and loads
+     - Outline (um)
+     - Fits
+   * - ``design/comparator.toml``
+     - cross, 4 fingers of 4.0/2.0, loads 8.0 and 11.0 at 2.0
+     - 33.54 by 63.71
+     - no
+   * - ``compact_comparator.toml``
+     - abba, 2 fingers of 8.0/2.0, loads 4.0 and 5.3 at 1.0
+     - 29.58 by 30.53
+     - yes
+   * - ``compact_comparator_cross.toml``
+     - cross, 4 fingers of 4.0/2.0, loads 4.0 and 5.3 at 1.0
+     - 29.95 by 33.53
+     - yes
+   * - ``compact_comparator_fingers.toml``
+     - abba, 2 fingers of 8.0/2.0, loads of 6 and 8 fingers of 2.0/1.0
+     - 35.21 by 33.97
+     - no
+
+The finger-ratio loads do not fit, and their case is a listed miss of the test. Every finger stands on its own diffusion, so the cross load's row of 16 fingers and 2 dummies at 1.0 um is 35.21 um long. Turned, it would be as tall. Two rows of each load would add dummies to the netlist, and by a count of their tracks the cell would still stand about 44 um high.
+
+The committed sizes give 2,136.8 um2, the figure ``comparator.area_um2``, against the budget's 1,050 um2. Their loads and tail are each wider than 30 um on their own.
 
 Benches
 -------
@@ -203,7 +230,7 @@ The delay runs from the input's crossing of the threshold to OUT's mid-swing. Th
 Results
 -------
 
-The figures below come from the sign-off run of ``.ci/run`` on the extracted netlist with wire resistance (``signoff run signoff/taps.toml``, which leaves them in ``build/signoff/taps/spec/values.csv`` and in each run's log under ``build/signoff/taps/spec/``). The rows are the comparator's own in ``signoff/taps.toml``.
+The figures below come from the sign-off run of ``.ci/run`` on the extracted netlist with wire resistance (``signoff run signoff/taps.toml``, which leaves them in ``build/signoff/taps/spec/values.csv`` and in each run's log under ``build/signoff/taps/spec/``). The rows are the comparator's own in ``signoff/taps.toml``. They were taken with the earlier layout of five bands, before the floorplan above, so the next sign-off run gives them again for the new wiring.
 
 .. list-table:: Corners, without mismatch
    :header-rows: 1
@@ -347,6 +374,6 @@ These figures miss what the plan asks of the sizing step. Each stands in ``signo
      - 20.5 ns to 25.7 ns
    * - cell size
      - 30 um by 35 um
-     - 33.54 um by 71.72 um
+     - 33.54 um by 63.71 um
 
 In interp10 the twenty comparators are judged in place by the specification's hysteresis and offset rows, and the bias of the block drives their VBN. The page of interp10 gives those figures.

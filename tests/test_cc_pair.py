@@ -134,3 +134,25 @@ def test_width_past_the_latchup_reach_stops(tmp_path):
         CommonCentroidPair("nfet_01v8", 12.9, 0.5, 2, "cross").layout(tmp_path / "run")
     assert not (tmp_path / "run").exists()
     CommonCentroidPair("pfet_01v8", 24.0, 0.5, 2, "abba")
+
+
+@pytest.mark.parametrize("pattern", ["abba", "cross"])
+def test_dense_tracks_lower_the_cell_and_keep_the_netlist(tmp_path, pattern):
+    need("magic")
+    from concord_taps import magic
+    plain, dense = (CommonCentroidPair("pfet_01v8", 2.0, 1.0, 2, pattern, dense=choice) for choice in (False, True))
+    assert plain.name != dense.name
+    assert plain.netlist() == dense.netlist()
+    drawn = magic.generate(plain.devices(), tmp_path / "run")
+    layout = db.Layout()
+    heights = {}
+    for name, pair in (("plain", plain), ("dense", dense)):
+        cell, nodes = pair.draw(layout, drawn)
+        heights[name] = cell.dbbox().height()
+        tracks = sorted((box[1] + box[3]) / 2 for metal, box in nodes.values() if metal == "met2")
+        print(f"{pattern} {name}: {heights[name]:.2f} um high, tracks at {tracks}")
+        assert sorted(nodes) == sorted(PORTS)
+
+    # Check that the first track and each pitch lose 0.1 um: 0.5 um for one row of five tracks, 1.0 um for two rows of nine
+    lost = {"abba": 0.5, "cross": 1.0}[pattern]
+    assert heights["plain"] - heights["dense"] == pytest.approx(lost, abs=kit.GRID)

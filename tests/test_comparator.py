@@ -102,13 +102,15 @@ def test_alpha_is_the_ratio_of_load_widths(sizes):
     assert widths["LX"] / widths["LD"] == pytest.approx(comparator.alpha(sizes), rel=1e-3)
 
 
-def test_every_port_is_labelled_on_metal(tmp_path):
+def built_outline(tmp_path, sizes=None):
+    """Build the comparator's layout, check that every port is a labelled metal 4 stub on its edge; return the outline."""
     import klayout.db as db
     from conftest import need
 
     need("magic")
     gds = tmp_path / "comparator.gds"
-    done = run_python("-m", "concord_taps.cells.comparator", "--gds", str(gds), "--run", str(tmp_path / "run"))
+    done = run_python("-m", "concord_taps.cells.comparator", "--gds", str(gds), "--run", str(tmp_path / "run"),
+                      *(["--sizes", str(sizes)] if sizes else []))
     assert done.returncode == 0, done.stderr
     layout = db.Layout()
     layout.read(str(gds))
@@ -137,6 +139,28 @@ def test_every_port_is_labelled_on_metal(tmp_path):
         x, y = int(round(where.x / layout.dbu)), int(round(where.y / layout.dbu))
         assert not (db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)) & region).is_empty(), f"{name} is not on {metal}"
         print(f"{name} on {metal} at ({where.x:.3f}, {where.y:.3f})")
+    return box
+
+
+def test_every_port_is_labelled_on_metal(tmp_path):
+    built_outline(tmp_path)
+
+
+# Budget of one comparator in interp10's floorplan, in um
+BUDGET = (30.0, 35.0)
+
+
+@pytest.mark.parametrize("case", [
+    "compact_comparator.toml",
+    "compact_comparator_cross.toml",
+    pytest.param("compact_comparator_fingers.toml", marks=pytest.mark.xfail(strict=True, reason=(
+        "each finger stands on its own diffusion, so the cross load's row of 16 fingers and 2 dummies at 1 um is "
+        "35.2 um long, wider than the budget and, turned, taller than it"))),
+])
+def test_compact_sizes_fit_the_budget(tmp_path, case):
+    box = built_outline(tmp_path, CASES / case)
+    print(f"{case}: {box.width():.2f} um by {box.height():.2f} um against {BUDGET[0]:g} um by {BUDGET[1]:g} um")
+    assert box.width() <= BUDGET[0] + kit.GRID / 2 and box.height() <= BUDGET[1] + kit.GRID / 2
 
 
 def document_sizes():

@@ -94,3 +94,14 @@ def test_width_past_the_latchup_reach_stops(tmp_path):
     with pytest.raises(PrimitiveError, match="LU.2 and LU.3"):
         Mirror("nfet_01v8", 25.0, 0.5, [1, 2, 3]).layout(tmp_path / "run")
     assert not (tmp_path / "run").exists()
+
+
+def test_dense_tracks_keep_the_netlist_and_the_ports(tmp_path):
+    need("magic")
+    plain, dense = (Mirror("nfet_01v8", 1.0, 2.0, [1], dense=choice) for choice in (False, True))
+    assert plain.name != dense.name
+    assert plain.netlist() == dense.netlist()
+    labels = labels_on_metal(dense.layout(tmp_path / "run", "mirror"), "mirror")
+    print(f"labels {labels}")
+    assert sorted(labels) == sorted(dense.ports())
+    assert all(on_metal for _, on_metal in labels.values())

@@ -124,6 +124,7 @@ def spice(sizes):
 WELL_GAP = 0.6          # between an nfet cell and a pfet cell
 BAND_GAP = 0.4          # between the first band and the second, so that tap implants keep nsd.2 and psd.2
 LINK_GAP = 0.3          # from the input pair's links beyond its ring to the tail's ring
+SHARED_RISERS = 4.0     # the least overlap of the left load and the second pair
 CHANNEL_MARGIN = 0.3    # from a row to the metal 2 wires of the channel below it
 CHANNEL_PITCH = 0.6
 WIRE = 0.32
@@ -304,9 +305,17 @@ def route(target, plan, cells, nodes, inverters):
 
     # Draw the inverters, I1's input under the mirror's X track as far as the slot allows
     slot = plan.slot
+    # Keep I1's input a riser's pitch from the turned tail's source, whose riser rises past it
     aim = (ports["second_mirror"]["D1"][0] + ports["second_mirror"]["D1"][2]) / 2 - inverters.via_x
-    x = kit.snap(min(max(aim, slot[0] - inverters.core[0]), slot[1] - inverters.core[1]))
-    touching = {"ptap_left": rings["tail"].right} if plan.beside == "first" and plan.tail_turned else {}
+    source = (ports["tail"]["S"][0] + ports["tail"]["S"][2]) / 2 if plan.tail_turned else None
+    for step in range(int(2 * (slot[1] - slot[0]) / RISER_PITCH) + 2):
+        offset = (step + 1) // 2 * RISER_PITCH * (1 if step % 2 else -1)
+        x = kit.snap(min(max(aim + offset, slot[0] - inverters.core[0]), slot[1] - inverters.core[1]))
+        if source is None or abs(x + inverters.via_x - source) >= RISER_PITCH:
+            break
+    touching = {}
+    if plan.beside == "first" and not (plan.links and plan.first == "input_pair"):
+        touching = {"ptap_left": rings[plan.first].right}
     if plan.beside == "loads":
         touching = {"ntap_left": rings[plan.loads[1]].right}
     inverter_nodes = inverters.draw(top, x, plan.inverter_y, *slot, **touching)
@@ -324,6 +333,14 @@ def route(target, plan, cells, nodes, inverters):
         left, bottom, right, upper = ports["tail"][port]
         middle = kit.snap((left + right) / 2)
         return ("wire", (middle, middle), kit.snap(bottom + LANDING if end == "bottom" else upper - LANDING), None)
+
+    def beyond(landing):
+        """A landing on a load's source track that may lengthen it past the load's ring to the cell's right edge.
+
+        Nothing else stands at the right of the loads, so the track meets the inverters' riser wherever the loads stand.
+        """
+        kind, (low, _), y, box = landing
+        return (kind, (low, kit.snap(span - LANDING)), y, box)
 
     def gate(group, net):
         return next(port for port in ("GA", "GB") if NETS[group][port] == net)
@@ -350,11 +367,13 @@ def route(target, plan, cells, nodes, inverters):
     risers = Risers(top, NAME)
     edges = (0.0, span)
 
-    # Tie the grounds: the tail's source and, after X, the inverters' rail to the mirror's source. Place the turned
-    # tail's riser first, since its x is fixed, and the rail's as far left as X allows, to leave room for OUT's via stack.
-    if not plan.tail_turned:
+    # Tie the grounds: the tail's source and the inverters' rail to the mirror's source. Place a turned tail's riser
+    # first, since its x is fixed, and a tail's under the pair after X and as far left as it goes, clear of the
+    # inverters. Place the rail's as far left as X allows, to leave room for OUT's via stack.
+    if plan.tail_turned:
+        risers.add("VSS", [tail("S", "top"), track("second_mirror", "S")])
+    else:
         risers.add("TAIL", [track("input_pair", "S"), track("tail", "D1")])
-    risers.add("VSS", [tail("S", "top"), track("second_mirror", "S")])
 
     # Draw the wires of X and Y across the second band, through its rows or in a channel below it
     x_via, y_stub = inverter_nodes["X"]
@@ -364,18 +383,21 @@ def route(target, plan, cells, nodes, inverters):
     y_left = risers.add("Y", [track("second_pair", "DB"), wire(*edges, plan.wire_y)])
     for (low, high), level in (((x_left, x_right), plan.wire_x), ((y_left, y_right), plan.wire_y)):
         geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
+    if not plan.tail_turned:
+        risers.add("VSS", [tail("S", "top"), track("second_mirror", "S")], prefer=0.0)
     risers.add("VSS", [strip(*inverter_nodes["VSS"]), track("second_mirror", "S")], prefer=slot[0])
 
-    # Tie the mirror's ring to the first band's rings, which touch one another or meet through the bridge. A turned
-    # tail's ring touches the inverters' p+ tap too. Beside the input pair the tap stops short of the pair's links.
+    # Tie the mirror's ring to the first band's rings, which touch one another or meet through the bridge. The
+    # inverters' p+ tap touches them too, unless it stands beside the loads or the input pair's links stand in its way.
+    ptap = strip(*inverter_nodes["VSUB"])
     if plan.beside == "loads":
-        risers.add("VSUB", [strip(*inverter_nodes["VSUB"]), ring("second_mirror", "top")])
-        risers.add("VSUB", [ring("tail" if plan.tail_turned else "input_pair", "top"), ring("second_mirror", "bottom")])
-    elif plan.tail_turned:
-        risers.add("VSUB", [ring("tail", "top"), ring("second_mirror", "bottom")])
-    else:
-        risers.add("VSUB", [strip(*inverter_nodes["VSUB"]), ring("second_mirror", "bottom")])
-        risers.add("VSUB", [strip(*inverter_nodes["VSUB"]), ring("tail", "top")])
+        risers.add("VSUB", [ptap, ring("second_mirror", "top")])
+    elif not touching:
+        risers.add("VSUB", [ptap, ring("tail", "top")])
+    choices = [[ring(group, "top"), ring("second_mirror", "bottom")] for group in ("tail", "input_pair")]
+    if touching:
+        choices.append([ptap, ring("second_mirror", "bottom")])
+    first_fit(risers, "VSUB", choices)
 
     # Run the first stage's drains down the left, through the loads and the second pair to the input pair
     first, second = loads
@@ -389,7 +411,7 @@ def route(target, plan, cells, nodes, inverters):
             vdd.append(ring("second_pair", "top"))
         risers.add("VDD", vdd)
         if plan.beside == "first":
-            risers.add("VDD", [lines["VDD"], strip(*inverter_nodes["VDD"])], prefer=span)
+            risers.add("VDD", [beyond(lines["VDD"]), strip(*inverter_nodes["VDD"])], prefer=span)
     else:
         risers.add("D1", [track(group, port) for group in loads for port in ("DA", gate(group, "D1"))]
                    + [track("second_pair", "GA"), track("input_pair", "DA")])
@@ -400,7 +422,7 @@ def route(target, plan, cells, nodes, inverters):
             if not plan.touching(lower, upper):
                 vdd += [ring(upper, "bottom"), ring(lower, "top")]
         risers.add("VDD", vdd)
-        risers.add("VDD", [track(second, "S"), strip(*inverter_nodes["VDD"])], prefer=span)
+        risers.add("VDD", [beyond(track(second, "S")), strip(*inverter_nodes["VDD"])], prefer=span)
 
     # Bring every port to a metal 4 stub on the cell's top or bottom edge, INP and VDD up and the rest down.
     # Place the ports whose stubs have one x first, since no two stubs come closer than their pitch.
@@ -412,6 +434,16 @@ def route(target, plan, cells, nodes, inverters):
                 "VDD": ("up", ring(highest, "top"))}
     risers.ports(landings, outline)
     return target
+
+
+def first_fit(risers, net, choices):
+    """Place a riser over the first of several lists of landings that leaves it room; return its x."""
+    for index, landings in enumerate(choices):
+        try:
+            return risers.add(net, landings)
+        except DesignError:
+            if index == len(choices) - 1:
+                raise
 
 
 def free_band(cell, trans):
@@ -457,24 +489,27 @@ class Floorplan:
                        for group, cell in cells.items()}
 
         # Place the first band: the input pair and the tail, ring touching ring or joined by a bridge under the pair's links
+        inverter_width = inverters.core[1] - inverters.core[0] + 2 * kit.NWELL_TAP_ENCLOSURE
         self.bridge = None
+        self.links = self.shapes["input_pair"][0].right - self.shapes["input_pair"][1].right > kit.PSDM_TAP_ENCLOSURE + kit.GRID
         if self.tail_turned:
             self.put("input_pair", 0.0, 0.0)
             pair, pair_box = self.rings["input_pair"], self.placed["input_pair"]
             self.put_ring("tail", pair.right, pair.bottom)
-            if pair_box.right - pair.right > kit.PSDM_TAP_ENCLOSURE + kit.GRID:
+            if self.links:
                 self.put("tail", pair_box.right + LINK_GAP, 0.0)
                 self.put_ring("tail", self.rings["tail"].left, pair.bottom)
                 self.bridge = (pair.right, pair.bottom, self.rings["tail"].left, kit.snap(pair.bottom + TAP_WIDTH))
             first = "tail"
         else:
-            self.put("tail", 0.0, 0.0)
+            # End the tail under the band's right end, under the mirror, so that one riser joins their sources
             self.put("input_pair", 0.0, 0.0)
+            right = self.placed["input_pair"].right + (WELL_GAP + inverter_width if beside == "first" else 0.0)
+            self.put("tail", max(0.0, right - self.size("tail")[0]), 0.0)
             self.put_ring("input_pair", self.rings["input_pair"].left, self.rings["tail"].top)
             first = "input_pair"
         self.first = first
         height = inverters.top - inverters.bottom
-        inverter_width = inverters.core[1] - inverters.core[0] + 2 * kit.NWELL_TAP_ENCLOSURE
         first_right = self.placed["tail"].right
         first_top = max(self.placed["input_pair"].top, self.placed["tail"].top)
         if beside == "first":
@@ -511,7 +546,9 @@ class Floorplan:
         floor = self.placed["second_mirror"].top + kit.TAP_NWELL_SPACE
         if self.side_by_side:
             self.loads = ("load_diode", "load_cross")
+            # Keep the left load over the second pair by SHARED_RISERS, for the drains' and VDD's risers
             right = self.span if beside == "first" else loads_width
+            right = min(right, max(loads_width, self.placed["second_pair"].right - SHARED_RISERS + loads_width))
             self.put("load_cross", right - cross[0], 0.0)
             self.put_ring("load_diode", self.rings["load_cross"].left - self.shapes["load_diode"][1].width(), 0.0)
             bottom = max(lower_ring.top, floor + self.rings["load_diode"].bottom - self.placed["load_diode"].bottom)

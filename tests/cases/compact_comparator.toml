@@ -1,4 +1,4 @@
-# Compact sizes of the comparator, the search's likely range, which the layout must fit in 30 um by 35 um
+# Compact sizes of the comparator in the search's likely range, with the abba input pair and alpha as a ratio of widths
 
 kit = "sky130"
 

@@ -1,13 +1,13 @@
-# Compact sizes of the comparator with alpha as a ratio of finger counts, 8 to 6 fingers of one width, and the cross-quad input pair
+# Compact sizes of the comparator in the search's likely range, with alpha as a ratio of finger counts, 8 to 6 fingers of 2.0 um
 
 kit = "sky130"
 
 [input_pair]
 device = "nfet_01v8"
-width = 4.0
+width = 8.0
 length = 2.0
-fingers = 4
-pattern = "cross"
+fingers = 2
+pattern = "abba"
 
 [tail]
 device = "nfet_01v8"

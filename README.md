@@ -106,6 +106,8 @@ The hand model in `concord_taps.model.strings` recomputes the ratios from the ph
     open("pair.spice", "w").write(pair.netlist())
     mirror = Mirror("nfet_01v8", 2.0, 2.0, [1, 4])
 
+With `dense=True` either primitive sets its metal 2 tracks at 0.5 um pitch instead of 0.6 um, which makes the cell lower and leaves its netlist as it was. The comparator draws all its primitives so.
+
 Magic's generator draws every finger as its own device, so each finger is one card in the netlist and no card carries m= or nf. Each dummy has all its terminals on the body net. Input that can't be drawn stops with a clear error before anything is drawn, such as an odd finger count, a width or length below the kit's minimum or off the 10 nm step, an unknown device, a ratio that is not a positive whole number, or a kit other than sky130.
 
 ## The guard ring and the island
