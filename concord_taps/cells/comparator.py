@@ -586,8 +586,10 @@ class Floorplan:
         self.put("second_pair", 0.0, 0.0)
         self.put_ring("second_pair", self.rings["second_pair"].left, ring)
 
-        # Stand the mirror over the tail where the width allows, so that one riser joins their sources
-        mirror_left = min(self.span - self.size("second_mirror")[0], self.placed["tail"].left)
+        # Stand the mirror at the right, and over a turned tail where the width allows, so that one riser joins their sources
+        mirror_left = self.span - self.size("second_mirror")[0]
+        if self.tail_turned:
+            mirror_left = min(mirror_left, self.placed["tail"].left)
         self.put("second_mirror", max(mirror_left, self.size("second_pair")[0] + WELL_GAP), 0.0)
         self.put_ring("second_mirror", self.rings["second_mirror"].left, ring)
 
