@@ -62,13 +62,13 @@ def build(sizes, path="the sizes"):
             found = sizes[group]
             if kind == "pair":
                 made[group] = CommonCentroidPair(found["device"], float(found["width"]), float(found["length"]),
-                                                 found["fingers"], found["pattern"], sizes["kit"])
+                                                 found["fingers"], found["pattern"], sizes["kit"], dense=True)
             elif kind == "outputs":
                 made[group] = Mirror(found["device"], float(found["width"]), float(found["length"]),
-                                     [found["units"]], reference=False, kit_name=sizes["kit"])
+                                     [found["units"]], reference=False, kit_name=sizes["kit"], dense=True)
             elif kind == "mirror":
                 made[group] = Mirror(found["device"], float(found["width"]), float(found["length"]),
-                                     [found["ratio"]], reference=True, kit_name=sizes["kit"])
+                                     [found["ratio"]], reference=True, kit_name=sizes["kit"], dense=True)
     except (ValueError, kit.KitError) as error:
         raise DesignError(f"{path}: {group}: {error}") from None
     for key in ("nfet", "pfet"):
@@ -122,11 +122,12 @@ def spice(sizes):
 
 # Floorplan and routing, in um
 WELL_GAP = 0.6          # between an nfet cell and a pfet cell
-SAME_GAP = 0.4          # between two cells of one kind, so that their tap implants keep nsd.2 and psd.2
+BAND_GAP = 0.4          # between the first band and the second, so that tap implants keep nsd.2 and psd.2
+LINK_GAP = 0.3          # from the input pair's links beyond its ring to the tail's ring
+SHARED_RISERS = 4.0     # the least overlap of the left load and the second pair
 CHANNEL_MARGIN = 0.3    # from a row to the metal 2 wires of the channel below it
 CHANNEL_PITCH = 0.6
 WIRE = 0.32
-RISERS_BESIDE = 3       # VDD, VSS and VSUB pass the inverters, beside I1's input
 PAD = kit.VIA_SIZE / 2 + kit.VIA_MET1_ENCLOSURE
 
 # Inverters, in um
@@ -206,8 +207,11 @@ class Inverters:
         self.top = kit.snap(self.ntap[1] + kit.NWELL_TAP_ENCLOSURE)
         self.core = (kit.snap(self.via_x - PAD - kit.NWELL_TAP_ENCLOSURE), kit.snap(self.pitch + self.bracket[1]))
 
-    def draw(self, top, x, y, left, right):
-        """Draw both inverters into top with I1's gate at (x, y), the rail and taps from left to right; return the nodes."""
+    def draw(self, top, x, y, left, right, ptap_left=None, ntap_left=None):
+        """Draw both inverters into top with I1's gate at (x, y), the rail and taps from left to right; return the nodes.
+
+        With ptap_left or ntap_left the p+ or the n+ tap reaches left to that x, to touch the tap of a cell beside them.
+        """
         nfet, pfet = self.devices["nfet"], self.devices["pfet"]
         gate_n, gate_p = db.DBox(*nfet.terminals[2]), _mirrored(db.DBox(*pfet.terminals[2]), self.shift)
         bar = (max(gate_n.left, gate_p.left), min(gate_n.right, gate_p.right))
@@ -238,8 +242,8 @@ class Inverters:
 
         # Draw the rail, the taps and the well
         geometry.box(top, "met1", left, rail[0], right, rail[1])
-        geometry.tap_strip(top, left, ptap[0], right, ptap[1], implant="psdm")
-        geometry.tap_strip(top, left, ntap[0], right, ntap[1], implant="nsdm")
+        geometry.tap_strip(top, left if ptap_left is None else ptap_left, ptap[0], right, ptap[1], implant="psdm")
+        geometry.tap_strip(top, left if ntap_left is None else ntap_left, ntap[0], right, ntap[1], implant="nsdm")
         grow = kit.NWELL_TAP_ENCLOSURE
         geometry.box(top, "nwell", left - grow, y + self.well_bottom, right + grow, ntap[1] + grow)
         out = (x + self.pitch + self.bracket[0], y + self.nfet_strips[1].bottom,
@@ -262,63 +266,59 @@ def layout(sizes, run_folder):
     drawn = magic.generate(wanted, Path(run_folder) / "magic", sizes["kit"])
     target = db.Layout()
     target.dbu = 0.001
-    top = target.create_cell(NAME)
 
     # Draw each primitive and the inverters
     cells, nodes = {}, {}
     for group, primitive in made.items():
         cells[group], nodes[group] = primitive.draw(target, drawn)
     inverters = Inverters(target, drawn, sizes)
-    boxes = {group: cell.dbbox() for group, cell in cells.items()}
-    width = {group: box.width() for group, box in boxes.items()}
 
-    # Plan the rows: the loads at the top, the second pair beside its mirror, the input pair beside the inverters, the tail below
-    inverter_width = inverters.core[1] - inverters.core[0] + 2 * kit.NWELL_TAP_ENCLOSURE + RISERS_BESIDE * RISER_PITCH
-    span = kit.snap(max(width["second_pair"] + WELL_GAP + width["second_mirror"], width["load_cross"], width["load_diode"],
-                        width["tail"], width["input_pair"] + WELL_GAP + inverter_width))
-    places = {}
+    # Plan the bands both ways, and route the smaller plan first
+    plans = sorted((Floorplan(cells, inverters, beside) for beside in ("first", "loads")), key=lambda plan: plan.area())
+    for index, plan in enumerate(plans):
+        try:
+            return route(target, plan, cells, nodes, inverters)
+        except DesignError:
+            target.delete_cell(target.cell_by_name(NAME))
+            if index == len(plans) - 1:
+                raise
 
-    def place(group, left, bottom):
-        box = boxes[group]
-        places[group] = db.DTrans(kit.snap(left - box.left), kit.snap(bottom - box.bottom))
 
-    # Centre the left cell of a shared row as far as its neighbour on the right allows
-    def centred(group, beside):
-        return max(0.0, min((span - width[group]) / 2, span - width[group] - WELL_GAP - beside))
-
-    place("tail", (span - width["tail"]) / 2, 0.0)
-    ground_vsub = kit.snap(boxes["tail"].height() + CHANNEL_MARGIN + WIRE / 2)
-    ground_vss = kit.snap(ground_vsub + CHANNEL_PITCH)
-    row_d = kit.snap(ground_vss + WIRE / 2 + CHANNEL_MARGIN)
-    place("input_pair", centred("input_pair", inverter_width), row_d)
-    row_d_top = row_d + max(boxes["input_pair"].height(), inverters.top - inverters.bottom)
-    channel_vdd = kit.snap(row_d_top + CHANNEL_MARGIN + WIRE / 2)
-    channel_y = kit.snap(channel_vdd + CHANNEL_PITCH)
-    channel_x = kit.snap(channel_y + CHANNEL_PITCH)
-    row_c = kit.snap(channel_x + WIRE / 2 + CHANNEL_MARGIN)
-    place("second_pair", centred("second_pair", width["second_mirror"]), row_c)
-    place("second_mirror", span - width["second_mirror"], row_c)
-    row_b = kit.snap(row_c + max(boxes["second_pair"].height(), boxes["second_mirror"].height()) + WELL_GAP)
-    place("load_diode", (span - width["load_diode"]) / 2, row_b)
-    place("load_cross", (span - width["load_cross"]) / 2, row_b + boxes["load_diode"].height() + SAME_GAP)
+def route(target, plan, cells, nodes, inverters):
+    """Place the cells of a plan in a new top cell, and wire them; return the layout."""
+    top = target.create_cell(NAME)
+    ports = {group: {port: moved(plan.places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
     for group, cell in cells.items():
-        top.insert(db.DCellInstArray(cell.cell_index(), places[group]))
-    placed = {group: boxes[group].transformed(places[group]) for group in cells}
-    ports = {group: {port: moved(places[group], box) for port, (_, box) in found.items()} for group, found in nodes.items()}
-    rings = {group: extent(cells[group], ["tap"]).transformed(places[group]) for group in cells}
+        top.insert(db.DCellInstArray(cell.cell_index(), plan.places[group]))
+    placed, rings = plan.placed, plan.rings
+    span = plan.span
 
-    # Merge the n-wells of the pfet primitives above one another
-    for upper, lower in (("load_cross", "load_diode"), ("load_diode", "second_pair")):
+    # Fill the n-well between pfet cells whose wells don't touch
+    for upper, lower in plan.stacked_wells():
         high, low = placed[upper], placed[lower]
-        if high.bottom - low.top < kit.NWELL_SPACE:
+        if 0 < high.bottom - low.top < kit.NWELL_SPACE:
             geometry.box(top, "nwell", max(high.left, low.left), low.top, min(high.right, low.right), high.bottom)
 
-    # Draw the inverters at the top of the slot beside the input pair, I1's input under the mirror's X track
-    slot = (kit.snap(placed["input_pair"].right + WELL_GAP + kit.NWELL_TAP_ENCLOSURE), kit.snap(span - kit.NWELL_TAP_ENCLOSURE))
+    # Join the input pair's ring to a tail that stands beyond the pair's links, under the links
+    if plan.bridge:
+        geometry.tap_strip(top, *plan.bridge, implant="psdm")
+
+    # Draw the inverters, I1's input under the mirror's X track as far as the slot allows
+    slot = plan.slot
+    # Keep I1's input a riser's pitch from the turned tail's source, whose riser rises past it
     aim = (ports["second_mirror"]["D1"][0] + ports["second_mirror"]["D1"][2]) / 2 - inverters.via_x
-    x = kit.snap(min(max(aim, slot[0] - inverters.core[0]), slot[1] - inverters.core[1]))
-    y = kit.snap(row_d_top - inverters.top)
-    inverter_nodes = inverters.draw(top, x, y, *slot)
+    source = (ports["tail"]["S"][0] + ports["tail"]["S"][2]) / 2 if plan.tail_turned else None
+    for step in range(int(2 * (slot[1] - slot[0]) / RISER_PITCH) + 2):
+        offset = (step + 1) // 2 * RISER_PITCH * (1 if step % 2 else -1)
+        x = kit.snap(min(max(aim + offset, slot[0] - inverters.core[0]), slot[1] - inverters.core[1]))
+        if source is None or abs(x + inverters.via_x - source) >= RISER_PITCH:
+            break
+    touching = {}
+    if plan.beside == "first" and not (plan.links and plan.first == "input_pair"):
+        touching = {"ptap_left": rings[plan.first].right}
+    if plan.beside == "loads":
+        touching = {"ntap_left": rings[plan.loads[1]].right}
+    inverter_nodes = inverters.draw(top, x, plan.inverter_y, *slot, **touching)
 
     def track(group, port):
         return routing.track(ports[group][port], rings[group])
@@ -326,46 +326,301 @@ def layout(sizes, run_folder):
     def ring(group, side):
         return ring_side(rings[group], side)
 
-    # Draw the channel wires of X, Y and VDD below the second stage
+    def tail(port, end):
+        """Landing on a track of the tail; on a turned tail's vertical track, at its lower or upper end."""
+        if not plan.tail_turned:
+            return track("tail", port)
+        left, bottom, right, upper = ports["tail"][port]
+        middle = kit.snap((left + right) / 2)
+        return ("wire", (middle, middle), kit.snap(bottom + LANDING if end == "bottom" else upper - LANDING), None)
+
+    def beyond(landing):
+        """A landing on a load's source track that may lengthen it past the load's ring to the cell's right edge.
+
+        Nothing else stands at the right of the loads, so the track meets the inverters' riser wherever the loads stand.
+        """
+        kind, (low, _), y, box = landing
+        return (kind, (low, kit.snap(span - LANDING)), y, box)
+
+    def gate(group, net):
+        return next(port for port in ("GA", "GB") if NETS[group][port] == net)
+
+    # Join a turned tail's drain to the input pair's source in metal 2, lengthening the tail's track to the pair's
+    if plan.tail_turned:
+        source, drain = ports["input_pair"]["S"], ports["tail"]["D1"]
+        geometry.box(top, "met2", source[2] - LANDING, source[1], drain[2], source[3])
+        geometry.box(top, "met2", drain[0], min(drain[1], source[1]), drain[2], max(drain[3], source[3]))
+
+    # Join the loads' drain and source tracks straight across when they stand side by side
+    loads = plan.loads
+    lines = {}
+    if plan.side_by_side:
+        left, right = loads
+        for net, port in (("D1", "DA"), ("D2", "DB"), ("VDD", "S")):
+            first, second = ports[left][port], ports[right][port]
+            if abs(first[1] - second[1]) > kit.GRID / 2:
+                raise DesignError(f"the loads stand side by side, and their {port} tracks lie at {first[1]:.3f} um and {second[1]:.3f} um")
+            joined = (first[0], first[1], second[2], first[3])
+            geometry.box(top, "met2", *joined)
+            lines[net] = routing.track(joined, rings[left] + rings[right])
+
     risers = Risers(top, NAME)
     edges = (0.0, span)
+
+    # Tie the grounds: the tail's source and the inverters' rail to the mirror's source. Place a turned tail's riser
+    # first, since its x is fixed, and a tail's under the pair after X and as far left as it goes, clear of the
+    # inverters. Place the rail's as far left as X allows, to leave room for OUT's via stack.
+    if plan.tail_turned:
+        risers.add("VSS", [tail("S", "top"), track("second_mirror", "S")])
+    else:
+        risers.add("TAIL", [track("input_pair", "S"), track("tail", "D1")])
+
+    # Draw the wires of X and Y across the second band, through its rows or in a channel below it
     x_via, y_stub = inverter_nodes["X"]
-    x_right = risers.add("X", [track("second_mirror", "D1"), wire(*edges, channel_x), ("point", (x_via, x_via), y_stub, None)])
-    y_right = risers.add("Y", [track("second_mirror", "REF"), wire(*edges, channel_y)])
-    x_left = risers.add("X", [track("second_pair", "DA"), wire(*edges, channel_x)])
-    y_left = risers.add("Y", [track("second_pair", "DB"), wire(*edges, channel_y)])
-    vdd_left = risers.add("VDD", [track("load_cross", "S"), ring("load_cross", "bottom"), track("load_diode", "S"),
-                                  ring("load_diode", "bottom"), ring("second_pair", "top"), track("second_pair", "S"),
-                                  wire(*edges, channel_vdd)])
-    vdd_right = risers.add("VDD", [wire(*edges, channel_vdd), strip(*inverter_nodes["VDD"])], prefer=span)
-    for (low, high), level in (((x_left, x_right), channel_x), ((y_left, y_right), channel_y), ((vdd_left, vdd_right), channel_vdd)):
+    x_right = risers.add("X", [track("second_mirror", "D1"), wire(*edges, plan.wire_x), ("point", (x_via, x_via), y_stub, None)])
+    y_right = risers.add("Y", [track("second_mirror", "REF"), wire(*edges, plan.wire_y)])
+    x_left = risers.add("X", [track("second_pair", "DA"), wire(*edges, plan.wire_x)])
+    y_left = risers.add("Y", [track("second_pair", "DB"), wire(*edges, plan.wire_y)])
+    for (low, high), level in (((x_left, x_right), plan.wire_x), ((y_left, y_right), plan.wire_y)):
         geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
+    if not plan.tail_turned:
+        risers.add("VSS", [tail("S", "top"), track("second_mirror", "S")], prefer=0.0)
+    risers.add("VSS", [strip(*inverter_nodes["VSS"]), track("second_mirror", "S")], prefer=slot[0])
+
+    # Tie the mirror's ring to the first band's rings, which touch one another or meet through the bridge. The
+    # inverters' p+ tap touches them too, unless it stands beside the loads or the input pair's links stand in its way.
+    ptap = strip(*inverter_nodes["VSUB"])
+    if plan.beside == "loads":
+        risers.add("VSUB", [ptap, ring("second_mirror", "top")])
+    elif not touching:
+        risers.add("VSUB", [ptap, ring("tail", "top")])
+    choices = [[ring(group, "top"), ring("second_mirror", "bottom")] for group in ("tail", "input_pair")]
+    if touching:
+        choices.append([ptap, ring("second_mirror", "bottom")])
+    first_fit(risers, "VSUB", choices)
 
     # Run the first stage's drains down the left, through the loads and the second pair to the input pair
-    risers.add("D1", [track("load_cross", "DA"), track("load_cross", "GB"), track("load_diode", "DA"), track("load_diode", "GA"),
-                      track("second_pair", "GA"), track("input_pair", "DA")])
-    risers.add("D2", [track("load_cross", "DB"), track("load_cross", "GA"), track("load_diode", "DB"), track("load_diode", "GB"),
-                      track("second_pair", "GB"), track("input_pair", "DB")])
-    risers.add("TAIL", [track("input_pair", "S"), track("tail", "D1")])
+    first, second = loads
+    if plan.side_by_side:
+        risers.add("D1", [track(first, gate(first, "D1")), lines["D1"], track("second_pair", "GA"), track("input_pair", "DA")])
+        risers.add("D2", [track(first, gate(first, "D2")), lines["D2"], track("second_pair", "GB"), track("input_pair", "DB")])
+        risers.add("D1", [track(second, gate(second, "D1")), lines["D1"]])
+        risers.add("D2", [track(second, gate(second, "D2")), lines["D2"]])
+        vdd = [lines["VDD"], ring(first, "bottom"), track("second_pair", "S")]
+        if not plan.touching("second_pair", first):
+            vdd.append(ring("second_pair", "top"))
+        risers.add("VDD", vdd)
+        if plan.beside == "first":
+            risers.add("VDD", [beyond(lines["VDD"]), strip(*inverter_nodes["VDD"])], prefer=span)
+    else:
+        risers.add("D1", [track(group, port) for group in loads for port in ("DA", gate(group, "D1"))]
+                   + [track("second_pair", "GA"), track("input_pair", "DA")])
+        risers.add("D2", [track(group, port) for group in loads for port in ("DB", gate(group, "D2"))]
+                   + [track("second_pair", "GB"), track("input_pair", "DB")])
+        vdd = [track(group, "S") for group in loads] + [ring(second, "bottom"), track("second_pair", "S")]
+        for upper, lower in ((first, second), (second, "second_pair")):
+            if not plan.touching(lower, upper):
+                vdd += [ring(upper, "bottom"), ring(lower, "top")]
+        risers.add("VDD", vdd)
+        risers.add("VDD", [beyond(track(second, "S")), strip(*inverter_nodes["VDD"])], prefer=span)
 
-    # Tie the grounds and the bodies through the channel wires of VSS and VSUB above the tail
-    vss_right = risers.add("VSS", [track("second_mirror", "S"), strip(*inverter_nodes["VSS"]), wire(*edges, ground_vss)],
-                           prefer=span)
-    vss_left = risers.add("VSS", [track("tail", "S"), wire(*edges, ground_vss)])
-    vsub_right = risers.add("VSUB", [ring("second_mirror", "bottom"), strip(*inverter_nodes["VSUB"]), wire(*edges, ground_vsub)],
-                            prefer=span)
-    vsub_left = risers.add("VSUB", [ring("input_pair", "bottom"), wire(*edges, ground_vsub), ring("tail", "top")])
-    for (low, high), level in (((vss_left, vss_right), ground_vss), ((vsub_left, vsub_right), ground_vsub)):
-        geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
-
-    # Bring every port to a metal 4 stub on the cell's top or bottom edge, INP and VDD up and the rest down
+    # Bring every port to a metal 4 stub on the cell's top or bottom edge, INP and VDD up and the rest down.
+    # Place the ports whose stubs have one x first, since no two stubs come closer than their pitch.
     outline = top.dbbox()
-    landings = {"INP": ("up", track("input_pair", "GA")), "VDD": ("up", ring("load_cross", "top")),
-                "INN": ("down", track("input_pair", "GB")), "VBN": ("down", track("tail", "G")),
-                "VSS": ("down", track("tail", "S")), "VSUB": ("down", ring("tail", "bottom")),
-                "OUT": ("down", strip(*inverter_nodes["OUT_STRIP"]))}
+    highest = max(loads, key=lambda group: placed[group].top)
+    landings = {"VBN": ("down", tail("G", "bottom")), "VSS": ("down", tail("S", "bottom")),
+                "OUT": ("down", strip(*inverter_nodes["OUT_STRIP"])), "INP": ("up", track("input_pair", "GA")),
+                "INN": ("down", track("input_pair", "GB")), "VSUB": ("down", ring("input_pair", "bottom")),
+                "VDD": ("up", ring(highest, "top"))}
     risers.ports(landings, outline)
     return target
+
+
+def first_fit(risers, net, choices):
+    """Place a riser over the first of several lists of landings that leaves it room; return its x."""
+    for index, landings in enumerate(choices):
+        try:
+            return risers.add(net, landings)
+        except DesignError:
+            if index == len(choices) - 1:
+                raise
+
+
+def free_band(cell, trans):
+    """The widest span of y in a cell, as placed, that no metal 2 crosses."""
+    index = cell.layout().find_layer(*kit.LAYERS["met2"])
+    found = []
+    for item in db.Region(cell.begin_shapes_rec(index)).merged().each():
+        box = item.bbox().to_dtype(cell.layout().dbu).transformed(trans)
+        found.append((box.bottom, box.top))
+    found.sort()
+    widest, reach = (0.0, 0.0), None
+    for bottom, upper in found:
+        if reach is not None and bottom - reach > widest[1] - widest[0]:
+            widest = (reach, bottom)
+        reach = upper if reach is None else max(reach, upper)
+    return widest
+
+
+class Floorplan:
+    """Where each primitive stands, in three bands from the bottom.
+
+    The first band holds the input pair and the tail with its ring touching the pair's. The tail stands turned a
+    quarter turn beside the pair when it is no longer than the pair is high, and under it otherwise. The second
+    band holds the second pair at the left and its mirror at the right, with X and Y in metal 2 through their rows
+    where both rows leave room, and in a channel below them otherwise. The third band holds the loads in one
+    n-well with the second pair, side by side when they fit the width of the bands below, one above the other when
+    they don't. The inverters stand at the right of the first band, or with beside="loads" at the right of the
+    loads, sharing their n-well. Cells of one kind touch ring to ring, so their taps merge and no gap is spent.
+    """
+
+    def __init__(self, cells, inverters, beside="first"):
+        self.cells = cells
+        self.beside = beside
+        self.rings = {}
+        self.places = {}
+        self.placed = {}
+
+        # Turn the tail beside the input pair when it is no longer than the pair is high, and stand it under the pair otherwise
+        tail = cells["tail"].dbbox()
+        self.tail_turned = tail.width() <= cells["input_pair"].dbbox().height()
+        self.turned = {group: db.DTrans.R270 if group == "tail" and self.tail_turned else db.DTrans.R0 for group in cells}
+        self.shapes = {group: (cell.dbbox().transformed(self.turned[group]), extent(cell, ["tap"]).transformed(self.turned[group]))
+                       for group, cell in cells.items()}
+
+        # Place the first band: the input pair and the tail, ring touching ring or joined by a bridge under the pair's links
+        inverter_width = inverters.core[1] - inverters.core[0] + 2 * kit.NWELL_TAP_ENCLOSURE
+        self.bridge = None
+        self.links = self.shapes["input_pair"][0].right - self.shapes["input_pair"][1].right > kit.PSDM_TAP_ENCLOSURE + kit.GRID
+        if self.tail_turned:
+            self.put("input_pair", 0.0, 0.0)
+            pair, pair_box = self.rings["input_pair"], self.placed["input_pair"]
+            self.put_ring("tail", pair.right, pair.bottom)
+            if self.links:
+                self.put("tail", pair_box.right + LINK_GAP, 0.0)
+                self.put_ring("tail", self.rings["tail"].left, pair.bottom)
+                self.bridge = (pair.right, pair.bottom, self.rings["tail"].left, kit.snap(pair.bottom + TAP_WIDTH))
+            first = "tail"
+        else:
+            # End the tail under the band's right end, under the mirror, so that one riser joins their sources
+            self.put("input_pair", 0.0, 0.0)
+            right = self.placed["input_pair"].right + (WELL_GAP + inverter_width if beside == "first" else 0.0)
+            self.put("tail", max(0.0, right - self.size("tail")[0]), 0.0)
+            self.put_ring("input_pair", self.rings["input_pair"].left, self.rings["tail"].top)
+            first = "input_pair"
+        self.first = first
+        height = inverters.top - inverters.bottom
+        first_right = self.placed["tail"].right
+        first_top = max(self.placed["input_pair"].top, self.placed["tail"].top)
+        if beside == "first":
+            first_right = max(first_right, self.placed[first].right + WELL_GAP + inverter_width)
+            first_top = max(first_top, self.placed[first].bottom + height)
+        first_top = kit.snap(first_top)
+
+        # Place the second band, each cell by its ring's bottom, so that rows of like tracks stand level
+        second_right = self.size("second_pair")[0] + WELL_GAP + self.size("second_mirror")[0]
+        diode, cross = (self.size(group) for group in ("load_diode", "load_cross"))
+        overlap = 2 * kit.NWELL_TAP_ENCLOSURE
+        self.side_by_side = beside == "loads" or diode[0] + cross[0] - overlap <= max(first_right, second_right)
+        loads_width = diode[0] + cross[0] - overlap if self.side_by_side else max(diode[0], cross[0])
+        third_right = loads_width
+        if beside == "loads":
+            third_right = loads_width + kit.TAP_NWELL_SPACE + inverter_width - kit.NWELL_TAP_ENCLOSURE
+        self.span = kit.snap(max(first_right, second_right, third_right))
+        self.place_second(first_top + BAND_GAP)
+
+        # Run X and Y through the second band's rows when both leave room, and in a channel below it otherwise
+        rows = [free_band(cells[group], self.places[group]) for group in ("second_pair", "second_mirror")]
+        low, high = max(row[0] for row in rows), min(row[1] for row in rows)
+        needed = 2 * kit.MET1_SPACE + 2 * LANDING + CHANNEL_PITCH
+        if high - low >= needed:
+            self.wire_y = kit.snap(low + kit.MET1_SPACE + LANDING)
+            self.wire_x = kit.snap(self.wire_y + CHANNEL_PITCH)
+        else:
+            self.wire_y = kit.snap(first_top + CHANNEL_MARGIN + WIRE / 2)
+            self.wire_x = kit.snap(self.wire_y + CHANNEL_PITCH)
+            self.place_second(kit.snap(self.wire_x + WIRE / 2 + CHANNEL_MARGIN))
+
+        # Place the loads on the second pair, their rings touching, and never closer to the mirror than difftap.11 allows
+        lower_ring = self.rings["second_pair"]
+        floor = self.placed["second_mirror"].top + kit.TAP_NWELL_SPACE
+        if self.side_by_side:
+            self.loads = ("load_diode", "load_cross")
+            # Keep the left load over the second pair by SHARED_RISERS, for the drains' and VDD's risers
+            right = self.span if beside == "first" else loads_width
+            right = min(right, max(loads_width, self.placed["second_pair"].right - SHARED_RISERS + loads_width))
+            self.put("load_cross", right - cross[0], 0.0)
+            self.put_ring("load_diode", self.rings["load_cross"].left - self.shapes["load_diode"][1].width(), 0.0)
+            bottom = max(lower_ring.top, floor + self.rings["load_diode"].bottom - self.placed["load_diode"].bottom)
+            for group in self.loads:
+                self.put_ring(group, self.rings[group].left, bottom)
+        else:
+            self.loads = ("load_cross", "load_diode")
+            under = lower_ring.top
+            for group in ("load_diode", "load_cross"):
+                self.put(group, (self.span - self.size(group)[0]) / 2, 0.0)
+                lowest = floor + self.rings[group].bottom - self.placed[group].bottom if group == "load_diode" else under
+                self.put_ring(group, self.rings[group].left, max(under, lowest))
+                under = self.rings[group].top
+
+        # Place the inverters: at the top of the first band, or at the foot of the loads, clear of the mirror's implant
+        if beside == "first":
+            self.slot = (kit.snap(self.placed[first].right + WELL_GAP + kit.NWELL_TAP_ENCLOSURE),
+                         kit.snap(self.span - kit.NWELL_TAP_ENCLOSURE))
+            self.inverter_y = kit.snap(first_top - inverters.top)
+        else:
+            self.slot = (kit.snap(self.placed["load_cross"].right + kit.TAP_NWELL_SPACE), kit.snap(self.span - kit.NWELL_TAP_ENCLOSURE))
+            foot = max(self.placed["load_cross"].bottom, self.placed["second_mirror"].top + BAND_GAP)
+            self.inverter_y = kit.snap(foot - inverters.bottom)
+        self.top = max(box.top for box in self.placed.values())
+        if beside == "loads":
+            self.top = max(self.top, self.inverter_y + inverters.top)
+
+    def area(self):
+        return self.span * self.top
+
+    def place_second(self, bottom):
+        """Stand the second pair at the left and the mirror at the right, their rings' bottoms level, no box below bottom."""
+        pfet, nfet = (self.shapes[group] for group in ("second_pair", "second_mirror"))
+        ring = kit.snap(bottom + max(pfet[1].bottom - pfet[0].bottom, nfet[1].bottom - nfet[0].bottom))
+        self.put("second_pair", 0.0, 0.0)
+        self.put_ring("second_pair", self.rings["second_pair"].left, ring)
+
+        # Stand the mirror at the right, and over a turned tail where the width allows, so that one riser joins their sources
+        mirror_left = self.span - self.size("second_mirror")[0]
+        if self.tail_turned:
+            mirror_left = min(mirror_left, self.placed["tail"].left)
+        self.put("second_mirror", max(mirror_left, self.size("second_pair")[0] + WELL_GAP), 0.0)
+        self.put_ring("second_mirror", self.rings["second_mirror"].left, ring)
+
+    def size(self, group):
+        box = self.shapes[group][0]
+        return (box.width(), box.height())
+
+    def put(self, group, left, bottom):
+        """Place a cell by the lower left corner of its box."""
+        box = self.shapes[group][0]
+        self.set(group, kit.snap(left - box.left), kit.snap(bottom - box.bottom))
+
+    def put_ring(self, group, left, bottom):
+        """Place a cell by the lower left corner of its ring of taps."""
+        ring = self.shapes[group][1]
+        self.set(group, kit.snap(left - ring.left), kit.snap(bottom - ring.bottom))
+
+    def set(self, group, x, y):
+        self.places[group] = db.DTrans(x, y) * self.turned[group]
+        shift = db.DTrans(x, y)
+        self.placed[group] = self.shapes[group][0].transformed(shift)
+        self.rings[group] = self.shapes[group][1].transformed(shift)
+
+    def touching(self, lower, upper):
+        return abs(self.rings[lower].top - self.rings[upper].bottom) < kit.GRID / 2
+
+    def stacked_wells(self):
+        """Pairs of pfet cells, upper over lower, whose n-wells must be one."""
+        if self.side_by_side:
+            return [(group, "second_pair") for group in self.loads]
+        return [(self.loads[0], self.loads[1]), (self.loads[1], "second_pair")]
 
 
 def main(argv=None):
