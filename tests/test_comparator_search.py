@@ -163,7 +163,7 @@ def test_failed_trial_is_recorded_and_never_scored(tmp_path, monkeypatch):
         calls.append(folder)
         if len(calls) == 2:
             raise search.TrialFailed("sweep_tt: ngspice exited with 1")
-        return {"stage": "second", "sizes": {}, "transistors": 40, "area": 900.0, "width": 30.0, "height": 30.0,
+        return {"stage": "second", "sizes": {}, "transistors": 40, "area": 900.0, "width": 30.0, "height": 30.0, "fits": True,
                 "spread_ns": 12.0 + len(calls), "constraints": {"current": -1.0}, "worst": {}}
 
     monkeypatch.setattr(search, "evaluate", evaluate)

@@ -8,6 +8,7 @@ import re
 import shutil
 import sys
 import tomllib
+import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,7 +45,7 @@ LEAST_BIAS = "ff_cold_high"
 SEARCH_SEEDS = tuple(range(1001, 1041))
 REVIEW_SEEDS = tuple(range(3001, 3201))
 SAMPLER_SEED = 61
-TRIALS = 60
+TRIALS = 100
 STARTUP_TRIALS = 16
 
 # Limits of the search, from the plan's section Sizing and the issue of step 6
@@ -61,14 +62,18 @@ HEADROOM_THERMAL = 4.0
 GM_ID_FRACTION = 0.7
 DELAY = 400.0
 OUTLINE = (30.0, 35.0)
+UNDRAWN = 50.0          # the outline constraint's excess, in um, of a layout that can't be drawn
 PAIR_AREA = 30.0
 
 # Wiring capacitance of each inner net, in fF: half of what the extraction of the step-5 comparator gave
 # (D1 and D2 75 fF, TAIL 21 fF, X 13 fF, Y 16 fF), for a cell of half its area
 WIRING = {"D1": 37.0, "D2": 37.0, "TAIL": 10.0, "X": 7.0, "Y": 8.0, "OB": 2.0, "OUT": 2.0}
 
-# Bins of the pfet model's widths, in um, in which both loads of unequal widths must lie
-LOAD_BINS = ((1.0, 3.0), (3.0, 5.0))
+# Bin of the pfet model's widths, in um, in which both loads of unequal widths must lie. The kit scales each
+# corner's threshold shift by (0.028 x 7 / w + 0.972), so two narrower widths move apart with the corner and
+# alpha_eff with them: in the bins from 1 um to 3 um and from 3 um to 5 um the hysteresis spread by 2.3 to 3.9
+# over the corners and crossings in the first searches, against 1.8 above 7 um (the sizing report, First searches).
+LOAD_BINS = ((7.0, 12.0),)
 ALPHA = (1.2, 2.2)
 FINGER_RATIO = (6, 8)
 TAIL_WIDTH = 2.0
@@ -132,7 +137,7 @@ def propose(trial):
     pair_width = least_width(pair_fingers, pair_length) + trial.suggest_float("pair_extra", 0.0, 4.0, step=0.5)
     tail_units = trial.suggest_int("tail_units", 2, 6)
     tail_length = trial.suggest_categorical("tail_length", [1.0, 2.0])
-    resistance = trial.suggest_float("resistance", 36000.0, 90000.0, step=400.0)
+    resistance = trial.suggest_float("resistance", 24000.0, 72000.0, step=400.0)
     load_length = trial.suggest_float("load_length", 0.5, 4.0, step=0.1)
     mode = trial.suggest_categorical("load_mode", ["widths", "fingers"])
     if mode == "widths":
@@ -159,6 +164,11 @@ def candidate(pair_fingers, pair_width, pair_length, tail_units, tail_length, re
               second_width, mirror_width, mirror_length, bias_path=ROOT / "design/bias.toml"):
     """The sizes of both cells from the search's variables; the bias's reference copies the tail's unit."""
     (diode_width, diode_fingers), (cross_width, cross_fingers) = loads
+
+    # Round away the float steps' residues, which would leave the 10 nm grid
+    pair_width, pair_length, diode_width, cross_width, load_length, second_width, mirror_width, mirror_length = (
+        round(value, 3) for value in (pair_width, pair_length, diode_width, cross_width, load_length, second_width,
+                                      mirror_width, mirror_length))
     sizes = {
         "kit": "sky130",
         "input_pair": {"device": "nfet_01v8", "width": pair_width, "length": pair_length, "fingers": pair_fingers,
@@ -419,15 +429,17 @@ def spread(figures):
 
 def outline(sizes, folder):
     """Width and height of the comparator's layout, in um."""
-    box = comparator.layout(sizes, folder).top_cell().dbbox()
+    drawn = comparator.layout(sizes, folder)
+    box = drawn.top_cell().dbbox()
     return round(box.width(), 3), round(box.height(), 3)
 
 
 def evaluate(candidate_sizes, folder, workers, points=None):
     """Every figure of one candidate: its outline, transistors, constraints and objectives.
 
-    The mismatch and delay runs follow only when the nominal runs meet their constraints, and the
-    record says which stage a candidate stopped at.
+    A candidate whose layout can't be drawn is still simulated, so that the sampler learns its figures, but it
+    can never be a finalist. The mismatch and delay runs follow only when the nominal runs meet their
+    constraints, and the record says which stage a candidate stopped at.
     """
     points = points or corners()
     folder = Path(folder)
@@ -437,15 +449,14 @@ def evaluate(candidate_sizes, folder, workers, points=None):
         record.update(stage="screen", reasons=reasons)
         return record
     record["transistors"] = transistors(candidate_sizes.sizes)
+
+    # Draw the layout, whose outline is an objective and whose fit ranks the finalists
     try:
         width, height = outline(candidate_sizes.sizes, folder / "layout")
+        record.update(width=width, height=height, area=round(width * height, 1),
+                      fits=width <= OUTLINE[0] and height <= OUTLINE[1])
     except (DesignError, magic.MagicError, kit.KitError) as error:
-        record.update(stage="layout", reasons=[f"the layout can't be drawn: {error}"])
-        return record
-    record.update(width=width, height=height, area=round(width * height, 1))
-    if width > OUTLINE[0] or height > OUTLINE[1]:
-        record.update(stage="layout", reasons=[f"{width} um by {height} um, over {OUTLINE[0]} by {OUTLINE[1]}"])
-        return record
+        record.update(drawn=f"the layout can't be drawn: {error}")
 
     # Run the nominal points first
     print(f"search: {len(points)} points in {folder}", flush=True)
@@ -475,7 +486,7 @@ CONSTRAINTS = ("hysteresis_low", "hysteresis_high", "headroom", "gm_id", "curren
 
 def feasible(record, waived=()):
     """Whether a record was measured whole and meets every constraint but the waived ones."""
-    return record.get("stage") == "second" and all(
+    return record.get("stage") == "second" and "area" in record and all(
         value <= 0 for name, value in record["constraints"].items() if name not in waived)
 
 
@@ -483,19 +494,30 @@ def objectives(record):
     return (record["spread_ns"], record["area"], record["transistors"])
 
 
-def ranked(records):
-    """The finalists: records that meet every constraint, fewest transistors first, then least spread, then least area.
+def excess(record):
+    """The sum of every constraint's excess over its limit, in the constraints' own units."""
+    return sum(max(value, 0.0) for value in record["constraints"].values())
 
-    When none does, the records that meet every constraint but the window's margins stand in, least excess first.
+
+def ranked(records):
+    """The finalists: drawn records that meet every constraint, those that fit the outline first, then the fewest
+    transistors, the least spread and the least area.
+
+    When none meets every constraint, the records that meet every one but the window's margins stand in, least
+    excess first. When none meets those either, the measured and drawn records stand in, least total excess first.
     """
     def order(record):
-        return (record["transistors"], record["spread_ns"], record["area"])
+        return (not record["fits"], record["transistors"], record["spread_ns"], record["area"])
 
     whole = sorted((record for record in records if feasible(record)), key=order)
     if whole:
         return whole
-    return sorted((record for record in records if feasible(record, MARGINS)),
-                  key=lambda record: (max(record["constraints"][name] for name in MARGINS), *order(record)))
+    margins = sorted((record for record in records if feasible(record, MARGINS)),
+                     key=lambda record: (max(record["constraints"][name] for name in MARGINS), *order(record)))
+    if margins:
+        return margins
+    return sorted((record for record in records if record.get("stage") == "second" and "area" in record),
+                  key=lambda record: (round(excess(record), 1), *order(record)))
 
 
 def front(records):
@@ -514,9 +536,12 @@ def guidance(record):
     infeasible, ranked by the constraints it missed. The record itself keeps only what was measured.
     """
     values = {name: 0.0 for name in CONSTRAINTS} | record.get("constraints", {})
-    values["outline"] = max(record["width"] - OUTLINE[0], record["height"] - OUTLINE[1], 0.0)
+    if "area" in record:
+        values["outline"] = max(record["width"] - OUTLINE[0], record["height"] - OUTLINE[1], 0.0)
+    else:
+        values["outline"] = UNDRAWN
     measured = record["stage"] == "second"
-    return ((record["spread_ns"] if measured else math.inf, record["area"], record["transistors"]), values)
+    return ((record["spread_ns"] if measured else math.inf, record.get("area", math.inf), record["transistors"]), values)
 
 
 def search(folder, trials=TRIALS, seed=SAMPLER_SEED, workers=4):
@@ -540,7 +565,7 @@ def search(folder, trials=TRIALS, seed=SAMPLER_SEED, workers=4):
             print(f"search: trial {trial.number} failed: {error}", flush=True)
             raise
         print(f"search: trial {trial.number}: {summary(record)}", flush=True)
-        if "width" not in record:
+        if record["stage"] == "screen":
             raise optuna.TrialPruned(record["stage"])
         scores, values = guidance(record)
         for name, value in sorted(values.items()):
@@ -548,17 +573,19 @@ def search(folder, trials=TRIALS, seed=SAMPLER_SEED, workers=4):
         return scores
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=STARTUP_TRIALS)
+    warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
+    sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=STARTUP_TRIALS, multivariate=True, group=True)
     study = optuna.create_study(directions=["minimize", "minimize", "minimize"], sampler=sampler)
     study.optimize(objective, n_trials=trials, catch=(TrialFailed,))
     return records
 
 
 def summary(record):
-    if record["stage"] in ("screen", "layout", "failed"):
+    if record["stage"] in ("screen", "failed"):
         return f"{record['stage']}: {'; '.join(record['reasons'])}"
     failed = [name for name, value in record["constraints"].items() if value > 0]
-    text = f"{record['width']} x {record['height']} um, {record['transistors']} transistors"
+    drawn = f"{record['width']} x {record['height']} um" if "area" in record else "no layout"
+    text = f"{drawn}, {record['transistors']} transistors"
     if record["stage"] == "second":
         text += f", spread {record['spread_ns']} ns"
     return text + (f", misses {', '.join(failed)}" if failed else ", meets every constraint")
@@ -629,7 +656,8 @@ def main(argv=None):
         records = search(args.out, args.trials, args.seed, args.jobs)
         Path(args.out, "records.json").write_text(json.dumps(records, indent=1))
         best = ranked(records)
-        print(f"search: {len(best)} of {len(records)} trials meet every constraint")
+        whole = [record for record in records if feasible(record)]
+        print(f"search: {len(whole)} of {len(records)} trials meet every constraint, and {len(best)} stand as finalists")
         for place, record in enumerate(best[:3]):
             print(f"search: finalist {place + 1}: trial {record['trial']}, {summary(record)}")
         if args.write:

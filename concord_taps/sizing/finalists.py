@@ -1,0 +1,132 @@
+"""Extracted check of the search's finalists"""
+
+import argparse
+import json
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import comparator as search
+
+ROOT = search.ROOT
+CORNERS = ("tt", "ss_hot", "ff_cold")
+EARLY_LIMIT = 0.7
+SECOND_NOISE_SEED = 2
+FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+
+
+class FinalistError(RuntimeError):
+    pass
+
+
+def command(arguments, folder, log):
+    """Run one command in a finalist's folder, its output kept in log; stop when it fails."""
+    print(f"finalists: {' '.join(arguments)} in {folder}", flush=True)
+    done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    Path(log).write_text(done.stdout + done.stderr)
+    if done.returncode not in (0, 1):
+        raise FinalistError(f"{' '.join(arguments)} exited with {done.returncode}; see {log}")
+    return done.stdout
+
+
+def printed(output, bench, corner):
+    """The figures of one bench at one corner from signoff sim's summary line."""
+    lines = re.findall(rf"(?m)^{bench} {corner}: (.*)$", output)
+    if len(lines) != 1:
+        raise FinalistError(f"signoff sim printed {len(lines)} summary lines of {bench} at {corner}")
+    return {name: float(value) for name, value in FIGURE.findall(lines[0])}
+
+
+def prepare(record, folder, trial_count, seed):
+    """A copy of the project's benches and configuration with this record's sizes, its views built."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    for name in ("signoff", "benches", "design"):
+        shutil.copytree(ROOT / name, folder / name)
+    search.write_choice(record, trial_count, seed, folder / "design/comparator.toml", folder / "design/bias.toml")
+    python = [sys.executable, "-m"]
+    for cell, extra in (("comparator", []), ("interp10", ["--comparator", "design/comparator.toml", "--bias", "design/bias.toml"])):
+        command(python + [f"concord_taps.cells.{cell}", "--sizes", f"design/{cell}.toml", *extra, "--gds", f"build/gds/{cell}.gds",
+                          "--spice", f"build/spice/{cell}.spice", "--run", f"build/run/{cell}"], folder, folder / f"build_{cell}.log")
+    for cell in ("comparator", "interp10"):
+        command(["signoff", "extract", "signoff/taps.toml", cell], folder, folder / f"extract_{cell}.log")
+
+
+def cell_figures(folder, cores):
+    """The extracted comparator's sweep and delay at the three corners."""
+    output = command(["signoff", "sim", "-j", str(cores), "signoff/taps.toml", "comparator_sweep", "comparator_delay",
+                      "--corner", ",".join(CORNERS), "--samples", "0", "--out", "build/signoff/cell"], folder, folder / "cell.log")
+    return {f"cell_{corner}": printed(output, "comparator_sweep", corner) | printed(output, "comparator_delay", corner)
+            for corner in CORNERS}
+
+
+def chatter(folder, corner, noise_seed):
+    """One chatter run of the extracted block on one core; return its figures and its minutes."""
+    out = f"build/signoff/chatter_{corner}_{noise_seed}"
+    arguments = ["signoff", "sim", "-j", "1", "signoff/taps.toml", "chatter", "--corner", corner, "--samples", "0", "--out", out]
+    if noise_seed:
+        arguments += ["--at", f"noise_seed={noise_seed}"]
+    started = time.monotonic()
+    text = command(arguments, folder, folder / f"chatter_{corner}_{noise_seed}.log")
+    return printed(text, "chatter", corner) | {"minutes": round((time.monotonic() - started) / 60, 2)}
+
+
+def rejected(found):
+    """Reasons to reject a finalist on its extracted chatter runs."""
+    reasons = []
+    for name, figures in found.items():
+        if not name.startswith("chatter_"):
+            continue
+        if figures.get("early_mv", 0) > EARLY_LIMIT:
+            reasons.append(f"{name}: first flip {figures['early_mv']} mV before its threshold, over {EARLY_LIMIT} mV")
+        if figures.get("extra_edges", 1) > 0 or figures.get("missing_edges", 1) > 0:
+            reasons.append(f"{name}: {figures.get('extra_edges')} extra and {figures.get('missing_edges')} missing edges")
+    return reasons
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m concord_taps.sizing.finalists",
+                                     description="Lay out, extract and simulate the comparator search's finalists.")
+    parser.add_argument("--search", default="build/sizing/comparator", help="run folder of the search, with records.json")
+    parser.add_argument("--out", default="build/sizing/finalists")
+    parser.add_argument("--trials", type=int, default=search.TRIALS, help="trial count of the search, for the sizes file's note")
+    parser.add_argument("--seed", type=int, default=search.SAMPLER_SEED)
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    try:
+        path = Path(args.search) / "records.json"
+        try:
+            records = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise FinalistError(f"{path}: {error}") from None
+        finalists = search.ranked(records)[:3]
+        if not finalists:
+            raise FinalistError(f"{path} holds no finalist")
+        folders = [Path(args.out).resolve() / f"trial_{record['trial']:03d}" for record in finalists]
+        for record, folder in zip(finalists, folders):
+            prepare(record, folder, args.trials, args.seed)
+
+        # Run chatter at tt with two seeds for each, and the winner's at the other corners too, one run a core
+        jobs = [(place, corner, noise_seed) for place in range(len(finalists)) for corner, noise_seed in
+                [("tt", 0), ("tt", SECOND_NOISE_SEED)] + ([(corner, 0) for corner in CORNERS[1:]] if place == 0 else [])]
+        results = [{"trial": record["trial"]} | cell_figures(folder, args.jobs) for record, folder in zip(finalists, folders)]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            runs = pool.map(lambda job: (job, chatter(folders[job[0]], job[1], job[2])), jobs)
+            for (place, corner, noise_seed), figures in runs:
+                results[place][f"chatter_{corner}_{noise_seed}"] = figures
+        for found in results:
+            found["rejected"] = rejected(found)
+            print(f"finalists: trial {found['trial']}: {'rejected: ' + '; '.join(found['rejected']) if found['rejected'] else 'kept'}")
+        Path(args.out, "finalists.json").write_text(json.dumps(results, indent=1))
+    except (FinalistError, search.SearchError) as error:
+        print(f"finalists: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

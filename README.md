@@ -24,11 +24,11 @@ The project uses these Python packages from PyPI.
 |---|---|---|
 | klayout | KLayout's Python module, which places devices and draws wires and labels | `make` |
 | pytest | the tests | `make` |
-| numpy | the sizing step | the extra `sizing` |
+| Optuna | the comparator search of the sizing step | `make` |
+| numpy | Optuna's arrays | `make`, with Optuna |
 | SciPy | the string fit of the sizing step | the extra `sizing` |
-| Optuna | the comparator search of the sizing step | the extra `sizing` |
 
-`make` installs klayout and pytest into `.venv`. The sizing step is not built yet, so nothing imports numpy, SciPy or Optuna, and `make` installs them only once that step does. PyPI serves every package that the specification names, so the project uses no substitute.
+`make` installs klayout, Optuna, numpy and pytest into `.venv`. The string fit is not built yet, so nothing imports SciPy, and `make` installs it only once that fit does. PyPI serves every package that the specification names, so the project uses no substitute.
 
 ## Setting up and running
 
