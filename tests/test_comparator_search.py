@@ -223,3 +223,25 @@ def test_predicted_hysteresis_against_the_hand_figure(tmp_path):
     print(f"hysteresis: search {predicted:.2f} mV, hand 2 n kT/q ln(alpha_eff) {hand:.2f} mV")
     assert point["alpha_eff"] > 1
     assert predicted == pytest.approx(hand, rel=0.25)
+
+
+@pytest.mark.parametrize("lowest, highest, grows", [(16.0, 30.0, True), (18.0, 34.0, False)])
+def test_centring_moves_alpha_toward_the_range(lowest, highest, grows):
+    chosen = search.candidate(2, 8.0, 2.0, 4, 1.0, 40200.0, 1.5, ((8.0, 2), (11.0, 2)), 2.0, 1.0, 1.0)
+    sizes = chosen.sizes
+    before = math.log(search.alpha(sizes))
+    probe = search.centre(sizes, {"fs_cold": lowest, "tt": 22.0, "ss_hot_high": highest})
+    after = math.log(search.alpha(sizes))
+    scale = math.sqrt(17.0 * 32.0 / (lowest * highest))
+    print(f"probe {lowest} mV to {highest} mV: ln(alpha) {before:.4f} to {after:.4f}, wanted x{scale:.4f}")
+    assert (after > before) == grows
+    assert after == pytest.approx(before * scale, abs=0.002)
+    assert probe["cross_after"] == sizes["load_cross"]["width"]
+
+
+def test_centring_keeps_the_cross_load_in_its_bin():
+    chosen = search.candidate(2, 8.0, 2.0, 4, 1.0, 40200.0, 1.5, ((8.0, 2), (11.0, 2)), 2.0, 1.0, 1.0)
+    search.centre(chosen.sizes, {"fs_cold": 8.0, "ss_hot_high": 15.0})
+    assert chosen.sizes["load_cross"]["width"] == 11.99
+    with pytest.raises(search.TrialFailed):
+        search.centre(chosen.sizes, {"fs_cold": 0.0, "ss_hot_high": 15.0})

@@ -218,6 +218,31 @@ def screen(candidate_sizes):
     return reasons
 
 
+# Centring
+
+def sizes_mode(sizes):
+    return "widths" if sizes["load_diode"]["fingers"] == sizes["load_cross"]["fingers"] else "fingers"
+
+
+def centre(sizes, hysteresis):
+    """Redraw the cross load so that the hysteresis of the probe, lowest and highest, centres on its range.
+
+    The hysteresis goes as ln(alpha), so the cross load's width is set to make ln(alpha) grow by the factor that
+    puts the geometric mean of the lowest and highest figures on that of the range. The width stays within the
+    load's bin, and the record keeps the probe's figures.
+    """
+    lowest, highest = min(hysteresis.values()), max(hysteresis.values())
+    if lowest <= 0:
+        raise TrialFailed(f"the probe's least hysteresis is {lowest} mV")
+    scale = math.sqrt(HYSTERESIS_RANGE[0] * HYSTERESIS_RANGE[1] / (lowest * highest))
+    diode, cross = sizes["load_diode"], sizes["load_cross"]
+    before = cross["width"]
+    wanted = diode["width"] * math.exp(math.log(before / diode["width"]) * scale)
+    low, high = pfet_bin(diode["width"])
+    cross["width"] = round(min(max(wanted, diode["width"] + 0.01, low), high - 0.01), 2)
+    return {"lowest_mv": round(lowest, 2), "highest_mv": round(highest, 2), "cross_before": before, "cross_after": cross["width"]}
+
+
 # Decks
 
 def wired(netlist):
@@ -450,6 +475,14 @@ def evaluate(candidate_sizes, folder, workers, points=None):
         return record
     record["transistors"] = transistors(candidate_sizes.sizes)
 
+    # Centre the hysteresis on its range by alpha, from one probe of the sweeps
+    if sizes_mode(candidate_sizes.sizes) == "widths":
+        print(f"search: centring alpha in {folder}", flush=True)
+        probe = collect(run_batch([run for run in first_runs(candidate_sizes, points) if run.name.startswith("sweep_")],
+                                  folder / "probe", workers))
+        record["probe"] = centre(candidate_sizes.sizes, {name[6:]: figures["hyst_mv"] for name, figures in probe.items()})
+        record["alpha"] = round(alpha(candidate_sizes.sizes), 4)
+
     # Draw the layout, whose outline is an objective and whose fit ranks the finalists
     try:
         width, height = outline(candidate_sizes.sizes, folder / "layout")
@@ -458,7 +491,7 @@ def evaluate(candidate_sizes, folder, workers, points=None):
     except (DesignError, magic.MagicError, kit.KitError) as error:
         record.update(drawn=f"the layout can't be drawn: {error}")
 
-    # Run the nominal points first
+    # Run the nominal points
     print(f"search: {len(points)} points in {folder}", flush=True)
     figures = collect(run_batch(first_runs(candidate_sizes, points), folder / "first", workers))
     constraints = first_constraints(figures, points)
