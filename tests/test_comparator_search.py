@@ -226,22 +226,32 @@ def test_predicted_hysteresis_against_the_hand_figure(tmp_path):
 
 
 @pytest.mark.parametrize("lowest, highest, grows", [(16.0, 30.0, True), (18.0, 34.0, False)])
-def test_centring_moves_alpha_toward_the_range(lowest, highest, grows):
+def test_one_probe_moves_alpha_toward_the_range(lowest, highest, grows):
     chosen = search.candidate(2, 8.0, 2.0, 4, 1.0, 40200.0, 1.5, ((8.0, 2), (11.0, 2)), 2.0, 1.0, 1.0)
     sizes = chosen.sizes
     before = math.log(search.alpha(sizes))
-    probe = search.centre(sizes, {"fs_cold": lowest, "tt": 22.0, "ss_hot_high": highest})
+    search.centre(sizes, [(11.0, {"fs_cold": lowest, "tt": 22.0, "ss_hot_high": highest})])
     after = math.log(search.alpha(sizes))
     scale = math.sqrt(17.0 * 32.0 / (lowest * highest))
     print(f"probe {lowest} mV to {highest} mV: ln(alpha) {before:.4f} to {after:.4f}, wanted x{scale:.4f}")
     assert (after > before) == grows
     assert after == pytest.approx(before * scale, abs=0.002)
-    assert probe["cross_after"] == sizes["load_cross"]["width"]
+
+
+def test_two_probes_follow_their_line():
+    # Make the geometric mean 20 mV at ln(alpha) 0.2 and 25 mV at 0.3, so that 23.32 mV lies at 0.2665
+    chosen = search.candidate(2, 8.0, 2.0, 4, 1.0, 40200.0, 1.5, ((8.0, 2), (11.0, 2)), 2.0, 1.0, 1.0)
+    widths = [8.0 * math.exp(0.2), 8.0 * math.exp(0.3)]
+    probes = [(widths[0], {"cold": 20.0, "hot": 20.0}), (widths[1], {"cold": 25.0, "hot": 25.0})]
+    for order in (probes, probes[::-1]):
+        width = search.centre(chosen.sizes, order)
+        print(f"cross load {width} um")
+        assert math.log(width / 8.0) == pytest.approx(0.2 + (math.sqrt(17 * 32) - 20) / 50, abs=0.002)
 
 
 def test_centring_keeps_the_cross_load_in_its_bin():
     chosen = search.candidate(2, 8.0, 2.0, 4, 1.0, 40200.0, 1.5, ((8.0, 2), (11.0, 2)), 2.0, 1.0, 1.0)
-    search.centre(chosen.sizes, {"fs_cold": 8.0, "ss_hot_high": 15.0})
+    search.centre(chosen.sizes, [(11.0, {"fs_cold": 8.0, "ss_hot_high": 15.0})])
     assert chosen.sizes["load_cross"]["width"] == 11.99
     with pytest.raises(search.TrialFailed):
-        search.centre(chosen.sizes, {"fs_cold": 0.0, "ss_hot_high": 15.0})
+        search.centre(chosen.sizes, [(11.0, {"fs_cold": 0.0, "ss_hot_high": 15.0})])

@@ -47,6 +47,7 @@ REVIEW_SEEDS = tuple(range(3001, 3201))
 SAMPLER_SEED = 61
 TRIALS = 100
 STARTUP_TRIALS = 16
+PROBES = 2
 
 # Limits of the search, from the plan's section Sizing and the issue of step 6
 HYSTERESIS_RANGE = (17.0, 32.0)
@@ -224,23 +225,30 @@ def sizes_mode(sizes):
     return "widths" if sizes["load_diode"]["fingers"] == sizes["load_cross"]["fingers"] else "fingers"
 
 
-def centre(sizes, hysteresis):
-    """Redraw the cross load so that the hysteresis of the probe, lowest and highest, centres on its range.
+def centre(sizes, probes):
+    """Redraw the cross load so that the lowest and highest hysteresis centre on their range; return the width.
 
-    The hysteresis goes as ln(alpha), so the cross load's width is set to make ln(alpha) grow by the factor that
-    puts the geometric mean of the lowest and highest figures on that of the range. The width stays within the
-    load's bin, and the record keeps the probe's figures.
+    probes is a list of (cross width, {point: hysteresis}) from the probes so far. The geometric mean of the
+    lowest and highest figures goes linearly with ln(alpha): one probe takes the line through zero, two take
+    the line through both. The width stays within the load's bin.
     """
-    lowest, highest = min(hysteresis.values()), max(hysteresis.values())
-    if lowest <= 0:
-        raise TrialFailed(f"the probe's least hysteresis is {lowest} mV")
-    scale = math.sqrt(HYSTERESIS_RANGE[0] * HYSTERESIS_RANGE[1] / (lowest * highest))
     diode, cross = sizes["load_diode"], sizes["load_cross"]
-    before = cross["width"]
-    wanted = diode["width"] * math.exp(math.log(before / diode["width"]) * scale)
+    target = math.sqrt(HYSTERESIS_RANGE[0] * HYSTERESIS_RANGE[1])
+    points = []
+    for width, hysteresis in probes[-2:]:
+        lowest, highest = min(hysteresis.values()), max(hysteresis.values())
+        if lowest <= 0:
+            raise TrialFailed(f"a probe's least hysteresis is {lowest} mV")
+        points.append((math.log(width / diode["width"]), math.sqrt(lowest * highest)))
+    if len(points) == 1 or abs(points[1][0] - points[0][0]) < 1e-6:
+        wanted = points[-1][0] * target / points[-1][1]
+    else:
+        (x1, y1), (x2, y2) = points
+        slope = (y2 - y1) / (x2 - x1)
+        wanted = x2 + (target - y2) / slope if slope > 0 else points[-1][0] * target / points[-1][1]
     low, high = pfet_bin(diode["width"])
-    cross["width"] = round(min(max(wanted, diode["width"] + 0.01, low), high - 0.01), 2)
-    return {"lowest_mv": round(lowest, 2), "highest_mv": round(highest, 2), "cross_before": before, "cross_after": cross["width"]}
+    cross["width"] = round(min(max(diode["width"] * math.exp(wanted), diode["width"] + 0.01, low), high - 0.01), 2)
+    return cross["width"]
 
 
 # Decks
@@ -475,12 +483,17 @@ def evaluate(candidate_sizes, folder, workers, points=None):
         return record
     record["transistors"] = transistors(candidate_sizes.sizes)
 
-    # Centre the hysteresis on its range by alpha, from one probe of the sweeps
+    # Centre the hysteresis on its range by alpha, from two probes of the sweeps
     if sizes_mode(candidate_sizes.sizes) == "widths":
-        print(f"search: centring alpha in {folder}", flush=True)
-        probe = collect(run_batch([run for run in first_runs(candidate_sizes, points) if run.name.startswith("sweep_")],
-                                  folder / "probe", workers))
-        record["probe"] = centre(candidate_sizes.sizes, {name[6:]: figures["hyst_mv"] for name, figures in probe.items()})
+        probes = []
+        for step in range(PROBES):
+            print(f"search: centring alpha in {folder}, probe {step + 1}", flush=True)
+            runs = [run for run in first_runs(candidate_sizes, points) if run.name.startswith("sweep_")]
+            found = collect(run_batch(runs, folder / f"probe_{step + 1}", workers))
+            probes.append((candidate_sizes.sizes["load_cross"]["width"], {name[6:]: value["hyst_mv"] for name, value in found.items()}))
+            centre(candidate_sizes.sizes, probes)
+        record["probes"] = [{"cross": width, "lowest_mv": round(min(found.values()), 2), "highest_mv": round(max(found.values()), 2)}
+                            for width, found in probes]
         record["alpha"] = round(alpha(candidate_sizes.sizes), 4)
 
     # Draw the layout, whose outline is an objective and whose fit ranks the finalists
