@@ -124,7 +124,7 @@ def spice(sizes):
 WELL_GAP = 0.6          # between an nfet cell and a pfet cell
 BAND_GAP = 0.4          # between the first band and the second, so that tap implants keep nsd.2 and psd.2
 LINK_GAP = 0.3          # from the input pair's links beyond its ring to the tail's ring
-SHARED_RISERS = 4.0     # the least overlap of the left load and the second pair
+SHARED_RISERS = 4.0     # the least overlap of the left load and the second pair, and of a stretched tail and the input pair
 CHANNEL_MARGIN = 0.3    # from a row to the metal 2 wires of the channel below it
 CHANNEL_PITCH = 0.6
 WIRE = 0.32
@@ -273,8 +273,9 @@ def layout(sizes, run_folder):
         cells[group], nodes[group] = primitive.draw(target, drawn)
     inverters = Inverters(target, drawn, sizes)
 
-    # Plan the bands both ways, and route the smaller plan first
-    plans = sorted((Floorplan(cells, inverters, beside) for beside in ("first", "loads")), key=lambda plan: plan.area())
+    # Plan the bands with the inverters beside either band and the tail turned or not, and route the smallest plan first
+    plans = sorted((Floorplan(cells, inverters, beside, turn) for beside in ("first", "loads") for turn in (True, False)),
+                   key=lambda plan: plan.area())
     for index, plan in enumerate(plans):
         try:
             return route(target, plan, cells, nodes, inverters)
@@ -335,9 +336,10 @@ def route(target, plan, cells, nodes, inverters):
         return ("wire", (middle, middle), kit.snap(bottom + LANDING if end == "bottom" else upper - LANDING), None)
 
     def beyond(landing):
-        """A landing on a load's source track that may lengthen it past the load's ring to the cell's right edge.
+        """A landing on a load's or the mirror's source track that may lengthen it past the ring to the cell's right edge.
 
-        Nothing else stands at the right of the loads, so the track meets the inverters' riser wherever the loads stand.
+        Nothing else stands at the right of the loads or of the mirror in its band, so the track meets the inverters'
+        riser wherever they stand.
         """
         kind, (low, _), y, box = landing
         return (kind, (low, kit.snap(span - LANDING)), y, box)
@@ -375,17 +377,26 @@ def route(target, plan, cells, nodes, inverters):
     else:
         risers.add("TAIL", [track("input_pair", "S"), track("tail", "D1")])
 
-    # Draw the wires of X and Y across the second band, through its rows or in a channel below it
+    # Draw the wires of X and Y across the second band, through its rows or in a channel below it. Give I1's input a
+    # riser of its own to X's wire when no x reaches both it and the mirror's track.
     x_via, y_stub = inverter_nodes["X"]
-    x_right = risers.add("X", [track("second_mirror", "D1"), wire(*edges, plan.wire_x), ("point", (x_via, x_via), y_stub, None)])
-    y_right = risers.add("Y", [track("second_mirror", "REF"), wire(*edges, plan.wire_y)])
-    x_left = risers.add("X", [track("second_pair", "DA"), wire(*edges, plan.wire_x)])
-    y_left = risers.add("Y", [track("second_pair", "DB"), wire(*edges, plan.wire_y)])
-    for (low, high), level in (((x_left, x_right), plan.wire_x), ((y_left, y_right), plan.wire_y)):
-        geometry.box(top, "met2", min(low, high) - LANDING, level - WIRE / 2, max(low, high) + LANDING, level + WIRE / 2)
+    x_wire, y_wire = wire(*edges, plan.wire_x), wire(*edges, plan.wire_y)
+    reach = ("point", (x_via, x_via), y_stub, None)
+    try:
+        x_ends = [risers.add("X", [track("second_mirror", "D1"), x_wire, reach])]
+    except DesignError:
+        x_ends = [risers.add("X", [track("second_mirror", "D1"), x_wire]), risers.add("X", [reach, x_wire])]
+    y_ends = [risers.add("Y", [track("second_mirror", "REF"), y_wire])]
+    x_ends.append(risers.add("X", [track("second_pair", "DA"), x_wire]))
+    y_ends.append(risers.add("Y", [track("second_pair", "DB"), y_wire]))
+    for ends, level in ((x_ends, plan.wire_x), (y_ends, plan.wire_y)):
+        geometry.box(top, "met2", min(ends) - LANDING, level - WIRE / 2, max(ends) + LANDING, level + WIRE / 2)
+
+    # Tie a tail under the pair to the mirror's source, or to the inverters' rail where the mirror stands beyond it
+    rail = strip(*inverter_nodes["VSS"])
     if not plan.tail_turned:
-        risers.add("VSS", [tail("S", "top"), track("second_mirror", "S")], prefer=0.0)
-    risers.add("VSS", [strip(*inverter_nodes["VSS"]), track("second_mirror", "S")], prefer=slot[0])
+        first_fit(risers, "VSS", [[tail("S", "top"), track("second_mirror", "S")], [tail("S", "top"), rail]], prefer=0.0)
+    first_fit(risers, "VSS", [[rail, track("second_mirror", "S")], [rail, beyond(track("second_mirror", "S"))]], prefer=slot[0])
 
     # Tie the mirror's ring to the first band's rings, which touch one another or meet through the bridge. The
     # inverters' p+ tap touches them too, unless it stands beside the loads or the input pair's links stand in its way.
@@ -395,7 +406,7 @@ def route(target, plan, cells, nodes, inverters):
     elif not touching:
         risers.add("VSUB", [ptap, ring("tail", "top")])
     choices = [[ring(group, "top"), ring("second_mirror", "bottom")] for group in ("tail", "input_pair")]
-    if touching:
+    if plan.beside == "first":
         choices.append([ptap, ring("second_mirror", "bottom")])
     first_fit(risers, "VSUB", choices)
 
@@ -436,11 +447,11 @@ def route(target, plan, cells, nodes, inverters):
     return target
 
 
-def first_fit(risers, net, choices):
+def first_fit(risers, net, choices, prefer=None):
     """Place a riser over the first of several lists of landings that leaves it room; return its x."""
     for index, landings in enumerate(choices):
         try:
-            return risers.add(net, landings)
+            return risers.add(net, landings, prefer=prefer)
         except DesignError:
             if index == len(choices) - 1:
                 raise
@@ -466,7 +477,8 @@ class Floorplan:
     """Where each primitive stands, in three bands from the bottom.
 
     The first band holds the input pair and the tail with its ring touching the pair's. The tail stands turned a
-    quarter turn beside the pair when it is no longer than the pair is high, and under it otherwise. The second
+    quarter turn beside the pair when it is no longer than the pair is high and turn is set, and under it otherwise.
+    A turned tail keeps under the mirror, so the band moves right when the second pair is wider. The second
     band holds the second pair at the left and its mirror at the right, with X and Y in metal 2 through their rows
     where both rows leave room, and in a channel below them otherwise. The third band holds the loads in one
     n-well with the second pair, side by side when they fit the width of the bands below, one above the other when
@@ -474,7 +486,7 @@ class Floorplan:
     loads, sharing their n-well. Cells of one kind touch ring to ring, so their taps merge and no gap is spent.
     """
 
-    def __init__(self, cells, inverters, beside="first"):
+    def __init__(self, cells, inverters, beside="first", turn=True):
         self.cells = cells
         self.beside = beside
         self.rings = {}
@@ -483,31 +495,19 @@ class Floorplan:
 
         # Turn the tail beside the input pair when it is no longer than the pair is high, and stand it under the pair otherwise
         tail = cells["tail"].dbbox()
-        self.tail_turned = tail.width() <= cells["input_pair"].dbbox().height()
+        self.tail_turned = turn and tail.width() <= cells["input_pair"].dbbox().height()
         self.turned = {group: db.DTrans.R270 if group == "tail" and self.tail_turned else db.DTrans.R0 for group in cells}
         self.shapes = {group: (cell.dbbox().transformed(self.turned[group]), extent(cell, ["tap"]).transformed(self.turned[group]))
                        for group, cell in cells.items()}
 
-        # Place the first band: the input pair and the tail, ring touching ring or joined by a bridge under the pair's links
+        # Place the first band, and shift it right until a turned tail stands clear of the second pair, under the mirror
         inverter_width = inverters.core[1] - inverters.core[0] + 2 * kit.NWELL_TAP_ENCLOSURE
-        self.bridge = None
         self.links = self.shapes["input_pair"][0].right - self.shapes["input_pair"][1].right > kit.PSDM_TAP_ENCLOSURE + kit.GRID
+        first = self.place_first(0.0, inverter_width)
         if self.tail_turned:
-            self.put("input_pair", 0.0, 0.0)
-            pair, pair_box = self.rings["input_pair"], self.placed["input_pair"]
-            self.put_ring("tail", pair.right, pair.bottom)
-            if self.links:
-                self.put("tail", pair_box.right + LINK_GAP, 0.0)
-                self.put_ring("tail", self.rings["tail"].left, pair.bottom)
-                self.bridge = (pair.right, pair.bottom, self.rings["tail"].left, kit.snap(pair.bottom + TAP_WIDTH))
-            first = "tail"
-        else:
-            # End the tail under the band's right end, under the mirror, so that one riser joins their sources
-            self.put("input_pair", 0.0, 0.0)
-            right = self.placed["input_pair"].right + (WELL_GAP + inverter_width if beside == "first" else 0.0)
-            self.put("tail", max(0.0, right - self.size("tail")[0]), 0.0)
-            self.put_ring("input_pair", self.rings["input_pair"].left, self.rings["tail"].top)
-            first = "input_pair"
+            shift = self.size("second_pair")[0] + WELL_GAP - self.placed["tail"].left
+            if shift > 0:
+                first = self.place_first(kit.snap(shift), inverter_width)
         self.first = first
         height = inverters.top - inverters.bottom
         first_right = self.placed["tail"].right
@@ -527,6 +527,13 @@ class Floorplan:
         if beside == "loads":
             third_right = loads_width + kit.TAP_NWELL_SPACE + inverter_width - kit.NWELL_TAP_ENCLOSURE
         self.span = kit.snap(max(first_right, second_right, third_right))
+
+        # Stretch a tail under the pair to the right edge beside the loads, where the mirror stands, as far as it keeps touching the pair
+        if beside == "loads" and not self.tail_turned:
+            pair = self.rings["input_pair"]
+            left = min(self.span - self.size("tail")[0], pair.right - SHARED_RISERS - (self.rings["tail"].left - self.placed["tail"].left))
+            if left > self.placed["tail"].left:
+                self.put("tail", left, 0.0)
         self.place_second(first_top + BAND_GAP)
 
         # Run X and Y through the second band's rows when both leave room, and in a channel below it otherwise
@@ -576,6 +583,26 @@ class Floorplan:
         if beside == "loads":
             self.top = max(self.top, self.inverter_y + inverters.top)
 
+    def place_first(self, shift, inverter_width):
+        """Place the input pair and the tail from x = shift, ring touching ring or joined by a bridge under the pair's links; return the cell at the band's right."""
+        self.bridge = None
+        if self.tail_turned:
+            self.put("input_pair", shift, 0.0)
+            pair, pair_box = self.rings["input_pair"], self.placed["input_pair"]
+            self.put_ring("tail", pair.right, pair.bottom)
+            if self.links:
+                self.put("tail", pair_box.right + LINK_GAP, 0.0)
+                self.put_ring("tail", self.rings["tail"].left, pair.bottom)
+                self.bridge = (pair.right, pair.bottom, self.rings["tail"].left, kit.snap(pair.bottom + TAP_WIDTH))
+            return "tail"
+
+        # End the tail under the band's right end, under the mirror, so that one riser joins their sources
+        self.put("input_pair", shift, 0.0)
+        right = self.placed["input_pair"].right + (WELL_GAP + inverter_width if self.beside == "first" else 0.0)
+        self.put("tail", max(0.0, right - self.size("tail")[0]), 0.0)
+        self.put_ring("input_pair", self.rings["input_pair"].left, self.rings["tail"].top)
+        return "input_pair"
+
     def area(self):
         return self.span * self.top
 
@@ -586,10 +613,12 @@ class Floorplan:
         self.put("second_pair", 0.0, 0.0)
         self.put_ring("second_pair", self.rings["second_pair"].left, ring)
 
-        # Stand the mirror at the right, and over a turned tail where the width allows, so that one riser joins their sources
+        # Stand the mirror at the right, and over the tail where the width allows, so that one riser joins their sources
         mirror_left = self.span - self.size("second_mirror")[0]
         if self.tail_turned:
             mirror_left = min(mirror_left, self.placed["tail"].left)
+        else:
+            mirror_left = min(mirror_left, self.placed["tail"].right - self.size("second_mirror")[0])
         self.put("second_mirror", max(mirror_left, self.size("second_pair")[0] + WELL_GAP), 0.0)
         self.put_ring("second_mirror", self.rings["second_mirror"].left, ring)
 
