@@ -96,6 +96,7 @@ VIA3_MET3_ENCLOSURE = 0.09      # via3.5, on two adjacent edges
 VIA3_MET4_ENCLOSURE = 0.065     # m4.3
 MET4_WIDTH = 0.3                # m4.1
 MET4_SPACE = 0.3                # m4.2
+NWELL_WIDTH = 0.84              # nwell.1
 NWELL_SPACE = 1.27              # nwell.2a
 DIFF_NWELL_SPACE = 0.34         # difftap.9, n+ diffusion outside a well
 TAP_NWELL_SPACE = 0.13          # difftap.11, p+ tap outside a well

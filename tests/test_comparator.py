@@ -1,15 +1,18 @@
 """Comparator layout and netlist"""
 
 import copy
+import json
+import random
 import re
 
+import klayout.db as db
 import pytest
 
 from concord_taps import kit
 from concord_taps.cells import comparator
 from concord_taps.views import DesignError
 
-from conftest import CASES, ROOT, run_python
+from conftest import CASES, ROOT, need, run_python
 
 PORTS = ["INP", "INN", "VBN", "VDD", "VSS", "OUT", "VSUB"]
 
@@ -104,14 +107,16 @@ def test_alpha_is_the_ratio_of_load_widths(sizes):
 
 def built_outline(tmp_path, sizes=None):
     """Build the comparator's layout, check that every port is a labelled metal 4 stub on its edge; return the outline."""
-    import klayout.db as db
-    from conftest import need
-
     need("magic")
     gds = tmp_path / "comparator.gds"
     done = run_python("-m", "concord_taps.cells.comparator", "--gds", str(gds), "--run", str(tmp_path / "run"),
                       *(["--sizes", str(sizes)] if sizes else []))
     assert done.returncode == 0, done.stderr
+    return port_outline(gds)
+
+
+def port_outline(gds):
+    """Check that every port of a comparator's GDS is a labelled metal 4 stub on its edge; return the outline."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -161,6 +166,75 @@ def test_compact_sizes_fit_the_budget(tmp_path, case):
     box = built_outline(tmp_path, CASES / case)
     print(f"{case}: {box.width():.2f} um by {box.height():.2f} um against {BUDGET[0]:g} um by {BUDGET[1]:g} um")
     assert box.width() <= BUDGET[0] + kit.GRID / 2 and box.height() <= BUDGET[1] + kit.GRID / 2
+
+
+# Sizes that the first run of the comparator search could not draw, spread over its range
+SEARCH_CASES = json.loads((CASES / "search_range_comparators.json").read_text())
+
+
+@pytest.mark.parametrize("case", SEARCH_CASES, ids=[f"trial{case['trial']}" for case in SEARCH_CASES])
+def test_search_range_sizes_draw(tmp_path, case):
+    need("magic")
+    print(f"trial {case['trial']} formerly stopped with: {case['formerly']}")
+    drawn = comparator.layout(case["sizes"], tmp_path / "run")
+    drawn.write(str(tmp_path / "comparator.gds"))
+    box = port_outline(tmp_path / "comparator.gds")
+    print(f"trial {case['trial']}: {box.width():.2f} um by {box.height():.2f} um")
+    assert box.width() > 0 and box.height() > 0
+
+
+def search_sizes(chance):
+    """One size of the comparator search's range, drawn with a random.Random."""
+    fingers = chance.choice((2, 4))
+    length = chance.choice([1.0 + 0.25 * step for step in range(9)])
+    least = 30.0 / (length * fingers)
+    width = chance.choice([0.5 * step for step in range(int(least / 0.5), int((least + 4.0) / 0.5) + 1) if 0.5 * step >= least])
+    load_length = round(chance.uniform(0.5, 4.0), 1)
+    if chance.random() < 0.5:
+        diode = round(chance.uniform(1.0, 5.0), 2)
+        loads = [(diode, 2), (round(chance.uniform(diode, 5.0), 2), 2)]
+    else:
+        common = round(chance.uniform(1.0, 4.0), 1)
+        loads = [(common, 6), (common, 8)]
+
+    def pfet_pair(width, count):
+        return {"device": "pfet_01v8", "width": width, "length": load_length, "fingers": count, "pattern": "abba"}
+
+    return {
+        "kit": "sky130",
+        "input_pair": {"device": "nfet_01v8", "width": width, "length": length, "fingers": fingers,
+                       "pattern": "abba" if fingers == 2 else "cross"},
+        "tail": {"device": "nfet_01v8", "width": 2.0, "length": chance.choice((1.0, 2.0)), "units": chance.randint(2, 6)},
+        "load_diode": pfet_pair(*loads[0]),
+        "load_cross": pfet_pair(*loads[1]),
+        "second_pair": pfet_pair(round(chance.uniform(1.0, 4.0), 1), 2),
+        "second_mirror": {"device": "nfet_01v8", "width": chance.choice([0.5 + 0.25 * step for step in range(7)]),
+                          "length": chance.choice([0.5 + 0.25 * step for step in range(7)]), "ratio": 1},
+        "inverter": {"nfet_width": 0.42, "nfet_length": 0.5, "pfet_width": 0.84, "pfet_length": 0.5},
+    }
+
+
+# Draws of the seeded check over the search's range; about 20 s on one core
+RANDOM_DRAWS = 30
+RANDOM_SEED = 1
+
+
+def test_random_sizes_over_the_search_range_draw(tmp_path):
+    need("magic")
+    chance = random.Random(RANDOM_SEED)
+    failed = []
+    for index in range(RANDOM_DRAWS):
+        sizes = search_sizes(chance)
+        comparator.build(sizes)
+        try:
+            drawn = comparator.layout(sizes, tmp_path / "run")
+            box = drawn.top_cell().dbbox()
+            print(f"draw {index}: {box.width():.2f} um by {box.height():.2f} um")
+        except DesignError as error:
+            failed.append((index, sizes, str(error)))
+            print(f"draw {index}: {error}")
+    print(f"{RANDOM_DRAWS - len(failed)} of {RANDOM_DRAWS} sizes draw")
+    assert not failed, json.dumps(failed, indent=1)
 
 
 def document_sizes():

@@ -1,6 +1,7 @@
 """Comparator with hysteresis"""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -300,12 +301,25 @@ def route(target, plan, cells, nodes, inverters):
         if 0 < high.bottom - low.top < kit.NWELL_SPACE:
             geometry.box(top, "nwell", max(high.left, low.left), low.top, min(high.right, low.right), high.bottom)
 
+    # Close the gap between a load's ring and the second pair's where the mirror holds the load just clear of them
+    closed = max(kit.DIFF_SPACE, kit.IMPLANT_SPACE + 2 * kit.NSDM_TAP_ENCLOSURE)
+    for group in plan.loads:
+        upper, lower = rings[group], rings["second_pair"]
+        left, right = max(upper.left, lower.left), min(upper.right, lower.right)
+        if left < right and 0 < upper.bottom - lower.top < closed:
+            geometry.box(top, "tap", left, lower.top - TAP_WIDTH, right, upper.bottom + TAP_WIDTH)
+            grow = kit.NSDM_TAP_ENCLOSURE
+            geometry.box(top, "nsdm", left - grow, lower.top - TAP_WIDTH, right + grow, upper.bottom + TAP_WIDTH)
+
     # Join the input pair's ring to a tail that stands beyond the pair's links, under the links
     if plan.bridge:
         geometry.tap_strip(top, *plan.bridge, implant="psdm")
 
     # Draw the inverters, I1's input under the mirror's X track as far as the slot allows
     slot = plan.slot
+    if slot[1] - slot[0] < inverters.core[1] - inverters.core[0] - kit.GRID / 2:
+        raise DesignError(f"the inverters need {inverters.core[1] - inverters.core[0]:.2f} um, and their slot is {slot[1] - slot[0]:.2f} um wide")
+
     # Keep I1's input a riser's pitch from the turned tail's source, whose riser rises past it
     aim = (ports["second_mirror"]["D1"][0] + ports["second_mirror"]["D1"][2]) / 2 - inverters.via_x
     source = (ports["tail"]["S"][0] + ports["tail"]["S"][2]) / 2 if plan.tail_turned else None
@@ -320,6 +334,15 @@ def route(target, plan, cells, nodes, inverters):
     if plan.beside == "loads":
         touching = {"ntap_left": rings[plan.loads[1]].right}
     inverter_nodes = inverters.draw(top, x, plan.inverter_y, *slot, **touching)
+
+    # Merge the inverters' n-well with the second pair's where the pair stands over them, since both are on VDD
+    if plan.beside == "first":
+        grow = kit.NWELL_TAP_ENCLOSURE
+        well = db.DBox(slot[0] - grow, plan.inverter_y + inverters.well_bottom, slot[1] + grow, plan.inverter_y + inverters.top)
+        pair = placed["second_pair"]
+        gap = pair.bottom - well.top
+        if 0 < gap < kit.NWELL_SPACE and pair.right > well.left:
+            geometry.box(top, "nwell", well.left, well.top, min(well.right, max(pair.right, well.left + kit.NWELL_WIDTH)), pair.bottom)
 
     def track(group, port):
         return routing.track(ports[group][port], rings[group])
@@ -575,6 +598,23 @@ class Floorplan:
             self.slot = (kit.snap(self.placed[first].right + WELL_GAP + kit.NWELL_TAP_ENCLOSURE),
                          kit.snap(self.span - kit.NWELL_TAP_ENCLOSURE))
             self.inverter_y = kit.snap(first_top - inverters.top)
+
+            # Lower the inverters until their p+ tap lines up with the top of the ring beside them, where it would
+            # overhang the ring's top or stand just above it
+            ring_top = self.rings[first].top
+            gap = self.inverter_y + inverters.ptap[0] - ring_top
+            excess = self.inverter_y + inverters.ptap[1] - ring_top
+            if excess > kit.GRID / 2 and gap < kit.IMPLANT_SPACE + 2 * kit.PSDM_TAP_ENCLOSURE:
+                self.inverter_y = kit.snap(self.inverter_y - excess)
+
+            # Move the inverters right until their n-well's corner clears the second pair's, where the pair ends short of them
+            pair = self.placed["second_pair"]
+            rise = pair.bottom - (self.inverter_y + inverters.top)
+            short = self.slot[0] - kit.NWELL_TAP_ENCLOSURE - pair.right
+            if 0 < rise < kit.NWELL_SPACE and short >= 0:
+                clear = math.sqrt(kit.NWELL_SPACE ** 2 - rise ** 2) + kit.GRID
+                if short < clear:
+                    self.slot = (kit.snap(pair.right + clear + kit.NWELL_TAP_ENCLOSURE + kit.GRID / 2), self.slot[1])
         else:
             self.slot = (kit.snap(self.placed["load_cross"].right + kit.TAP_NWELL_SPACE), kit.snap(self.span - kit.NWELL_TAP_ENCLOSURE))
             foot = max(self.placed["load_cross"].bottom, self.placed["second_mirror"].top + BAND_GAP)
