@@ -108,6 +108,14 @@ class Risers:
                 geometry.via(self.top, x, y)
             geometry.via2(self.top, x, y)
 
+        # Join the pads of two landings that stand closer than their metal's spacing, since they are of one net
+        levels = sorted((landing[2], landing[0]) for landing in landings)
+        for (low, low_kind), (high, high_kind) in zip(levels, levels[1:]):
+            if 0 < high - low - 2 * LANDING < kit.MET2_SPACE:
+                geometry.box(self.top, "met2", x - LANDING, low, x + LANDING, high)
+                if low_kind == high_kind == "strip":
+                    geometry.box(self.top, "met1", x - LANDING, low, x + LANDING, high)
+
 
 def track(box, ring):
     """Landing on a primitive's metal 2 track, which may be lengthened up to the inside of the primitive's tap ring."""

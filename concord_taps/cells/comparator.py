@@ -307,7 +307,8 @@ def route(target, plan, cells, nodes, inverters):
         upper, lower = rings[group], rings["second_pair"]
         left, right = max(upper.left, lower.left), min(upper.right, lower.right)
         if left < right and 0 < upper.bottom - lower.top < closed:
-            geometry.box(top, "tap", left, lower.top - TAP_WIDTH, right, upper.bottom + TAP_WIDTH)
+            for layer in ("tap", "li", "met1"):
+                geometry.box(top, layer, left, lower.top - TAP_WIDTH, right, upper.bottom + TAP_WIDTH)
             grow = kit.NSDM_TAP_ENCLOSURE
             geometry.box(top, "nsdm", left - grow, lower.top - TAP_WIDTH, right + grow, upper.bottom + TAP_WIDTH)
 
@@ -342,7 +343,7 @@ def route(target, plan, cells, nodes, inverters):
         pair = placed["second_pair"]
         gap = pair.bottom - well.top
         if 0 < gap < kit.NWELL_SPACE and pair.right > well.left:
-            geometry.box(top, "nwell", well.left, well.top, min(well.right, max(pair.right, well.left + kit.NWELL_WIDTH)), pair.bottom)
+            geometry.box(top, "nwell", well.left, well.top, min(well.right, pair.right), pair.bottom)
 
     def track(group, port):
         return routing.track(ports[group][port], rings[group])
@@ -607,11 +608,12 @@ class Floorplan:
             if excess > kit.GRID / 2 and gap < kit.IMPLANT_SPACE + 2 * kit.PSDM_TAP_ENCLOSURE:
                 self.inverter_y = kit.snap(self.inverter_y - excess)
 
-            # Move the inverters right until their n-well's corner clears the second pair's, where the pair ends short of them
+            # Move the inverters right until their n-well's corner clears the second pair's, where the pair ends short
+            # of them or too little over them for the two wells to merge
             pair = self.placed["second_pair"]
             rise = pair.bottom - (self.inverter_y + inverters.top)
             short = self.slot[0] - kit.NWELL_TAP_ENCLOSURE - pair.right
-            if 0 < rise < kit.NWELL_SPACE and short >= 0:
+            if 0 < rise < kit.NWELL_SPACE and short > -kit.NWELL_WIDTH:
                 clear = math.sqrt(kit.NWELL_SPACE ** 2 - rise ** 2) + kit.GRID
                 if short < clear:
                     self.slot = (kit.snap(pair.right + clear + kit.NWELL_TAP_ENCLOSURE + kit.GRID / 2), self.slot[1])

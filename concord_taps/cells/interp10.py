@@ -291,8 +291,13 @@ def layout(sizes, comparator_sizes, bias_sizes, run_folder):
                          tap_x + kit.VIA2_SIZE / 2 + kit.VIA2_MET2_ENCLOSURE, max(tap_y, track))
             geometry.via2(top, tap_x, track)
             far = link_x if (name == "C" and k == 0) else x
-            geometry.box(top, "met3", min(tap_x, x, far) - TRACK_WIDTH / 2, track - TRACK_WIDTH / 2,
-                         max(tap_x, x, far) + TRACK_WIDTH / 2, track + TRACK_WIDTH / 2)
+
+            # Lengthen a track whose tap stands almost over its stub, so that it keeps metal 3's least area
+            low, high = min(tap_x, x, far) - TRACK_WIDTH / 2, max(tap_x, x, far) + TRACK_WIDTH / 2
+            short = kit.MET3_AREA / TRACK_WIDTH + 2 * kit.GRID - (high - low)
+            if short > 0:
+                low, high = low - short / 2, high + short / 2
+            geometry.box(top, "met3", kit.snap(low), track - TRACK_WIDTH / 2, kit.snap(high), track + TRACK_WIDTH / 2)
             geometry.via3(top, x, track)
             geometry.box(top, "met4", x - STUB / 2, min(inner_edge, track), x + STUB / 2, max(inner_edge, track))
 
