@@ -165,15 +165,19 @@ Magic's generators draw every finger, and klayout.db places the primitives in th
    * - Band
      - Holds
    * - first
-     - the input pair, with the tail beside it turned a quarter turn. A tail longer than the pair is high stands under the pair instead.
+     - the input pair, with the tail beside it turned a quarter turn. A tail longer than the pair is high stands under the pair instead. Where the second-stage pair is wider than the input pair, the band moves right, so that a turned tail stands under the mirror.
    * - second
      - the second-stage pair at the left and the second-stage mirror at the right, the mirror over the tail where the width allows
    * - third
      - the two loads side by side in one n-well with the second-stage pair, or one above the other when side by side they would be wider than the bands below
 
-The two inverters stand at the right of the first band, or at the right of the loads in their n-well. The layout works out both places and draws the one with the smaller outline. Cells of one kind stand ring to ring, so their taps merge, and the loads' drain and source tracks run straight across both loads. Where the cross pair's links stand beyond its ring, the tail keeps clear of them and a tap under the links joins the two rings. The primitives are drawn with the option ``dense``, which sets their metal 2 tracks at 0.5 um pitch.
+The two inverters stand at the right of the first band, or at the right of the loads in their n-well. The layout works out both places, each with the tail turned and with the tail under the pair, and draws the smallest of these plans that it can wire. Cells of one kind stand ring to ring, so their taps merge, and the loads' drain and source tracks run straight across both loads. Where the cross pair's links stand beyond its ring, the tail keeps clear of them and a tap under the links joins the two rings. The primitives are drawn with the option ``dense``, which sets their metal 2 tracks at 0.5 um pitch.
 
 X and Y run on metal 2 through the rows of the second band, where neither primitive has metal 2, and in a channel under the band when the two rows leave too little room. Other vertical wires run on metal 3. Each port rises to a short metal 4 stub that ends on the cell's edge and carries the port's label. INP and VDD end on the top edge, and INN, VBN, VSS, VSUB and OUT on the bottom edge, so interp10 joins each comparator to its buses at the edges without reaching into the cell.
+
+Every size in the range of the comparator search draws, though large sizes give a cell well beyond the budget below, which the search records as its outline. Where no riser reaches all the landings of X, the inverters' input gets a riser of its own to the wire of X. Where the mirror stands beyond the tail or the inverters, VSS runs from the tail to the inverters' rail, or along the mirror's source track past its ring. Where the second-stage pair stands over the inverters, their n-wells merge, and where it ends just short of them, the inverters move right until the two wells keep their spacing.
+
+``tests/test_comparator.py::test_search_range_sizes_draw`` draws the sizes of ``tests/cases/search_range_comparators.json``, seven trials that the first run of the search could not draw, and checks their port stubs. ``test_random_sizes_over_the_search_range_draw`` draws 30 seeded sizes from across the range. Each of the seven passes DRC and LVS in ``signoff run signoff/taps.toml --only drc,lvs``, with its sizes in ``design/comparator.toml`` and the bias's reference set to the tail's unit.
 
 The floorplan gives each comparator 30 um by 35 um. The table gives the outline at the committed sizes and at the compact sizes of ``tests/cases/``, which span the likely range of the sizing step. ``tests/test_comparator.py::test_compact_sizes_fit_the_budget`` builds each compact case and holds it to the budget.
 

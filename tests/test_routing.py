@@ -82,3 +82,13 @@ def test_ring_sides_land_on_their_strips():
     print(f"top side at y = {top[2]} um, bottom side at y = {bottom[2]} um")
     assert top[2] == pytest.approx(kit.snap(6.0 - routing.TAP_WIDTH / 2))
     assert bottom[2] == pytest.approx(kit.snap(routing.TAP_WIDTH / 2))
+
+
+def test_close_landings_join_their_pads():
+    cell = new_cell()
+    risers = routing.Risers(cell, "comparator")
+    gap = 0.08
+    risers.add("A", [routing.wire(0.0, 4.0, 1.0), routing.wire(0.0, 4.0, 1.0 + 2 * routing.LANDING + gap)])
+    pads = db.Region(cell.shapes(cell.layout().layer(*kit.LAYERS["met2"]))).merged()
+    print(f"pads {gap} um apart merge into {pads.count()} metal 2 shape")
+    assert pads.count() == 1
