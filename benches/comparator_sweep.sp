@@ -1,9 +1,10 @@
 * Comparator thresholds, hysteresis and offset from a fast and a slow ramp
 
-* Tail reference, one unit of the tail's size fed from an ideal source outside the VDD branch
-.param iref = 1.25u
+* Tail reference, one unit of the tail's size fed from an ideal source outside the VDD branch with the
+* current that the bias gives a unit at tt (tests/test_bias.py)
+.param iref = 0.75u
 Iref 0 VBN {iref}
-Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=4.0
+Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=2.0
 
 * Supplies and reference input
 .param vref = 0.9

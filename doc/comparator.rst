@@ -86,11 +86,11 @@ Every port is labelled on metal in the top cell, in this order in the netlist.
 Sizes
 -----
 
-All sizes live in ``design/comparator.toml``, which also gives the design equation behind each value. Both views are built from it alone.
+All sizes live in ``design/comparator.toml``. The comparator search of the sizing step wrote them, and the sizing report gives its record, the design equations and the finalists. Both views are built from that file alone.
 
     python -m concord_taps.cells.comparator --gds build/gds/comparator.gds --spice build/spice/comparator.spice --run build/run/comparator
 
-The sizes were chosen by hand in this step, and the sizing step of the plan will choose them again. Widths and lengths are in um for one finger.
+Widths and lengths are in um for one finger.
 
 .. list-table::
    :header-rows: 1
@@ -104,38 +104,38 @@ The sizes were chosen by hand in this step, and the sizing step of the plan will
      - Pattern
    * - ``input_pair``
      - nfet_01v8
-     - 4.00
+     - 10.50
      - 2.00
-     - 4 fingers each
-     - cross
+     - 2 fingers each
+     - abba
    * - ``tail``
      - nfet_01v8
      - 2.00
-     - 4.00
-     - 4 units
+     - 2.00
+     - 3 units
      - one row
    * - ``load_diode``
      - pfet_01v8
-     - 8.00
-     - 2.00
-     - 4 fingers each
+     - 7.18
+     - 3.00
+     - 2 fingers each
      - abba
    * - ``load_cross``
      - pfet_01v8
-     - 11.00
-     - 2.00
-     - 4 fingers each
+     - 10.18
+     - 3.00
+     - 2 fingers each
      - abba
    * - ``second_pair``
      - pfet_01v8
-     - 8.00
-     - 2.00
+     - 1.50
+     - 3.00
      - 2 fingers each
      - abba
    * - ``second_mirror``
      - nfet_01v8
-     - 2.00
-     - 2.00
+     - 1.00
+     - 1.00
      - ratio 1
      - one row
    * - ``inverter``
@@ -151,7 +151,7 @@ The sizes were chosen by hand in this step, and the sizing step of the plan will
      - 1
      - single device
 
-The drawn alpha is the cross load's width over the diode's, 11.0 / 8.0 or 1.375. The hysteresis follows the effective ratio of the two devices' currents at the same gate voltage, which a DC run of the kit's models puts at 1.33 at tt. Both load widths lie in the same bin of the kit's pfet model, the one for widths of 7 um and more. With the widths in two different bins the effective ratio fell well below the drawn one and moved with the corner, and the hysteresis spread further between the cold and the hot extreme. ``tests/test_comparator_bench.py::test_hysteresis_against_the_hand_figure`` compares the sweep with 2 n kT/q ln(alpha_eff), taking n and alpha_eff from the DC run. In its run the sweep gave 23.0 mV against 26.3 mV by hand.
+The drawn alpha is the cross load's width over the diode's, 10.18 / 7.18 or 1.418. The hysteresis follows the effective ratio of the two devices' currents at the same gate voltage, which a DC run of the kit's models puts at 1.364 at tt. Both load widths lie in the bin of the kit's pfet model for widths of 7 um and more. In narrower bins the kit scales each corner's threshold shift with the width, so the effective ratio moved with the corner and the hysteresis spread too far between the cold and the hot extreme. ``tests/test_comparator_bench.py::test_hysteresis_against_the_hand_figure`` compares the sweep with 2 n kT/q ln(alpha_eff), taking n and alpha_eff from the DC run. In its run the sweep gave 22.8 mV against 26.2 mV by hand.
 
 Layout
 ------

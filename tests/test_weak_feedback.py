@@ -43,12 +43,13 @@ def test_patch_draws_the_case_sizes(tmp_path):
     print(f"patched load_cross: {cross}")
     assert sizes == case
 
-    # Check that only the cross load's width and fingers move, to the kit's least width and two fingers a side
+    # Check that only the cross load's width, and its fingers where the design has more than two, move
     assert cross["width"] == kit.MOS_WIDTH_MIN and cross["fingers"] == 2
     assert cross["pattern"] == "abba" and cross["length"] == sizes["load_diode"]["length"] == committed["load_cross"]["length"]
     for group in comparator.GROUPS:
         moved = {key for key in committed[group] if committed[group][key] != sizes[group][key]}
-        assert moved == ({"width", "fingers"} if group == "load_cross" else set()), group
+        expected = {"width"} | ({"fingers"} if committed["load_cross"]["fingers"] != 2 else set())
+        assert moved == (expected if group == "load_cross" else set()), group
 
     # Check that the loads' comment no longer speaks of the committed ratio
     text = patched.read_text()
@@ -76,16 +77,17 @@ def test_block_with_the_fault_passes_lvs(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
 
     # Count the cross fingers in the extracted block, the dummies aside, and the bias's pull-up devices of their size
-    fingers = comparator.read_sizes(CASE)["load_cross"]["fingers"]
+    cross = comparator.read_sizes(CASE)["load_cross"]
+    fingers, length = cross["fingers"], cross["length"]
     pullups = [line for line in bias.spice(bias.read_sizes(ROOT / "design/bias.toml")).split("\n")
-               if line.startswith("XUpullup") and line.endswith("w=0.420 l=2.000")]
+               if line.startswith("XUpullup") and line.endswith(f"w=0.420 l={length:.3f}")]
     found = 0
     for line in (tmp_path / "build/extracted/interp10.spice").read_text().split("\n"):
         words = line.split()
         if words[:1] and words[0].startswith("X") and "sky130_fd_pr__pfet_01v8" in words:
             terminals = words[1:words.index("sky130_fd_pr__pfet_01v8")]
-            found += "w=0.42" in words and "l=2" in words and set(terminals) != {"VDD"}
-    print(f"{found} pfets of 0.42 um by 2 um, {len(pullups)} of them in the bias's pull-up")
+            found += "w=0.42" in words and f"l={length:g}" in words and set(terminals) != {"VDD"}
+    print(f"{found} pfets of 0.42 um by {length:g} um, {len(pullups)} of them in the bias's pull-up")
     assert found == 20 * 2 * fingers + len(pullups)
 
 
@@ -168,10 +170,10 @@ def test_fault_alpha_below_one(fault_point):
 
 # The plan reads the loads as in weak inversion, where the drain currents at one gate voltage scale with W_eff / L.
 # The loads share their length, so the hand figure is the ratio of total effective widths, each finger narrowed by
-# 2 wint, and 2 x 0.405 um over 4 x 7.985 um is 0.0254.
-@pytest.mark.xfail(strict=True, reason="the kit's pfet model gives a 0.42 um finger 6.5 times an 8 um finger's current per um "
-                                       "at the loads' gate voltage (threshold 0.91 V against 1.05 V), so alpha_eff is 0.17, "
-                                       "6.7 times the hand figure of weak inversion")
+# 2 wint, and 2 x 0.405 um over 2 x 7.165 um is 0.0565.
+@pytest.mark.xfail(strict=True, reason="the kit's pfet model gives a 0.42 um finger several times a 7.18 um finger's current "
+                                       "per um at the loads' gate voltage, because the narrow finger lies in another bin with a "
+                                       "lower threshold, so alpha_eff is 0.36, 6.4 times the hand figure of weak inversion")
 def test_fault_alpha_against_the_hand_figure(fault_point):
     sizes, point = fault_point
     cross, diode = sizes["load_cross"], sizes["load_diode"]

@@ -549,8 +549,9 @@ def ranked(records):
     """The finalists: drawn records that meet every constraint, those that fit the outline first, then the fewest
     transistors, the least spread and the least area.
 
-    When none meets every constraint, the records that meet every one but the window's margins stand in, least
-    excess first. When none meets those either, the measured and drawn records stand in, least total excess first.
+    When none meets every constraint, the records that meet every one but the window's margins stand in, in the
+    same order and then by their margins' excess. When none meets those either, the measured and drawn records
+    stand in, least total excess first.
     """
     def order(record):
         return (not record["fits"], record["transistors"], record["spread_ns"], record["area"])
@@ -559,7 +560,7 @@ def ranked(records):
     if whole:
         return whole
     margins = sorted((record for record in records if feasible(record, MARGINS)),
-                     key=lambda record: (max(record["constraints"][name] for name in MARGINS), *order(record)))
+                     key=lambda record: (*order(record), max(record["constraints"][name] for name in MARGINS)))
     if margins:
         return margins
     return sorted((record for record in records if record.get("stage") == "second" and "area" in record),
@@ -639,13 +640,13 @@ def summary(record):
 
 # Sizes files
 
-def sizes_text(record, trial_count, seed):
+def sizes_text(record, trial_count, seed, writer="python -m concord_taps.sizing.comparator"):
     """design/comparator.toml for the chosen record, saying which search wrote it."""
     sizes = record["sizes"]
     lines = [
         "# Sizes of the comparator, read by concord_taps.cells.comparator for its layout and its netlist",
-        f"# Written by python -m concord_taps.sizing.comparator: trial {record['trial']} of {trial_count}, sampler seed {seed}.",
-        "# doc/sizing.rst gives the search's record. Run the search again rather than edit these values.",
+        f"# Written by {writer}: trial {record['trial']} of {trial_count} of the comparator search, sampler seed {seed}.",
+        "# The sizing report gives the search's record. Run the search again rather than edit these values.",
         "",
         'kit = "sky130"',
     ]
@@ -671,11 +672,11 @@ def bias_text(text, record):
     return text
 
 
-def write_choice(record, trial_count, seed, comparator_path, bias_path):
+def write_choice(record, trial_count, seed, comparator_path, bias_path, writer="python -m concord_taps.sizing.comparator"):
     """Write the chosen sizes of the comparator and the bias's reference and resistor, checked before either is kept."""
     comparator_path, bias_path = Path(comparator_path), Path(bias_path)
     new_bias = bias_text(bias_path.read_text(), record)
-    new_comparator = sizes_text(record, trial_count, seed)
+    new_comparator = sizes_text(record, trial_count, seed, writer)
     for path, text, reader in ((comparator_path, new_comparator, comparator.read_sizes), (bias_path, new_bias, bias.read_sizes)):
         scratch = path.with_suffix(".search.toml")
         scratch.write_text(text)

@@ -41,13 +41,29 @@ def printed(output, bench, corner):
     return {name: float(value) for name, value in FIGURE.findall(lines[0])}
 
 
+def redrawn(records, folder):
+    """The records, with a layout drawn by the present code for each measured one whose layout the search couldn't draw."""
+    for record in records:
+        if record.get("stage") == "second" and "area" not in record:
+            try:
+                width, height = search.outline(record["sizes"], Path(folder) / f"layout_{record['trial']:03d}")
+            except (search.DesignError, search.magic.MagicError, search.kit.KitError) as error:
+                record["redrawn"] = f"the layout can't be drawn: {error}"
+                continue
+            record.update(width=width, height=height, area=round(width * height, 1), redrawn=True,
+                          fits=width <= search.OUTLINE[0] and height <= search.OUTLINE[1])
+            print(f"finalists: trial {record['trial']} drawn now, {width} um by {height} um", flush=True)
+    return records
+
+
 def prepare(record, folder, trial_count, seed):
     """A copy of the project's benches and configuration with this record's sizes, its views built."""
     if folder.exists():
         shutil.rmtree(folder)
     for name in ("signoff", "benches", "design"):
         shutil.copytree(ROOT / name, folder / name)
-    search.write_choice(record, trial_count, seed, folder / "design/comparator.toml", folder / "design/bias.toml")
+    search.write_choice(record, trial_count, seed, folder / "design/comparator.toml", folder / "design/bias.toml",
+                        "python -m concord_taps.sizing.finalists")
     python = [sys.executable, "-m"]
     for cell, extra in (("comparator", []), ("interp10", ["--comparator", "design/comparator.toml", "--bias", "design/bias.toml"])):
         command(python + [f"concord_taps.cells.{cell}", "--sizes", f"design/{cell}.toml", *extra, "--gds", f"build/gds/{cell}.gds",
@@ -96,6 +112,8 @@ def main(argv=None):
     parser.add_argument("--trials", type=int, default=search.TRIALS, help="trial count of the search, for the sizes file's note")
     parser.add_argument("--seed", type=int, default=search.SAMPLER_SEED)
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--choose", action="store_true",
+                        help="write the first finalist to design/comparator.toml and design/bias.toml, and simulate nothing")
     args = parser.parse_args(argv)
     try:
         path = Path(args.search) / "records.json"
@@ -103,9 +121,17 @@ def main(argv=None):
             records = json.loads(path.read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise FinalistError(f"{path}: {error}") from None
+        records = redrawn(records, Path(args.out))
+        Path(args.out).mkdir(parents=True, exist_ok=True)
+        Path(args.out, "records.json").write_text(json.dumps(records, indent=1))
         finalists = search.ranked(records)[:3]
         if not finalists:
             raise FinalistError(f"{path} holds no finalist")
+        if args.choose:
+            search.write_choice(finalists[0], args.trials, args.seed, ROOT / "design/comparator.toml", ROOT / "design/bias.toml",
+                                "python -m concord_taps.sizing.finalists --choose")
+            print(f"finalists: wrote trial {finalists[0]['trial']} to design/comparator.toml and design/bias.toml")
+            return 0
         folders = [Path(args.out).resolve() / f"trial_{record['trial']:03d}" for record in finalists]
         for record, folder in zip(finalists, folders):
             prepare(record, folder, args.trials, args.seed)
