@@ -15,7 +15,7 @@ from . import comparator as search
 ROOT = search.ROOT
 CORNERS = ("tt", "ss_hot", "ff_cold")
 EARLY_LIMIT = 0.7
-SECOND_NOISE_SEED = 2
+SECOND_NOISE_DELAY = 2.5e-6
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
 
 
@@ -80,14 +80,28 @@ def cell_figures(folder, cores):
             for corner in CORNERS}
 
 
-def chatter(folder, corner, noise_seed):
-    """One chatter run of the extracted block on one core; return its figures and its minutes."""
-    out = f"build/signoff/chatter_{corner}_{noise_seed}"
-    arguments = ["signoff", "sim", "-j", "1", "signoff/taps.toml", "chatter", "--corner", corner, "--samples", "0", "--out", out]
-    if noise_seed:
-        arguments += ["--at", f"noise_seed={noise_seed}"]
+def chatter(folder, corner, delay):
+    """One chatter run of the extracted block on one core, its noise delayed by delay; return its figures and minutes.
+
+    A delay of whole noise steps gives every threshold other values of signoff's noise. It runs in a copy of the
+    finalist's folder whose deck alone has the delay, so that the project's deck stays as signoff runs it.
+    """
+    name = f"chatter_{corner}_{round(delay * 1e9)}"
+    if delay:
+        copy = folder.with_name(folder.name + f"_delay_{round(delay * 1e9)}")
+        if copy.exists():
+            shutil.rmtree(copy)
+        shutil.copytree(folder, copy, ignore=shutil.ignore_patterns("signoff_runs"))
+        deck = copy / "benches/chatter.sp"
+        text, count = re.subn(r"trrandom\(2 \{random_step\} 0 ", f"trrandom(2 {{random_step}} {delay} ", deck.read_text())
+        if count != 3:
+            raise FinalistError(f"{deck} has {count} trrandom sources where three are expected")
+        deck.write_text(text)
+        folder = copy
+    arguments = ["signoff", "sim", "-j", "1", "signoff/taps.toml", "chatter", "--corner", corner, "--samples", "0",
+                 "--out", f"build/signoff/{name}"]
     started = time.monotonic()
-    text = command(arguments, folder, folder / f"chatter_{corner}_{noise_seed}.log")
+    text = command(arguments, folder, folder / f"{name}.log")
     return printed(text, "chatter", corner) | {"minutes": round((time.monotonic() - started) / 60, 2)}
 
 
@@ -136,14 +150,14 @@ def main(argv=None):
         for record, folder in zip(finalists, folders):
             prepare(record, folder, args.trials, args.seed)
 
-        # Run chatter at tt with two seeds for each, and the winner's at the other corners too, one run a core
-        jobs = [(place, corner, noise_seed) for place in range(len(finalists)) for corner, noise_seed in
-                [("tt", 0), ("tt", SECOND_NOISE_SEED)] + ([(corner, 0) for corner in CORNERS[1:]] if place == 0 else [])]
+        # Run chatter at tt with two draws of the noise for each, and the winner's at the other corners too, one run a core
+        jobs = [(place, corner, delay) for place in range(len(finalists)) for corner, delay in
+                [("tt", 0), ("tt", SECOND_NOISE_DELAY)] + ([(corner, 0) for corner in CORNERS[1:]] if place == 0 else [])]
         results = [{"trial": record["trial"]} | cell_figures(folder, args.jobs) for record, folder in zip(finalists, folders)]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             runs = pool.map(lambda job: (job, chatter(folders[job[0]], job[1], job[2])), jobs)
-            for (place, corner, noise_seed), figures in runs:
-                results[place][f"chatter_{corner}_{noise_seed}"] = figures
+            for (place, corner, delay), figures in runs:
+                results[place][f"chatter_{corner}_{round(delay * 1e9)}"] = figures
         for found in results:
             found["rejected"] = rejected(found)
             print(f"finalists: trial {found['trial']}: {'rejected: ' + '; '.join(found['rejected']) if found['rejected'] else 'kept'}")
