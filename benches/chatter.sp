@@ -74,10 +74,6 @@ Vsinb SINB SINB_NOISE dc 0 trnoise({noise * trnoise_rms} {trnoise_step} 0 0)
 .csparam chatter_slope = {chatter_slope}
 .csparam noise_step = {noise_step}
 
-* Seed of the noise, 0 for signoff's own. The sizing's finalists run a second seed with --at noise_seed=N.
-.param noise_seed = 0
-.csparam noise_seed = {noise_seed}
-
 Xdut VDD VSS VSUB VREF SIN COS SINB QS0 QS1 QS2 QS3 QS4 QS5 QS6 QS7 QS8 QS9 QC0 QC1 QC2 QC3 QC4 QC5 QC6 QC7 QC8 QC9
 + TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 TC9 RBIAS interp10
 
@@ -266,11 +262,6 @@ else
   alterparam noise = 1
   alterparam square = 1
   reset
-
-  * Draw the noise from another seed when one is given, after the reset, which restores signoff's
-  if noise_seed > 0
-    setseed $&noise_seed
-  end
   alter @vramp[pwl] = [ 0 $&at_origin $&t_hold $&at_origin $&t_start_up $&at_start_up $&t_end_up $&at_end_up $&t_start_down $&at_start_down $&t_end_down $&at_end_down ]
 
   * Run the windows, pausing at every edge
