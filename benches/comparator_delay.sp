@@ -2,9 +2,9 @@
 
 * Tail reference, one unit of the tail's size fed from an ideal source outside the VDD branch with the
 * current that the bias gives a unit at tt (tests/test_bias.py)
-.param iref = 0.75u
+.param iref = 1.15u
 Iref 0 VBN {iref}
-Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=2.0
+Xref VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=1.0
 
 * Supplies and reference input
 .param vref = 0.9

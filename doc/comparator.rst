@@ -104,38 +104,38 @@ Widths and lengths are in um for one finger.
      - Pattern
    * - ``input_pair``
      - nfet_01v8
-     - 10.50
-     - 2.00
+     - 6.00
+     - 2.75
      - 2 fingers each
      - abba
    * - ``tail``
      - nfet_01v8
      - 2.00
-     - 2.00
+     - 1.00
      - 3 units
      - one row
    * - ``load_diode``
      - pfet_01v8
-     - 7.18
-     - 3.00
+     - 7.78
+     - 2.40
      - 2 fingers each
      - abba
    * - ``load_cross``
      - pfet_01v8
-     - 10.18
-     - 3.00
+     - 10.49
+     - 2.40
      - 2 fingers each
      - abba
    * - ``second_pair``
      - pfet_01v8
-     - 1.50
-     - 3.00
+     - 4.00
+     - 2.40
      - 2 fingers each
      - abba
    * - ``second_mirror``
      - nfet_01v8
      - 1.00
-     - 1.00
+     - 1.50
      - ratio 1
      - one row
    * - ``inverter``
@@ -151,7 +151,7 @@ Widths and lengths are in um for one finger.
      - 1
      - single device
 
-The drawn alpha is the cross load's width over the diode's, 10.18 / 7.18 or 1.418. The hysteresis follows the effective ratio of the two devices' currents at the same gate voltage, which a DC run of the kit's models puts at 1.364 at tt. Both load widths lie in the bin of the kit's pfet model for widths of 7 um and more. In narrower bins the kit scales each corner's threshold shift with the width, so the effective ratio moved with the corner and the hysteresis spread too far between the cold and the hot extreme. ``tests/test_comparator_bench.py::test_hysteresis_against_the_hand_figure`` compares the sweep with 2 n kT/q ln(alpha_eff), taking n and alpha_eff from the DC run. In its run the sweep gave 22.8 mV against 26.2 mV by hand.
+The drawn alpha is the cross load's width over the diode's, 10.49 / 7.78 or 1.348. The hysteresis follows the effective ratio of the two devices' currents at the same gate voltage, which a DC run of the kit's models puts at 1.307 at tt. Both load widths lie in the bin of the kit's pfet model for widths of 7 um and more. In narrower bins the kit scales each corner's threshold shift with the width, so the effective ratio moved with the corner and the hysteresis spread too far between the cold and the hot extreme. ``tests/test_comparator_bench.py::test_hysteresis_against_the_hand_figure`` compares the sweep with 2 n kT/q ln(alpha_eff), taking n and alpha_eff from the DC run. In its run the sweep gave 22.6 mV against 25.1 mV by hand.
 
 Layout
 ------

@@ -291,11 +291,7 @@ def test_block_holds_the_bias_on_rbias(sizes):
 
 # Outline against the comparator's row
 
-@pytest.mark.parametrize("case", [
-    pytest.param("design/bias.toml", marks=pytest.mark.xfail(strict=True, reason=(
-        "the comparator search chose a 66 kohm resistor, whose devices make the bias 42.9 um high, over the 35 um "
-        "budget of a comparator; the committed comparator is 55.1 um high, so the bias doesn't raise its row"))),
-    "tests/cases/short_reference_bias.toml"])
+@pytest.mark.parametrize("case", ["design/bias.toml", "tests/cases/short_reference_bias.toml"])
 def test_layout_fits_the_comparator_row(tmp_path, case):
     need("magic")
     sizes = bias.read_sizes(ROOT / case)

@@ -215,7 +215,7 @@ def test_half_input_cell(half_input):
 
 
 @pytest.mark.xfail(strict=True, reason="the hand figure n kT/q ln 2 leaves out the kit's narrow-width threshold shift, and at the "
-                                       "sized pair of two 10.5 um fingers the bench gives 40.2 mV against 29.2 mV by hand")
+                                       "sized pair of two 6.0 um fingers the bench gives 47.1 mV against 32.5 mV by hand")
 def test_half_input_offset_against_the_hand_figure(half_input, operating_point):
     figures = sweep_figures(half_input[1])
     hand = operating_point["n_ut_v"] * math.log(2) * 1e3

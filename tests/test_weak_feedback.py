@@ -170,10 +170,10 @@ def test_fault_alpha_below_one(fault_point):
 
 # The plan reads the loads as in weak inversion, where the drain currents at one gate voltage scale with W_eff / L.
 # The loads share their length, so the hand figure is the ratio of total effective widths, each finger narrowed by
-# 2 wint, and 2 x 0.405 um over 2 x 7.165 um is 0.0565.
-@pytest.mark.xfail(strict=True, reason="the kit's pfet model gives a 0.42 um finger several times a 7.18 um finger's current "
+# 2 wint, and 2 x 0.405 um over 2 x 7.765 um is 0.0522.
+@pytest.mark.xfail(strict=True, reason="the kit's pfet model gives a 0.42 um finger several times a 7.78 um finger's current "
                                        "per um at the loads' gate voltage, because the narrow finger lies in another bin with a "
-                                       "lower threshold, so alpha_eff is 0.36, 6.4 times the hand figure of weak inversion")
+                                       "lower threshold, so alpha_eff is 0.31, 5.9 times the hand figure of weak inversion")
 def test_fault_alpha_against_the_hand_figure(fault_point):
     sizes, point = fault_point
     cross, diode = sizes["load_cross"], sizes["load_diode"]

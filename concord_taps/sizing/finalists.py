@@ -118,6 +118,20 @@ def rejected(found):
     return reasons
 
 
+def choice(finalists, checked):
+    """The finalist to write: the winner of the extracted check when it has run, else the search's first."""
+    if not checked.exists():
+        return finalists[0]
+    try:
+        results = json.loads(checked.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise FinalistError(f"{checked}: {error}") from None
+    winners = [found["trial"] for found in results if found.get("winner")]
+    if len(winners) != 1:
+        raise FinalistError(f"{checked} names {len(winners)} winners")
+    return next(record for record in finalists if record["trial"] == winners[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m concord_taps.sizing.finalists",
                                      description="Lay out, extract and simulate the comparator search's finalists.")
@@ -127,7 +141,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=search.SAMPLER_SEED)
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--choose", action="store_true",
-                        help="write the first finalist to design/comparator.toml and design/bias.toml, and simulate nothing")
+                        help="write the checked winner, or the first finalist before any check, to the sizes files, and simulate nothing")
     args = parser.parse_args(argv)
     try:
         path = Path(args.search) / "records.json"
@@ -142,9 +156,10 @@ def main(argv=None):
         if not finalists:
             raise FinalistError(f"{path} holds no finalist")
         if args.choose:
-            search.write_choice(finalists[0], args.trials, args.seed, ROOT / "design/comparator.toml", ROOT / "design/bias.toml",
+            chosen = choice(finalists, Path(args.out) / "finalists.json")
+            search.write_choice(chosen, args.trials, args.seed, ROOT / "design/comparator.toml", ROOT / "design/bias.toml",
                                 "python -m concord_taps.sizing.finalists --choose")
-            print(f"finalists: wrote trial {finalists[0]['trial']} to design/comparator.toml and design/bias.toml")
+            print(f"finalists: wrote trial {chosen['trial']} to design/comparator.toml and design/bias.toml")
             return 0
         folders = [Path(args.out).resolve() / f"trial_{record['trial']:03d}" for record in finalists]
         for record, folder in zip(finalists, folders):
@@ -160,6 +175,20 @@ def main(argv=None):
                 results[place][f"chatter_{corner}_{round(delay * 1e9)}"] = figures
         for found in results:
             found["rejected"] = rejected(found)
+
+        # Promote the next kept finalist when the winner is rejected, and run its other corners too
+        for place, found in enumerate(results):
+            if found["rejected"]:
+                continue
+            missing = [corner for corner in CORNERS[1:] if f"chatter_{corner}_0" not in found]
+            with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+                for corner, figures in zip(missing, pool.map(lambda corner: chatter(folders[place], corner, 0), missing)):
+                    found[f"chatter_{corner}_0"] = figures
+            found["rejected"] = rejected(found)
+            if not found["rejected"]:
+                found["winner"] = True
+                break
+        for found in results:
             print(f"finalists: trial {found['trial']}: {'rejected: ' + '; '.join(found['rejected']) if found['rejected'] else 'kept'}")
         Path(args.out, "finalists.json").write_text(json.dumps(results, indent=1))
     except (FinalistError, search.SearchError) as error:

@@ -6,21 +6,21 @@ kit = "sky130"
 
 [input_pair]
 device = "nfet_01v8"
-width = 10.5
-length = 2.0
+width = 6.0
+length = 2.75
 fingers = 2
 pattern = "abba"
 
 [tail]
 device = "nfet_01v8"
 width = 2.0
-length = 2.0
+length = 1.0
 units = 3
 
 [load_diode]
 device = "pfet_01v8"
-width = 7.18
-length = 3.0
+width = 7.78
+length = 2.4
 fingers = 2
 pattern = "abba"
 
@@ -30,21 +30,21 @@ pattern = "abba"
 [load_cross]
 device = "pfet_01v8"
 width = 0.42
-length = 3.0
+length = 2.4
 fingers = 2
 pattern = "abba"
 
 [second_pair]
 device = "pfet_01v8"
-width = 1.5
-length = 3.0
+width = 4.0
+length = 2.4
 fingers = 2
 pattern = "abba"
 
 [second_mirror]
 device = "nfet_01v8"
 width = 1.0
-length = 1.0
+length = 1.5
 ratio = 1
 
 [inverter]

@@ -54,6 +54,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `concord_taps/model/` | the hand model of the strings |
 | `concord_taps/primitives/` | one primitive in each file: `resistor_string.py`, `cc_pair.py`, `mirror.py`, `guard_ring.py` and `dnw_island.py` |
 | `concord_taps/rules/` | the project's own layout rules, run by `make check-rules` |
+| `concord_taps/sizing/` | the batch ngspice runner, the comparator's seeded search and the extracted check of its finalists |
 | `concord_taps/cells/` | one cell in each file: `interp10.py`, `comparator.py` and `bias.py` |
 | `design/` | the chosen sizes of every cell, in TOML |
 | `benches/` | ngspice decks of the specification, and `chatter.py`, which counts the edges of each chatter run for signoff |
@@ -62,7 +63,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `tests/cases/` | the tests' own inputs |
 | `tests/fixtures/` | files taken from elsewhere, once a test needs one |
 | `tests/faults/` | the patches of the deliberate faults |
-| `doc/` | the pages of the user guide for interp10, the comparator and the bias, the design review table, and later the datasheet |
+| `doc/` | the pages of the user guide for interp10, the comparator, the bias and the sizing, the design review table, and later the datasheet |
 
 ## Sizes and builds
 
@@ -74,6 +75,8 @@ Each cell has one sizes file in `design/`, named after the cell, and both of its
 The comparator's module, `concord_taps.cells.comparator`, and the bias's, `concord_taps.cells.bias`, take the same options and read `design/comparator.toml` and `design/bias.toml`. interp10 draws its comparators and its bias from those files too, which `--comparator` and `--bias` can change. It stops unless the bias's reference units have the size of the comparator's tail units, which they mirror.
 
 Magic draws the devices in the run folder that `--run` names, so give each worker its own. `make gds` and `make spice` run the same commands, and rebuild only when the sizes or the sources have changed. A sizes file that is missing or wrong stops the build with a clear error, and nothing is written.
+
+The comparator's sizes, and the bias's resistor and reference that follow them, come from the seeded search of `concord_taps.sizing.comparator`, which `doc/sizing.rst` describes with its record. Run it again rather than edit those values by hand.
 
 ## The string primitive and its model
 
