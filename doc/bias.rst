@@ -25,28 +25,28 @@ where n = q / (kT gm/Id) of the diode and gmb/gm is that of the degenerated devi
      - one row of nfet_01v8 fingers, 4 um by 0.5 um: 1 diode unit, 4 degenerated units, the kill device and the injection device
      - the beta multiplier, with K = 4
    * - resistor
-     - four res_high_po_0p69 devices in series, 40.2 kohm in all, with a dummy at each end
-     - sets the current to 1.25 uA a branch at tt
+     - four res_high_po_0p69 devices in series, 43.6 kohm in all, with a dummy at each end
+     - sets the current to 1.15 uA a branch at tt
    * - mirror
      - pfet_01v8, 2 um by 2 um: a diode unit on the degenerated side, one unit into the nfet diode and two into the reference
      - closes the loop and feeds the reference
    * - reference
-     - nfet_01v8, 2 um by 4 um, two diode units
-     - gives VBN, at 1.25 uA a unit
+     - nfet_01v8, 2 um by 1 um, two diode units
+     - gives VBN, at 1.15 uA a unit
    * - start-up pull-up
      - pfet_01v8, 0.42 um by 2 um, two in series, gates on VBN
      - holds node SU high while the loop is off
 
-The start-up works as follows. While no current flows, VBN is low, the kill device is off and the pull-up holds SU high. SU turns on the injection device, which pulls the mirror's gate down, so current flows into the nfet diode and the loop starts. Once VBN rises, the pull-up turns nearly off and the kill device pulls SU down, to 1.3 mV at tt in the DC run of ``tests/test_bias.py`` at commit 6ed5d7f, and the injection device carries no current. The pull-up's gates sit on VBN rather than VSS because the kill device is a single small unit of the core. In DC runs of the bias's schematic at tt, ss_hot, ff_cold and at ff, 125 C, 1.98 V, SU stayed below 8 mV with the reference of 2 um by 4 um and below 23 mV with one of 2 um by 1 um.
+The start-up works as follows. While no current flows, VBN is low, the kill device is off and the pull-up holds SU high. SU turns on the injection device, which pulls the mirror's gate down, so current flows into the nfet diode and the loop starts. Once VBN rises, the pull-up turns nearly off and the kill device pulls SU down, to 4.9 mV at tt in the DC run of ``tests/test_bias.py`` at commit 6e2c2d5, and the injection device carries no current. The pull-up's gates sit on VBN rather than VSS because the kill device is a single small unit of the core. In DC runs of the bias's schematic at tt, ss_hot, ff_cold and at ff, 125 C, 1.98 V, SU stayed below 8 mV with the reference of 2 um by 4 um and below 23 mV with one of 2 um by 1 um.
 
-Each comparator's tail is four units of 2 um by 4 um on VBN, so it carries about 5 uA. The reference is made of the same unit, and interp10 refuses a bias whose reference unit differs from the comparator's tail unit.
+Each comparator's tail is three units of 2 um by 1 um on VBN, so it carries about 3.4 uA at tt. The reference is made of the same unit, and interp10 refuses a bias whose reference unit differs from the comparator's tail unit. The comparator search of the sizing step writes the resistor and the reference's unit, and 1.15 uA a branch is the DC run of ``tests/test_bias.py`` at commit 6e2c2d5.
 
 Layout
 ------
 
 The core, the reference, the mirror and the pull-up stand in one column, from the bottom up, and the resistor stands on their right. Two rows on one body share the edge of their tap rings, so their taps and n-wells merge, and the column keeps 1.4 um between the reference and the mirror. The core's RTOP and VSS tracks run on in metal 2 under the resistor, where two risers take them up to its ends. VSS, VBN and RTOP leave the cell on its bottom edge and VDD on its top edge, as metal 4 stubs.
 
-The cell must stay within the height of the comparator's row, which the plan sets at 35 um. Its width follows the widest row of the column, which is the reference while its units are 4 um long.
+The cell must stay within the height of the comparator's row, which the plan sets at 35 um. Its width follows the widest row of the column.
 
 .. list-table::
    :header-rows: 1
@@ -55,10 +55,10 @@ The cell must stay within the height of the comparator's row, which the plan set
    * - Reference unit
      - Width
      - Height
-   * - 2 um by 4 um, the design
+   * - 2 um by 4 um, the design before the sizing step
      - 38.87 um
      - 31.99 um
-   * - 2 um by 1 um, ``tests/cases/short_reference_bias.toml``
+   * - 2 um by 1 um, the design and ``tests/cases/short_reference_bias.toml``
      - 36.68 um
      - 31.99 um
 

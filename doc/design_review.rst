@@ -20,7 +20,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - B2
      - Offset sigma at most 1.2 mV and systematic offset at most 0.3 mV, so the worst of twenty offset rows passes
      - the ``offset_q*`` rows, each over 40 samples at tt on the extracted block, and the comparator search's objective later
-     - in part. The twenty rows are met in the sign-off run of ``.ci/run`` at commit 12f9de3, the worst at QC7 with 3.69 mV. The search comes with the sizing step
+     - in part. The comparator search holds offset sigma at or below 1.2 mV and the systematic offset at or below 0.3 mV over 40 samples of its own seeds, and the chosen trial 7 predicts a sigma of 1.19 mV and 0.00 mV (the sizing report, Results). On its extracted cell a 200-sample draw with seed 3001 gave an offset sigma of 1.18 mV at ss_hot and ff_cold. The twenty rows on the block are judged by the sign-off run
    * - B3
      - The whole CI run fits 110 core-minutes and 60 minutes on 2 cores
      - the step times of ``.ci/run`` and the core-minutes of each sign-off group, which ``.ci/core_minutes.py`` prints at the end of the CI log
@@ -56,7 +56,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - O1
      - The offset search judges the worst of twenty comparators, on seeds other than signoff's
      - the ``offset_q*`` rows, which judge each of the twenty comparators in the extracted block over 40 samples, and later the search's seed test
-     - in part. The rows are met in CI, the worst at 3.69 mV (as B2). The search, with its own seeds, comes with the sizing step
+     - in part. The search's seeds are 1001 to 1040, and ``tests/test_comparator_search.py::test_search_seeds_differ_from_signoffs`` checks them against signoff's own decks. The search judges one comparator's offset over its samples, not the worst of twenty
    * - O2
      - weak_feedback has a guard that it can fail chatter, and the chatter bench sets its time limit from its measured time
      - the alpha test of L3 and the chatter bench's entry in ``signoff/taps.toml``
@@ -112,15 +112,15 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - C3
      - The input pair's gm/Id is at least 0.7 of q / (n k T) at each corner
      - ``tests/test_comparator_bench.py::test_input_pair_in_weak_inversion``, and the search's constraint later
-     - tested at the three corners
+     - tested at the three corners, and a constraint of the comparator search at every corner and crossing. The chosen trial 7 predicts at least 0.717 of q/(nkT), at ff_cold
    * - C4
      - The delay spread between the slopes of tap 0 and tap 5 is bounded, not the delay
      - the comparator's delay bench and its stretch rows ``comparator_delay`` and ``comparator_delay_spread``, the edge model proof, and the table of each edge's phase error at 300 kHz in doc/interp10.rst
-     - in part. The delay is met and the spread is not, listed under ``concord:sizing:comparator``. The edge errors at 300 kHz stand in doc/interp10.rst, the largest 8.56 degrees at ss_hot. The edge model comes later
+     - in part. The delay is met and the spread is not, listed under ``concord:sizing:comparator``. The search minimised the spread, and its best measured trial predicted 17.06 ns. The chosen trial 7 predicted 20.5 ns to 25.0 ns, and its extracted cell gave 21.2 ns to 26.3 ns in the finalists' check. The edge model comes later
    * - D1
      - A cut of one third cannot bring the run back into its budget, so the sizing's target is in core-minutes, and the chatter row and its fault come into CI with their bench
      - the step times of ``.ci/run`` on 2 and 8 cores and the core-minutes that ``.ci/core_minutes.py`` prints
-     - not met, as B3. The chatter bench and the weak_feedback fault run in CI, and the overrun is listed under ``concord:block:interp10`` until the comparator's sizing
+     - not met. The sized comparator cuts the block to 763 transistors from 1,076, and one edges run at tt to 60 s from 104 s, but each chatter run still takes 15 to 23 minutes on one core of a loaded machine, against the 10 minutes asked. The overrun stays under ``concord:block:interp10``
    * - D2
      - weak_feedback's size drew a block that shorted VDD to VSS, and a window with no edge counted as an extra edge
      - ``tests/test_weak_feedback.py::test_block_with_the_fault_passes_lvs``, which builds interp10 with the fault's comparator and extracts it with signoff, ``tests/test_weak_feedback.py::test_upper_bus_clears_the_bias``, the weak_feedback ``[[fault]]``, and the own row ``chatter_missing``
@@ -128,7 +128,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - D3
      - A faster comparator lets more noise through, and trnoise is not repeatable
      - the own row ``chatter_lead``, ``tests/test_chatter_bench.py::test_noise_sources_measure_two_millivolts``, and later the sizing's finalists
-     - met at step 5. The CI bench uses trrandom, and the test measures 2 mV rms on both kinds of source. First flips came at most 0.46 mV before their static thresholds in the CI run at commit 1883c8f. The finalists' runs come with the sizing step
+     - met for the finalists. Each of the three ran the short form at tt with two draws of the noise on its extracted block, and the winner, trial 7, at ss_hot and ff_cold too. No first flip came more than 0.49 mV before its threshold. Trial 8, ranked first by the search, was rejected at ff_cold, where its windows' transient stopped without convergence (the sizing report, Finalists)
    * - D4
      - The start-up row has one definition, the bias 2 us after a clean 10 us ramp over its operating-point value at the same corner, with the time step at most 10 ns
      - the own ``startup`` row and its ``about``, the startup bench, the no_startup ``[[fault]]``, which must fail at tt and ff_cold, and ``tests/test_startup_bench.py``, which checks the reading time and ``start_vdd`` on stand-ins and against a DC sweep of the bias with its tails
@@ -136,4 +136,4 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - D5
      - An alpha of 3 to 4 can't be drawn, so 6 to 8 fingers is the smallest ratio of counts that fits the window
      - the sizing report's record of the chosen loads and the block's transistor count
-     - not built yet, comes with the sizing step under ``concord:sizing:comparator``
+     - weighed by the search. Loads of 6 and 8 fingers spread the hysteresis by only 1.63 to 1.71 over the points, but their 18-finger row is 35.2 um long and their comparators have 56 to 66 transistors. The chosen loads are two fingers a side of 7.78 um and 10.49 um, in the pfet model's bin above 7 um, and the comparator has 37 transistors (the sizing report, First searches)

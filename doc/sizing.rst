@@ -91,7 +91,7 @@ You run the search, then lay out, extract and check its finalists, with
     python -m concord_taps.sizing.comparator --trials 100 -j 6
     python -m concord_taps.sizing.finalists --trials 100 -j 5
 
-The search leaves its record in ``build/sizing/comparator/records.json``. ``--write`` writes the first finalist to the sizes files, and so does ``python -m concord_taps.sizing.finalists --choose``, which first draws with the present code each measured trial whose layout the search couldn't draw. The finalists' check builds each finalist's comparator and interp10 in a copy of the project's configuration, extracts both with ``signoff extract``, runs the comparator's sweep and delay benches at the three corners, and runs the chatter bench's short form on the block at tt twice. The second run delays signoff's noise by 2.5 us, which gives every threshold other noise values. The winner also runs chatter at ss_hot and ff_cold. A finalist is rejected when a first flip lies more than 0.7 mV before its threshold, or when a window has an extra or a missing edge.
+The search leaves its record in ``build/sizing/comparator/records.json``. ``--write`` writes the first finalist to the sizes files, and so does ``python -m concord_taps.sizing.finalists --choose``, which first draws with the present code each measured trial whose layout the search couldn't draw. The finalists' check builds each finalist's comparator and interp10 in a copy of the project's configuration, extracts both with ``signoff extract``, runs the comparator's sweep and delay benches at the three corners, and runs the chatter bench's short form on the block at tt twice. The second run delays signoff's noise by 2.5 us, which gives every threshold other noise values. The winner also runs chatter at ss_hot and ff_cold. A finalist is rejected when a first flip lies more than 0.7 mV before its threshold, or when a window has an extra or a missing edge. When the winner is rejected, the next kept finalist runs the other corners too, and the first that passes them all is the winner.
 
 Results
 -------
@@ -164,9 +164,43 @@ These are the five trials that meet every constraint but the window's margins, i
 
 Trial 6 alone makes the front of delay spread against area, with 17.06 ns and 1,461 um2. It beats every other trial on both, but it has 46 transistors against 37.
 
-Trial 8 is the winner. It predicts 17.19 mV at fs_cold and 31.67 mV at ss_hot_high, an offset sigma of 1.03 mV, 2.77 uA at tt and 393 ns of delay at ff_cold_high.
+The search ranked trial 8 first, then trials 7 and 3. Trial 8 predicted 17.19 mV at fs_cold and 31.67 mV at ss_hot_high, an offset sigma of 1.03 mV, 2.77 uA at tt and 393 ns of delay at ff_cold_high. Trial 7 predicted 17.27 mV and 31.54 mV, an offset sigma of 1.19 mV, 4.60 uA at tt and 282 ns.
 
-FINALISTS_TABLE
+Finalists
+---------
+
+``python -m concord_taps.sizing.finalists`` built, extracted and simulated the three finalists at commit 073697f. The table compares the search's hysteresis, on the schematic with its wiring estimate and the bias, with the extracted comparator's, and gives the chatter bench's short form on the extracted block. Each chatter entry gives the lead and how early the first flip came, in mV. The second draw at tt delays signoff's noise by 2.5 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 21 21 31 20
+
+   * - Trial
+     - Hysteresis, search, tt / ss_hot / ff_cold (mV)
+     - Hysteresis, extracted (mV)
+     - Chatter at tt, two draws
+     - Verdict
+   * - 8
+     - 22.80 / 30.37 / 18.20
+     - 22.69 / 30.15 / 18.06
+     - lead 1.64 and 1.67, early 0.36 and 0.33
+     - rejected at ff_cold
+   * - 7
+     - 22.60 / 29.48 / 18.52
+     - 22.45 / 28.88 / 18.34
+     - lead 1.63 and 1.67, early 0.37 and 0.33
+     - kept, the winner
+   * - 3
+     - 22.79 / 30.10 / 18.44
+     - 22.08 / 29.45 / 17.45
+     - lead 1.51 and 1.56, early 0.49 and 0.44
+     - kept
+
+Every chatter run at tt gave no extra and no missing edge, and no first flip came more than 0.7 mV before its threshold. Trial 8 also passed at ss_hot, with a lead of 1.64 mV. At ff_cold its windows' transient stopped at 0.78 ns with ngspice's "Too many iterations without convergence", after every output had crossed half the supply twice, so the run counted 20 extra and 20 missing edges and trial 8 was rejected. Trial 7 then ran at ss_hot and ff_cold with the same function and gave no extra and no missing edge, with leads of 1.64 mV and 1.63 mV and first flips 0.36 mV and 0.37 mV early. It is the winner, and ``--choose`` wrote it to the sizes files.
+
+The finalists' cell runs fed every tail from the sign-off benches' reference as it stood at commit 073697f, trial 8's unit of 2.0 um by 2.0 um at 0.75 uA, so their delays are not those of trials 7 and 3 and the table leaves them out. The winner's own extracted delays are those of the sign-off run, in the comparator's page.
+
+Each chatter run at tt took 14.8 to 22.8 minutes on one core while seven other runs shared the machine. Trial 7's runs at ss_hot and ff_cold shared two cores with other work and took 47.6 minutes each, so the sign-off run gives the chatter bench's time.
 
 First searches
 --------------
