@@ -116,7 +116,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - C4
      - The delay spread between the slopes of tap 0 and tap 5 is bounded, not the delay
      - the comparator's delay bench and its stretch rows ``comparator_delay`` and ``comparator_delay_spread``, the edge model proof, and the table of each edge's phase error at 300 kHz in doc/interp10.rst
-     - in part. The delay is met and the spread is not, listed under ``concord:sizing:comparator``. The search minimised the spread, and its best measured trial predicted 17.06 ns. The chosen trial 7 predicted 20.5 ns to 25.0 ns, and its extracted cell gave 21.2 ns to 26.3 ns in the finalists' check. The edge model comes later
+     - in part. The delay is met and the spread is not, listed under ``concord:sizing:comparator``. The search minimised the spread, and its best measured trial predicted 17.06 ns. The chosen trial 7 predicted 20.5 ns to 25.0 ns, and its extracted cell gave 21.5 ns to 26.1 ns outside CI at commit 6e2c2d5. The edge model comes later
    * - D1
      - A cut of one third cannot bring the run back into its budget, so the sizing's target is in core-minutes, and the chatter row and its fault come into CI with their bench
      - the step times of ``.ci/run`` on 2 and 8 cores and the core-minutes that ``.ci/core_minutes.py`` prints

@@ -313,6 +313,38 @@ The forty edges arrive in order at every corner, and the block draws about 125 u
      - 1.47
 
 
+Edges with the sized comparator
+-------------------------------
+
+The comparator's sizing of the sizing report, "Sizing of the comparator", changed these figures. The edges bench ran outside CI on the extracted block at commit 6e2c2d5, with ``signoff sim signoff/taps.toml edges --corner tt,ss_hot,ff_cold --samples 0``. The tables above are those of commit 935a721, before the sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``in_order``
+     - 40
+     - 40
+     - 40
+   * - ``idd_ua``
+     - 87.9 uA
+     - 93.5 uA
+     - 89.7 uA
+   * - ``gap_min_deg``
+     - 7.04
+     - 6.80
+     - 7.33
+   * - largest ``edge_err_deg``
+     - 7.35
+     - 8.06
+     - 6.64
+
+The largest edge error at 300 kHz falls from 8.56 degrees to 8.06 degrees at ss_hot. The comparator's delay spread between the slopes of tap 0 and tap 5 is 23.4 ns at tt, 26.1 ns at ss_hot and 21.5 ns at ff_cold on its extracted cell, from ``signoff sim signoff/taps.toml comparator_delay --corner tt,ss_hot,ff_cold --samples 0`` at the same commit, against the 10 ns of the stretch row ``comparator_delay_spread``. The block is 400.95 um by 194.33 um, 77,917 um2, and holds 763 transistors, against 98,773 um2 and 1,076 transistors at step 5.
+
 Why the edges lag
 -----------------
 

@@ -198,7 +198,7 @@ Finalists
 
 Every chatter run at tt gave no extra and no missing edge, and no first flip came more than 0.7 mV before its threshold. Trial 8 also passed at ss_hot, with a lead of 1.64 mV. At ff_cold its windows' transient stopped at 0.78 ns with ngspice's "Too many iterations without convergence", after every output had crossed half the supply twice, so the run counted 20 extra and 20 missing edges and trial 8 was rejected. Trial 7 then ran at ss_hot and ff_cold with the same function and gave no extra and no missing edge, with leads of 1.64 mV and 1.63 mV and first flips 0.36 mV and 0.37 mV early. It is the winner, and ``--choose`` wrote it to the sizes files.
 
-The finalists' cell runs fed every tail from the sign-off benches' reference as it stood at commit 073697f, trial 8's unit of 2.0 um by 2.0 um at 0.75 uA, so their delays are not those of trials 7 and 3 and the table leaves them out. The winner's own extracted delays are those of the sign-off run, in the comparator's page.
+The finalists' cell runs fed every tail from the sign-off benches' reference as it stood at commit 073697f, trial 8's unit of 2.0 um by 2.0 um at 0.75 uA, so their delays are not those of trials 7 and 3 and the table leaves them out. With its own reference, 2.0 um by 1.0 um at 1.15 uA, the winner's extracted cell gave delays of 267 ns, 273 ns and 263 ns at the slope of tap 5 and spreads of 23.4 ns, 26.1 ns and 21.5 ns at tt, ss_hot and ff_cold, against 240 ns, 237 ns and 233 ns and 22.5 ns, 25.0 ns and 20.5 ns predicted (``signoff sim`` outside CI at commit 6e2c2d5).
 
 Each chatter run at tt took 14.8 to 22.8 minutes on one core while seven other runs shared the machine. Trial 7's runs at ss_hot and ff_cold shared two cores with other work and took 47.6 minutes each, so the sign-off run gives the chatter bench's time.
 
