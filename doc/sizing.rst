@@ -169,7 +169,7 @@ The search ranked trial 8 first, then trials 7 and 3. Trial 8 predicted 17.19 mV
 Finalists
 ---------
 
-``python -m concord_taps.sizing.finalists`` built, extracted and simulated the three finalists at commit 073697f. The table compares the search's hysteresis, on the schematic with its wiring estimate and the bias, with the extracted comparator's, and gives the chatter bench's short form on the extracted block. Each chatter entry gives the lead and how early the first flip came, in mV. The second draw at tt delays signoff's noise by 2.5 us.
+``python -m concord_taps.sizing.finalists`` built, extracted and simulated the three finalists of the search at commit 073697f, with the code of commit 3ce08eb. The table compares the search's hysteresis, on the schematic with its wiring estimate and the bias, with the extracted comparator's, and gives the chatter bench's short form on the extracted block. Each chatter entry gives the lead and how early the first flip came, in mV. The second draw at tt delays signoff's noise by 2.5 us.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +198,7 @@ Finalists
 
 Every chatter run at tt gave no extra and no missing edge, and no first flip came more than 0.7 mV before its threshold. Trial 8 also passed at ss_hot, with a lead of 1.64 mV. At ff_cold its windows' transient stopped at 0.78 ns with ngspice's "Too many iterations without convergence", after every output had crossed half the supply twice, so the run counted 20 extra and 20 missing edges and trial 8 was rejected. Trial 7 then ran at ss_hot and ff_cold with the same function and gave no extra and no missing edge, with leads of 1.64 mV and 1.63 mV and first flips 0.36 mV and 0.37 mV early. It is the winner, and ``--choose`` wrote it to the sizes files.
 
-The finalists' cell runs fed every tail from the sign-off benches' reference as it stood at commit 073697f, trial 8's unit of 2.0 um by 2.0 um at 0.75 uA, so their delays are not those of trials 7 and 3 and the table leaves them out. With its own reference, 2.0 um by 1.0 um at 1.15 uA, the winner's extracted cell gave delays of 267 ns, 273 ns and 263 ns at the slope of tap 5 and spreads of 23.4 ns, 26.1 ns and 21.5 ns at tt, ss_hot and ff_cold, against 240 ns, 237 ns and 233 ns and 22.5 ns, 25.0 ns and 20.5 ns predicted (``signoff sim`` outside CI at commit 6e2c2d5).
+The finalists' cell runs fed every tail from the sign-off benches' reference as it stood at commit 3ce08eb, trial 8's unit of 2.0 um by 2.0 um at 0.75 uA, so their delays are not those of trials 7 and 3 and the table leaves them out. With its own reference, 2.0 um by 1.0 um at 1.15 uA, the winner's extracted cell gave delays of 267 ns, 273 ns and 263 ns at the slope of tap 5 and spreads of 23.4 ns, 26.1 ns and 21.5 ns at tt, ss_hot and ff_cold, against 240 ns, 237 ns and 233 ns and 22.5 ns, 25.0 ns and 20.5 ns predicted (``signoff sim`` outside CI at commit 6e2c2d5).
 
 Each chatter run at tt took 14.8 to 22.8 minutes on one core while seven other runs shared the machine. Trial 7's runs at ss_hot and ff_cold shared two cores with other work and took 47.6 minutes each, so the sign-off run gives the chatter bench's time.
 

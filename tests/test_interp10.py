@@ -102,8 +102,8 @@ def test_every_port_is_labelled_on_metal(tmp_path):
     _, rows = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), bias.read_sizes(ROOT / "design/bias.toml"),
                               tmp_path / "again")
     strings = [instance for instance in top.each_inst() if instance.cell.name.startswith("concord_string_")]
-    found = sorted((instance.dcplx_trans.disp.y, instance.dcplx_trans.is_mirror()) for instance in strings)
-    assert found == sorted([(rows["C"], False), (rows["S"], True)])
+    found = sorted((round(instance.dcplx_trans.disp.y, 3), instance.dcplx_trans.is_mirror()) for instance in strings)
+    assert found == sorted([(round(rows["C"], 3), False), (round(rows["S"], 3), True)])
     assert sum(instance.cell.name == "comparator" for instance in top.each_inst()) == 20
     assert sum(instance.cell.name == "bias" for instance in top.each_inst()) == 1
 
