@@ -2,7 +2,7 @@
 
 PYTHON = .venv/bin/python
 SOURCES = $(wildcard concord_taps/*.py concord_taps/*/*.py)
-CELLS = interp10 comparator
+CELLS = interp10 comparator strings
 
 GDS = $(CELLS:%=build/gds/%.gds)
 SPICE = $(CELLS:%=build/spice/%.spice)
@@ -34,6 +34,13 @@ build/spice/%.spice: design/%.toml $(SOURCES) | .venv/.installed
 
 # interp10 places the comparator and the bias, each drawn from its own sizes
 build/gds/interp10.gds build/spice/interp10.spice: design/comparator.toml design/bias.toml
+
+# The strings are interp10's, drawn where interp10 places them
+build/gds/strings.gds: design/interp10.toml design/comparator.toml design/bias.toml $(SOURCES) | .venv/.installed
+	$(PYTHON) -m concord_taps.cells.strings --gds $@ --run build/run/strings
+
+build/spice/strings.spice: design/interp10.toml $(SOURCES) | .venv/.installed
+	$(PYTHON) -m concord_taps.cells.strings --spice $@
 
 # Sign-off and tests
 signoff: gds spice

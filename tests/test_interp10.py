@@ -101,7 +101,8 @@ def test_every_port_is_labelled_on_metal(tmp_path):
     sizes = interp10.read_sizes(ROOT / "design/interp10.toml")
     _, rows = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), bias.read_sizes(ROOT / "design/bias.toml"),
                               tmp_path / "again")
-    strings = [instance for instance in top.each_inst() if instance.cell.name.startswith("concord_string_")]
+    cell = next(instance.cell for instance in top.each_inst() if instance.cell.name == "strings")
+    strings = [instance for instance in cell.each_inst() if instance.cell.name.startswith("concord_string_")]
     found = sorted((round(instance.dcplx_trans.disp.y, 3), instance.dcplx_trans.is_mirror()) for instance in strings)
     assert found == sorted([(round(rows["C"], 3), False), (round(rows["S"], 3), True)])
     assert sum(instance.cell.name == "comparator" for instance in top.each_inst()) == 20

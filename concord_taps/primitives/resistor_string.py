@@ -2,6 +2,7 @@
 
 import dataclasses
 import hashlib
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -44,7 +45,7 @@ class ResistorString:
     With start = "centre" the first node is at the innermost column; with "outside" at the outermost.
     """
 
-    def __init__(self, ratios, unit_resistance, width=WIDTH, kit_name="sky130", start="centre", resistor=None):
+    def __init__(self, ratios, unit_resistance, width=WIDTH, kit_name="sky130", start="centre", resistor=None, lengths=None):
         kit.check_kit(kit_name)
         if width != WIDTH:
             raise StringError(f"{GENERATOR} is drawn {WIDTH} um wide, not {width}")
@@ -55,6 +56,10 @@ class ResistorString:
             self.lengths = strings.drawn_lengths(list(ratios), unit_resistance, width, devices=2, resistor=resistor)
         except strings.ModelError as error:
             raise StringError(str(error)) from None
+
+        # Take fitted lengths in place of the hand model's
+        if lengths is not None:
+            self.lengths = check_lengths(lengths, len(ratios))
         self.kit_name = kit_name
         self.ratios = tuple(ratios)
         self.unit_resistance = unit_resistance
@@ -227,6 +232,22 @@ class ResistorString:
         for side in "lr":
             lines.append(f"X{prefix}dummy{side} {substrate} {substrate} {substrate} {GENERATOR} l={dummy:.3f}")
         return lines
+
+
+def check_lengths(lengths, count):
+    """Stop unless lengths are count numbers that the generator draws: within its range and on its 10 nm step."""
+    if not isinstance(lengths, (list, tuple)) or len(lengths) != count:
+        raise StringError(f"a string of {count} segments needs {count} lengths, not {lengths!r}")
+    checked = []
+    for index, length in enumerate(lengths, start=1):
+        if isinstance(length, bool) or not isinstance(length, (int, float)) or not math.isfinite(length):
+            raise StringError(f"the length of segment {index}, {length!r}, is not a number of um")
+        if not kit.RES_LENGTH_MIN <= length <= kit.RES_LENGTH_MAX:
+            raise StringError(f"segment {index} is {length} um long, outside the {kit.RES_LENGTH_MIN} um to {kit.RES_LENGTH_MAX:g} um that the generator draws")
+        if abs(kit.snap(length, kit.RES_LENGTH_STEP) - length) > 1e-9:
+            raise StringError(f"segment {index} is {length} um long, off the generator's {kit.RES_LENGTH_STEP * 1000:.0f} nm step")
+        checked.append(kit.snap(float(length), kit.RES_LENGTH_STEP))
+    return checked
 
 
 def _span(x1, x2, y):
