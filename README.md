@@ -55,7 +55,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `concord_taps/primitives/` | one primitive in each file: `resistor_string.py`, `cc_pair.py`, `mirror.py`, `guard_ring.py` and `dnw_island.py` |
 | `concord_taps/rules/` | the project's own layout rules, run by `make check-rules` |
 | `concord_taps/sizing/` | the batch ngspice runner, the comparator's seeded search and the extracted check of its finalists |
-| `concord_taps/cells/` | one cell in each file: `interp10.py`, `comparator.py` and `bias.py` |
+| `concord_taps/cells/` | one cell in each file: `interp10.py`, `strings.py`, `comparator.py` and `bias.py` |
 | `design/` | the chosen sizes of every cell, in TOML |
 | `benches/` | ngspice decks of the specification, and `chatter.py`, which counts the edges of each chatter run for signoff |
 | `signoff/` | `taps.toml`, the locked `taps.limits.toml`, the open list `pending`, and the configurations of runs outside CI, `crossings.toml` for the crossings study and `chatter_long.toml` for the chatter bench's long form |
@@ -160,3 +160,17 @@ The block's width and height follow the comparator's outline and the bias's, and
 | 30 um by 35 um, with a tail unit of 2 um by 1 um | 36.68 um by 31.99 um | 361.55 um by 156.37 um | 56,536 um2 |
 
 The stretch row `area` allows 60,000 um2. `tests/test_interp10.py::test_block_outline_follows_the_comparator` draws the block around a second comparator of another outline, checks the function against it, and holds the area with the plan's comparator to that row.
+
+## The strings cell
+
+Both strings with the metal of their current path form a cell of their own, `strings`, which interp10 places unmoved. It holds string S above the island, string C below it, and the COS link from the end of string S along its own track, down the island's left side in metal 4 and along string C's first track. The tap wires from the strings to the comparators carry no current and stay in interp10. The cell is drawn where interp10 draws it, so `python -m concord_taps.cells.strings` draws interp10 first and takes the cell out of it, and it reads the comparator's and the bias's sizes as well as interp10's.
+
+    python -m concord_taps.cells.strings --gds build/gds/strings.gds --spice build/spice/strings.spice
+
+| Port | Description |
+|---|---|
+| SIN, COS, SINB | the inputs, labelled where interp10 labels them: SIN and COS at the ends of string S, SINB at the end of string C |
+| TS1 to TS9, TC1 to TC9 | the inner taps, on the metal that joins the two heads of each tap |
+| VSUB | the substrate ties of the strings |
+
+signoff extracts interp10 with capacitance alone and the strings cell with wire resistance. The project's own binding row `strings_phase` holds every inner tap within 1.0 degree at the three corners over 40 mismatch samples, so the wiring that interp10's extraction leaves out is still signed off.
