@@ -26,9 +26,9 @@ The project uses these Python packages from PyPI.
 | pytest | the tests | `make` |
 | Optuna | the comparator search of the sizing step | `make` |
 | numpy | Optuna's arrays | `make`, with Optuna |
-| SciPy | the string fit of the sizing step | the extra `sizing` |
+| SciPy | the string fit of the sizing step | `make` |
 
-`make` installs klayout, Optuna, numpy and pytest into `.venv`. The string fit is not built yet, so nothing imports SciPy, and `make` installs it only once that fit does. PyPI serves every package that the specification names, so the project uses no substitute.
+`make` installs klayout, Optuna, numpy, SciPy and pytest into `.venv`. PyPI serves every package that the specification names, so the project uses no substitute.
 
 ## Setting up and running
 
@@ -54,7 +54,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `concord_taps/model/` | the hand model of the strings |
 | `concord_taps/primitives/` | one primitive in each file: `resistor_string.py`, `cc_pair.py`, `mirror.py`, `guard_ring.py` and `dnw_island.py` |
 | `concord_taps/rules/` | the project's own layout rules, run by `make check-rules` |
-| `concord_taps/sizing/` | the batch ngspice runner, the comparator's seeded search and the extracted check of its finalists |
+| `concord_taps/sizing/` | the batch ngspice runner, the comparator's seeded search, the extracted check of its finalists, and the string fit |
 | `concord_taps/cells/` | one cell in each file: `interp10.py`, `comparator.py` and `bias.py` |
 | `design/` | the chosen sizes of every cell, in TOML |
 | `benches/` | ngspice decks of the specification, and `chatter.py`, which counts the edges of each chatter run for signoff |
@@ -94,6 +94,29 @@ The layout labels every node on metal 1 in its top cell, and the netlist is writ
 The hand model in `concord_taps.model.strings` recomputes the ratios from the phase equation and predicts each tap's phase from a list of segment resistances. To print its figures for the sized strings of interp10, with the rows placed as its layout places them, you run
 
     python -m concord_taps.cells.interp10 --figures
+
+## The string fit
+
+`concord_taps.sizing.strings` fits the drawn lengths of both strings to the wiring of the `strings` cell, as its extraction with wire resistance gives it. Each segment keeps two devices of one length, and the fit finds the 20 lengths, ten for each string.
+
+The fit reads the extracted netlist, joins the nodes that wiring resistors connect, and walks each string from SIN to COS and from COS to SINB, two devices a segment, each segment ending on its tap port. Dummies, whose terminals all lie on VSUB, are skipped. It then solves the network at DC with every wiring resistor in its place and each device's resistance from the kit's law, drives SIN, COS and SINB at 0, 90 and 180 degrees as `benches/phase.sp` does, and takes each tap's phase error. SciPy's least squares moves the lengths until the errors vanish at every corner of `signoff/taps.limits.toml` together, while each string's total at tt is held to the hand model's total for the unit resistance of `design/interp10.toml`. The lengths stay between the kit's least length and the greatest that Magic draws, and are rounded to the generator's 10 nm step.
+
+The heads and the wiring take a different share of a segment at each corner, so no lengths null all three corners at once. The fit leaves the spread that remains, about 0.03 degree on the tests' stand-in wiring, and rounding adds a few thousandths of a degree.
+
+To fit one extraction and print its lengths and predicted errors, you run
+
+    python -m concord_taps.sizing.strings --netlist build/extracted/strings.spice
+
+Without `--netlist` the fit goes round by round. Each round writes the lengths into `build/sizing/strings/sizes.toml`, a copy of interp10's sizes file, builds the cell with `python -m concord_taps.cells.strings`, extracts it with `signoff extract signoff/taps.toml strings`, and fits again. It stops after the round in which no length moved by more than 10 nm.
+
+| Option | Default | Effect |
+|---|---|---|
+| `--netlist FILE` | none | fit this extraction only, without drawing |
+| `--rounds N` | 5 | the most rounds, after which a fit still moving stops with an error |
+| `--design FILE` | `design/interp10.toml` | the sizes file that gives the unit resistance, the width and the first lengths |
+| `--write FILE` | none | put the lengths into FILE as its `[strings.fitted]` table, with keys S and C, every other line kept |
+
+Each round prints its largest change and the worst predicted tap of each corner. The fit stops with an error, and leaves the file of `--write` as it was, when the netlist is missing or garbled, a port or the subcircuit is missing, a device is of another width, a chain breaks or branches or has other than two devices a segment, a length would fall outside the bounds, the least squares does not converge, or a residual stays above the module's `RESIDUAL_BOUND`. interp10's own reader does not take a `[strings.fitted]` table yet, so you write into `design/interp10.toml` only once it does.
 
 ## The transistor primitives
 
