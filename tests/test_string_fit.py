@@ -2,6 +2,7 @@
 
 import re
 import shutil
+import subprocess
 import sys
 import tomllib
 
@@ -11,7 +12,7 @@ from concord_taps import kit
 from concord_taps.model import strings
 from concord_taps.sizing import strings as string_fit
 
-from conftest import CASES, ROOT, run_python
+from conftest import CASES, ROOT, need, run_python
 
 sys.path.insert(0, str(CASES))
 import standin_strings  # noqa: E402
@@ -365,3 +366,34 @@ def test_command_line_goes_round(monkeypatch, tmp_path, capsys, fitted):
     assert "strings: round 1: largest change" in printed and "worst tt" in printed
     assert tomllib.loads(sizes.read_text())["strings"]["fitted"] == fitted.lengths
     assert cell.drawn[0] == standin_strings.hand_lengths()
+
+
+def test_prediction_against_the_bench(project_copy, tmp_path):
+    need("magic", "signoff", "ngspice")
+
+    # Build the strings from the design's sizes into the copy, and run their phase bench at tt
+    for view in ("gds", "spice"):
+        (project_copy / "build" / view).mkdir(parents=True, exist_ok=True)
+    done = run_python("-m", "concord_taps.cells.strings", "--gds", str(project_copy / "build/gds/strings.gds"),
+                      "--spice", str(project_copy / "build/spice/strings.spice"), "--run", str(tmp_path / "run"))
+    assert done.returncode == 0, done.stderr
+    command = ["signoff", "sim", "-j", "1", "signoff/taps.toml", "strings_phase", "--corner", "tt", "--samples", "0"]
+    print("running", " ".join(command))
+    done = subprocess.run(command, cwd=project_copy, capture_output=True, text=True)
+    print(done.stdout)
+    assert done.returncode == 0, done.stdout + done.stderr
+    runs = sorted(project_copy.glob("build/signoff/*/spec/strings_phase/tt/run.log"))
+    assert len(runs) == 1, f"the bench left {len(runs)} run logs at tt"
+    bench = [float(value) for value in re.findall(r"(?m)^phase_err_deg = (\S+)$", runs[0].read_text())]
+    assert len(bench) == 18, f"{runs[0]} holds {len(bench)} tap errors, not 18"
+
+    # Predict the same taps from the netlist that the bench ran, with the design's lengths
+    netlists = sorted(project_copy.glob("build/signoff/*/netlists/strings.spice"))
+    assert len(netlists) == 1
+    design = string_fit.read_design(project_copy / "design/interp10.toml")
+    network = string_fit.Network(string_fit.read_extraction(netlists[0], width=design.width, segments=design.segments))
+    tt = next(corner for corner in string_fit.read_corners(project_copy / "signoff/taps.limits.toml") if corner.name == "tt")
+    predicted = network.errors(design.start(), tt)
+    for tap, (mine, theirs) in enumerate(zip(predicted, bench)):
+        print(f"{network.taps[tap]}: fit {mine:+.5f} deg, bench {theirs:+.5f} deg")
+    assert max(abs(mine - theirs) for mine, theirs in zip(predicted, bench)) < 0.01
