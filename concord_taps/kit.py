@@ -109,8 +109,10 @@ NWELL_DNWELL_OVERLAP = 0.4      # nwell.5, n-well over the deep n-well's edge, o
 DNWELL_HOLE_ENCLOSURE = 1.03    # nwell.6, the n-well's hole inside the deep n-well's edge
 DNWELL_NWELL_SPACE = 4.5        # nwell.7, to an n-well of another net
 IMPLANT_SPACE = 0.38            # nsd.2 and psd.2
+POLY_SPACE = 0.21               # poly.2
+NPC_SPACE = 0.27                # npc.2
 RPM_SPACE = 0.84                # rpm.2
-RES_LENGTH_MIN = 0.5            # lmin of the kit's res_high_po_0p69 device generator
+RES_LENGTH_MIN = 0.5            # lmin of the kit's res_high_po_0p69 and res_high_po_1p41 device generators
 
 # The generator sets no greatest length, and Magic puts its boxes out of bounds past 223.7 mm, so stop well short of that.
 RES_LENGTH_MAX = 200000.0

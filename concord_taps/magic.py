@@ -16,6 +16,7 @@ ONE_FINGER = {"guard": 0, "nf": 1, "topc": 1, "botc": 0}
 # Draw resistors without a guard ring of their own: the string ties the substrate once for its row.
 GENERATORS = {
     "sky130_fd_pr__res_high_po_0p69": {"guard": 0},
+    "sky130_fd_pr__res_high_po_1p41": {"guard": 0},
     "sky130_fd_pr__nfet_01v8": ONE_FINGER,
     "sky130_fd_pr__pfet_01v8": ONE_FINGER,
 }

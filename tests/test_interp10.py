@@ -21,6 +21,7 @@ PORTS = ["VDD", "VSS", "VSUB", "VREF", "SIN", "COS", "SINB", *(f"QS{k}" for k in
     ("garbled_interp10.toml", "not valid TOML"),
     ("nokit_interp10.toml", "unknown kit 'nokit'"),
     ("short_interp10.toml", "below the kit's minimum"),
+    ("odd_width_interp10.toml", "drawn 0.69 um or 1.41 um wide"),
     ("long_interp10.toml", "above the greatest length that Magic draws"),
     ("wrong_values_interp10.toml", "whole number"),
     ("quarter_turn_interp10.toml", "make 90 degrees"),
@@ -154,8 +155,11 @@ def test_island_pwell_is_its_own_net(tmp_path):
     # Check that the nfets and the bias's resistor sit in the island's p-well, tied to VSS, apart from the substrate under the strings
     assert set(bodies["sky130_fd_pr__nfet_01v8"]) == {"VSS"}
     assert set(bodies["sky130_fd_pr__pfet_01v8"]) == {"VDD"}
-    resistors = bodies["sky130_fd_pr__res_high_po_0p69"]
+    string = interp10.build_strings(interp10.read_sizes(ROOT / "design/interp10.toml"))["S"].generator.name
+    resistor = bias.build(bias.read_sizes(ROOT / "design/bias.toml"))["resistor"].generator.name
+    resistors = [*bodies[string], *(bodies[resistor] if resistor != string else [])]
     assert (resistors.count("VSUB"), resistors.count("VSS")) == (2 * (2 * 10 + 2), 4 + 2)
+    assert bodies[string].count("VSUB") == 2 * (2 * 10 + 2)
 
 
 # Outline against the comparator's

@@ -60,9 +60,8 @@ def phase_run(copy, netlist):
     return runs["tt"]
 
 
-def scaled(netlist, scales):
+def scaled(netlist, scales, resistor):
     """The netlist with each named device's body resistance scaled, by redrawing its length."""
-    resistor = strings.PolyResistor.from_kit()
 
     def redraw(match):
         name = match[1].split()[0]
@@ -81,11 +80,17 @@ def sized():
     return sizes, interp10.build_strings(sizes)
 
 
-def test_model_against_the_bench(project_copy, sized):
+@pytest.fixture(scope="module")
+def law(sized):
+    sizes, rows = sized
+    return strings.PolyResistor.from_kit(sizes["width"])
+
+
+def test_model_against_the_bench(project_copy, sized, law):
     sizes, rows = sized
     printed = phase_run(project_copy, interp10.spice(sizes, bias_sizes()))
     ideal = [9.0 * k for k in range(1, 10)] + [90.0 + 9.0 * k for k in range(1, 10)]
-    resistances = strings.segment_resistances(rows["S"].lengths, 2)
+    resistances = strings.segment_resistances(rows["S"].lengths, 2, law)
     model = strings.tap_phases(resistances, "S") + strings.tap_phases(resistances, "C")
     names = [f"TS{k}" for k in range(1, 10)] + [f"TC{k}" for k in range(1, 10)]
     for name, error, place, hand in zip(names, printed, ideal, model):
@@ -93,7 +98,7 @@ def test_model_against_the_bench(project_copy, sized):
         assert place + error == pytest.approx(hand, abs=TOLERANCE)
 
 
-def test_drawn_fault_against_the_bench(project_copy, sized):
+def test_drawn_fault_against_the_bench(project_copy, sized, law):
     sizes, rows = sized
     lengths = rows["S"].lengths
     longer = kit.snap(lengths[2] * 1.2, kit.RES_LENGTH_STEP)
@@ -103,40 +108,40 @@ def test_drawn_fault_against_the_bench(project_copy, sized):
     patched = re.sub(r"(?m)^(XRS3[ab] .* l=)\S+$", lambda match: f"{match[1]}{longer:.3f}", netlist)
     assert patched.count(f"l={longer:.3f}") == 2
     printed = phase_run(project_copy, patched)
-    model = strings.fault_errors(lengths[:2] + [longer / 1.2] + lengths[3:])
+    model = strings.fault_errors(lengths[:2] + [longer / 1.2] + lengths[3:], law)
     bench_worst, model_worst = strings.worst(printed[:9]), strings.worst(model)
     print(f"long_segment: bench {bench_worst[1]:.4f} deg at TS{bench_worst[0] + 1}, model {model_worst[1]:.4f} deg at TS{model_worst[0] + 1}")
     assert bench_worst[0] == model_worst[0] == 2
     assert bench_worst[1] == pytest.approx(model_worst[1], abs=TOLERANCE)
-    assert printed[9:] == pytest.approx(strings.phase_errors(strings.segment_resistances(lengths, 2), "C"), abs=TOLERANCE)
+    assert printed[9:] == pytest.approx(strings.phase_errors(strings.segment_resistances(lengths, 2, law), "C"), abs=TOLERANCE)
 
 
-def test_temperature_drift_against_the_bench(project_copy, sized):
+def test_temperature_drift_against_the_bench(project_copy, sized, law):
     sizes, rows = sized
     runs = phase_runs(project_copy, strings_alone(sizes), "--samples", "0", "--at", "temp=-40,27,125")
-    resistances = {temp: strings.segment_resistances(rows["S"].lengths, 2, temp=temp) for temp in (-40, 27, 125)}
+    resistances = {temp: strings.segment_resistances(rows["S"].lengths, 2, law, temp=temp) for temp in (-40, 27, 125)}
     model = {temp: strings.phase_errors(values, "S") for temp, values in resistances.items()}
     for temp, folder in ((-40, "tt_temp_-40.0"), (125, "tt_temp_125.0")):
         bench = [high - low for high, low in zip(runs[folder][:9], runs["tt_temp_27.0"][:9])]
         hand = [high - low for high, low in zip(model[temp], model[27])]
         print(f"{temp} C: bench drift {max(map(abs, bench)):.5f} deg, model {max(map(abs, hand)):.5f} deg")
         assert bench == pytest.approx(hand, abs=0.002)
-    assert strings.temperature_drift(rows["S"].lengths) == pytest.approx(
+    assert strings.temperature_drift(rows["S"].lengths, law) == pytest.approx(
         max(abs(high - low) for temp in (-40, 125) for high, low in zip(model[temp], model[27])))
 
 
-def test_gradient_against_the_bench(project_copy, sized):
+def test_gradient_against_the_bench(project_copy, sized, law):
     sizes, rows = sized
     gradient = 1e-4
 
     # Give each segment's two devices the places of an in-line order, where a gradient does not cancel
-    lengths = rows["S"].lengths
-    places = {f"XRS{segment}{half}": offset + segment * 2.2 for segment in range(1, 11) for half, offset in (("a", 0.0), ("b", 30.0))}
+    lengths, pitch = rows["S"].lengths, rows["S"].pitch
+    places = {f"XRS{segment}{half}": offset + segment * pitch for segment in range(1, 11) for half, offset in (("a", 0.0), ("b", 30.0))}
     in_line = [strings.Device("S", int(name[3:-1]), x, 0.0, lengths[int(name[3:-1]) - 1]) for name, x in places.items()]
-    hand = strings.gradient_errors(in_line, gradient, "x")["S"]
+    hand = strings.gradient_errors(in_line, gradient, "x", law)["S"]
     netlist = strings_alone(sizes)
     flat = phase_run(project_copy, netlist)
-    sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * x for name, x in places.items()}))
+    sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * x for name, x in places.items()}, law))
     bench = [high - low for high, low in zip(sloped[:9], flat[:9])]
     print(f"in-line order: bench {max(map(abs, bench)):.5f} deg, model {max(map(abs, hand)):.5f} deg")
     assert max(map(abs, hand)) > 0.02
@@ -147,28 +152,28 @@ def test_gradient_against_the_bench(project_copy, sized):
               for device in rows["S"].placement() if device.segment
               for enter in [rows["S"].chain()[device.segment - 1][0]]}
     placed = strings.placed_devices({"S": (rows["S"], 0.0)})
-    hand = strings.gradient_errors(placed, gradient, "x")["S"]
-    sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * x for name, x in chosen.items()}))
+    hand = strings.gradient_errors(placed, gradient, "x", law)["S"]
+    sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * x for name, x in chosen.items()}, law))
     bench = [high - low for high, low in zip(sloped[:9], flat[:9])]
     print(f"chosen order: bench {max(map(abs, bench)):.5f} deg, model {max(map(abs, hand)):.5f} deg")
     assert bench == pytest.approx(hand, abs=0.002)
 
 
-def test_mismatch_sigma_against_the_bench(project_copy, sized):
+def test_mismatch_sigma_against_the_bench(project_copy, sized, law):
     sizes, rows = sized
     runs = phase_runs(project_copy, strings_alone(sizes), "--samples", "40")
     assert len(runs) == 40
     samples = list(runs.values())
     bench = [statistics.stdev(sample[tap] for sample in samples) for tap in range(18)]
     # String C has string S's lengths, so its taps share the same sigmas
-    sigmas = strings.mismatch_sigma(rows["S"].lengths)
+    sigmas = strings.mismatch_sigma(rows["S"].lengths, law)
     hand = sigmas + sigmas
     ratios = [high / low for high, low in zip(bench, hand)]
     print("bench over model, tap by tap:", " ".join(f"{ratio:.2f}" for ratio in ratios))
     assert 0.8 < statistics.fmean(ratios) < 1.25
 
 
-def test_string_resistance_against_ngspice(tmp_path, sized):
+def test_string_resistance_against_ngspice(tmp_path, sized, law):
     need("ngspice")
     sizes, rows = sized
     (tmp_path / "interp10.spice").write_text(interp10.spice(sizes, bias_sizes()))
@@ -199,39 +204,38 @@ echo "resistance = $&resistance"
     done = subprocess.run(["ngspice", "-b", "resistance.sp"], cwd=tmp_path, capture_output=True, text=True)
     found = re.findall(r"(?m)^resistance = (\S+)$", done.stdout)
     assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
-    hand = sum(strings.segment_resistances(rows["S"].lengths, 2))
+    hand = sum(strings.segment_resistances(rows["S"].lengths, 2, law))
     print(f"string S: ngspice {float(found[0]):.1f} ohm, model {hand:.1f} ohm")
     assert float(found[0]) == pytest.approx(hand, rel=1e-3)
 
 
-def test_full_rise_against_the_bench(project_copy, sized):
+def test_full_rise_against_the_bench(project_copy, sized, law):
     sizes, rows = sized
-    resistor = strings.PolyResistor.from_kit()
     length = rows["S"].lengths[2]
 
     # Raise both devices of segment 3 by 20 %, heads included, through their bodies
-    body = resistor.body(length)
-    scale = (1.2 * resistor.resistance(length) - resistor.head) / body
-    raised = phase_run(project_copy, scaled(strings_alone(sizes), {"XRS3a": scale, "XRS3b": scale}))
+    body = law.body(length)
+    scale = (1.2 * law.resistance(length) - law.head) / body
+    raised = phase_run(project_copy, scaled(strings_alone(sizes), {"XRS3a": scale, "XRS3b": scale}, law))
     bench = strings.worst(raised[:9])
-    hand = strings.worst(strings.fault_errors(rows["S"].lengths, drawn=False))
+    hand = strings.worst(strings.fault_errors(rows["S"].lengths, law, drawn=False))
     print(f"segment 3 at 120 %: bench {bench[1]:.4f} deg at TS{bench[0] + 1}, model {hand[1]:.4f} deg at TS{hand[0] + 1}")
     assert bench[0] == hand[0] == 2
     assert bench[1] == pytest.approx(hand[1], abs=TOLERANCE)
 
 
-def test_gradient_across_against_the_bench(project_copy, sized):
+def test_gradient_across_against_the_bench(project_copy, sized, law):
     sizes, rows = sized
 
     # Steepen the gradient tenfold so that the heads' share shows above the bench's resolution
     gradient, height = 1e-3, 17.0
     placed = strings.placed_devices({"S": (rows["S"], height), "C": (rows["C"], -height)})
-    hand = strings.gradient_errors(placed, gradient, "y")
+    hand = strings.gradient_errors(placed, gradient, "y", law)
     hand = hand["S"] + hand["C"]
     netlist = strings_alone(sizes)
     names = re.findall(r"(?m)^(XR[SC]\d+[ab]) ", netlist)
     flat = phase_run(project_copy, netlist)
-    sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * (height if name[2] == "S" else -height) for name in names}))
+    sloped = phase_run(project_copy, scaled(netlist, {name: 1 + gradient * (height if name[2] == "S" else -height) for name in names}, law))
     bench = [high - low for high, low in zip(sloped, flat)]
     print(f"across the array: bench {max(map(abs, bench)):.5f} deg, model {max(map(abs, hand)):.5f} deg")
     assert max(map(abs, hand)) > 0.002

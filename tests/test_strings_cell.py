@@ -32,15 +32,32 @@ def test_netlist_ports_and_devices():
 def test_fitted_lengths_replace_the_hand_models():
     sizes = interp10.read_sizes(CASES / "fitted_interp10.toml")
     made = interp10.build_strings(sizes)
-    assert made["S"].lengths[0] == 13.61 and made["C"].lengths[9] == 13.47
+    assert made["S"].lengths[0] == 19.47 and made["C"].lengths[9] == 19.35
     text = strings.spice(sizes)
-    assert "XRS1a SIN RS_s1 VSUB sky130_fd_pr__res_high_po_0p69 l=13.610" in text
-    assert "XRC10b RC_s10 SINB VSUB sky130_fd_pr__res_high_po_0p69 l=13.470" in text
+    assert "XRS1a SIN RS_s1 VSUB sky130_fd_pr__res_high_po_1p41 l=19.470" in text
+    assert "XRC10b RC_s10 SINB VSUB sky130_fd_pr__res_high_po_1p41 l=19.350" in text
+
+
+@pytest.mark.parametrize("case, generator", [
+    ("narrow_interp10.toml", "sky130_fd_pr__res_high_po_0p69"),
+    ("fitted_interp10.toml", "sky130_fd_pr__res_high_po_1p41"),
+])
+def test_cards_name_the_generator_of_the_width(case, generator):
+    sizes = interp10.read_sizes(CASES / case)
+    print(f"{case}: width {sizes['width']} um")
+    found = {line.split()[4] for line in strings.spice(sizes).split("\n") if line.startswith("XR")}
+    assert found == {generator}
+
+    # Check that interp10 names the same generator for its strings
+    block = interp10.spice(sizes, bias.read_sizes(ROOT / "design/bias.toml"))
+    block = block[block.index(".subckt interp10 "):]
+    assert {line.split()[4] for line in block.split("\n") if line.startswith("XR")} == {generator}
 
 
 @pytest.mark.parametrize("case, words", [
     ("fitted_short_interp10.toml", "strings.fitted.S: segment 4 is 0.49 um long, outside"),
-    ("fitted_off_step_interp10.toml", "strings.fitted.C: segment 2 is 10.525 um long, off the generator's 10 nm step"),
+    ("fitted_off_step_interp10.toml", "strings.fitted.C: segment 2 is 15.155 um long, off the generator's 10 nm step"),
+    ("odd_width_interp10.toml", "a res_high_po string is drawn 0.69 um or 1.41 um wide"),
     ("fitted_nine_interp10.toml", "strings.fitted.C: a string of 10 segments needs 10 lengths"),
     ("fitted_one_string_interp10.toml", "strings.fitted must hold the lengths S and C"),
     ("missing_interp10.toml", "no such sizes file"),
@@ -80,6 +97,14 @@ def test_every_port_is_labelled_on_metal1(tmp_path):
         x, y = round(where.x / layout.dbu), round(where.y / layout.dbu)
         spot = db.Box(x - 1, y - 1, x + 1, y + 1)
         assert not (db.Region(spot) & metal).is_empty(), f"{name} is not on met1"
+
+    # Check that every device is the design's 1.41 um res_high_po, its body drawn that wide
+    assert interp10.read_sizes(ROOT / "design/interp10.toml")["width"] == 1.41
+    devices = sorted({cell.name for cell in layout.each_cell() if cell.name.startswith("concord_res_high_po")})
+    print("devices:", " ".join(devices))
+    assert devices and all(name.startswith("concord_res_high_po_1p41_") for name in devices)
+    body = layout.find_layer(*kit.LAYERS["poly.res"])
+    assert {round(layout.cell(name).dbbox_per_layer(body).width(), 3) for name in devices} == {1.41}
 
 
 def test_cell_is_drawn_as_interp10_places_it(tmp_path):

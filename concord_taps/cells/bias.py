@@ -210,7 +210,7 @@ def layout(sizes, run_folder):
     cells, nodes = {}, {}
     for group in STACK:
         cells[group], nodes[group] = made[group].draw(target, drawn)
-    resistors = {device.name: device for device in drawn.values() if device.generator == "sky130_fd_pr__res_high_po_0p69"}
+    resistors = {device.name: device for device in drawn.values() if device.generator == made["resistor"].generator.name}
     cells["resistor"], found = made["resistor"].draw(target, resistors)
     nodes["resistor"] = {key: ("met1", box) for key, box in found.items()}
     boxes = {group: cell.dbbox() for group, cell in cells.items()}

@@ -335,14 +335,15 @@ def _middle_x(box):
 def figures(sizes, rows, gradient=1e-4):
     """The hand model's figures of the sized strings, as (name, value, unit), with the rows at the y that layout() gives."""
     made = build_strings(sizes)
-    resistor = strings.PolyResistor.from_kit(sizes["width"], kit_name=sizes["kit"])
+    resistor = made["S"].resistor
     lengths = made["S"].lengths
-    found = [(f"length of each device of segment {index}", length, "um") for index, length in enumerate(lengths, start=1)]
+    found = [("drawn width of each device", made["S"].width, "um")]
+    found += [(f"length of each device of segment {index}", length, "um") for index, length in enumerate(lengths, start=1)]
     found.append(("string resistance", sum(strings.segment_resistances(lengths, 2, resistor)), "ohm"))
     found.append(("greatest tap phase error as drawn", strings.worst(strings.phase_errors(strings.segment_resistances(lengths, 2, resistor)))[1], "deg"))
-    found.append(("greatest tap phase sigma from mismatch", max(strings.mismatch_sigma(lengths, 2, resistor)), "deg"))
-    found.append(("long_segment as drawn, 20 % longer", strings.worst(strings.fault_errors(lengths, resistor=resistor))[1], "deg"))
-    found.append(("segment 3 with 20 % more resistance", strings.worst(strings.fault_errors(lengths, resistor=resistor, drawn=False))[1], "deg"))
+    found.append(("greatest tap phase sigma from mismatch", max(strings.mismatch_sigma(lengths, resistor)), "deg"))
+    found.append(("long_segment as drawn, 20 % longer", strings.worst(strings.fault_errors(lengths, resistor))[1], "deg"))
+    found.append(("segment 3 with 20 % more resistance", strings.worst(strings.fault_errors(lengths, resistor, drawn=False))[1], "deg"))
 
     # Shift the sheet resistance along and across the rows as layout() places them
     placed = strings.placed_devices({name: (row, rows[name]) for name, row in made.items()})
@@ -350,7 +351,7 @@ def figures(sizes, rows, gradient=1e-4):
     for axis, words in (("x", "along"), ("y", "across")):
         errors = strings.gradient_errors(placed, gradient, axis, resistor)
         found.append((f"1 % per 100 um gradient {words} the array" + f", rows {spacing:g} um apart" * (axis == "y"), max(abs(strings.worst(values)[1]) for values in errors.values()), "deg"))
-    found.append(("drift from -40 C to 125 C", strings.temperature_drift(lengths, 2, resistor=resistor), "deg"))
+    found.append(("drift from -40 C to 125 C", strings.temperature_drift(lengths, resistor), "deg"))
     return found
 
 

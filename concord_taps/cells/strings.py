@@ -72,7 +72,8 @@ def draw(target, made, drawn, outer, centre, count):
     sense = {"S": 1, "C": -1}
     rows, nodes, places = {}, {}, {}
     for name, row in made.items():
-        used = {device.name: device for device in drawn.values() if dict(device.parameters)["l"] in row.lengths}
+        used = {device.name: device for device in drawn.values()
+                if device.generator == row.generator.name and dict(device.parameters)["l"] in row.lengths}
         rows[name] = row.draw(target, used)
 
     # Place each row beyond its fan-out tracks, one track a comparator and one for COS

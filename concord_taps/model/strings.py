@@ -118,8 +118,8 @@ class PolyResistor:
     res: str = "nom"
 
     @classmethod
-    def from_kit(cls, width=0.69, process="tt", res="nom", kit_name="sky130"):
-        """Read the law from the model files under PDK_ROOT, for one process and passive corner."""
+    def from_kit(cls, width, process="tt", res="nom", kit_name="sky130"):
+        """Read the law of one drawn width from the model files under PDK_ROOT, for one process and passive corner."""
         kit.check_kit(kit_name)
         if res not in ("nom", "low", "high"):
             raise ModelError(f"res is nom, low or high, not {res!r}")
@@ -186,9 +186,11 @@ class PolyResistor:
         return math.hypot(body, head)
 
 
-def drawn_lengths(string_ratios, unit_resistance, width=0.69, devices=1, resistor=None):
+def drawn_lengths(string_ratios, unit_resistance, width, devices=1, resistor=None):
     """Drawn length of each of the devices of each segment, heads included, rounded to what the generator draws."""
     resistor = resistor or PolyResistor.from_kit(width)
+    if abs(resistor.width - width) > 1e-9:
+        raise ModelError(f"the resistor law is read for {resistor.width} um, not for the {width} um asked for")
     check_ratios(string_ratios)
     if not (isinstance(devices, int) and devices >= 1):
         raise ModelError(f"a segment needs a whole number of devices, one or more, not {devices!r}")
@@ -217,16 +219,14 @@ def check_ratios(string_ratios):
             raise ModelError(f"segment ratio {ratio!r} is not a positive finite number")
 
 
-def segment_resistances(lengths, devices=1, resistor=None, temp=27.0):
-    resistor = resistor or PolyResistor.from_kit()
+def segment_resistances(lengths, devices, resistor, temp=27.0):
     return [devices * resistor.resistance(length, temp) for length in lengths]
 
 
 # Figures of a sized string
 
-def fault_errors(lengths, segment=3, factor=1.2, resistor=None, devices=2, drawn=True):
+def fault_errors(lengths, resistor, segment=3, factor=1.2, devices=2, drawn=True):
     """Tap phase errors of string S with one segment grown: its drawn length (heads unchanged) or its whole resistance."""
-    resistor = resistor or PolyResistor.from_kit()
     if not 1 <= segment <= len(lengths):
         raise ModelError(f"there is no segment {segment} in a string of {len(lengths)}")
     resistances = segment_resistances(lengths, devices, resistor)
@@ -248,12 +248,11 @@ class Device:
     length: float
 
 
-def gradient_errors(placed, gradient, axis, resistor=None):
+def gradient_errors(placed, gradient, axis, resistor):
     """Shift of each tap's phase, by string, when the body's sheet resistance rises by gradient per um along x or y.
 
     The heads keep their resistance, so a string whose devices all move alike still shifts a little.
     """
-    resistor = resistor or PolyResistor.from_kit()
     if axis not in ("x", "y"):
         raise ModelError(f"axis is x or y, not {axis!r}")
 
@@ -274,9 +273,8 @@ def gradient_errors(placed, gradient, axis, resistor=None):
     return {string: [high - low for high, low in zip(sloped[string], flat[string])] for string in flat}
 
 
-def temperature_drift(lengths, devices=2, low=-40.0, high=125.0, reference=27.0, resistor=None):
+def temperature_drift(lengths, resistor, devices=2, low=-40.0, high=125.0, reference=27.0):
     """Greatest change of any tap's phase in degrees between the reference temperature and either end of the range."""
-    resistor = resistor or PolyResistor.from_kit()
     base = phase_errors(segment_resistances(lengths, devices, resistor, reference))
     drift = 0.0
     for temp in (low, high):
@@ -285,9 +283,8 @@ def temperature_drift(lengths, devices=2, low=-40.0, high=125.0, reference=27.0,
     return drift
 
 
-def mismatch_sigma(lengths, devices=2, resistor=None, string="S"):
+def mismatch_sigma(lengths, resistor, devices=2, string="S"):
     """Sigma in degrees of each tap's phase from the kit's mismatch law, to first order."""
-    resistor = resistor or PolyResistor.from_kit()
     nominal = segment_resistances(lengths, devices, resistor)
     sigmas = [math.sqrt(devices) * resistor.sigma(length) for length in lengths]
     spread = [0.0] * (len(lengths) - 1)

@@ -10,20 +10,64 @@ import klayout.db as db
 from .. import geometry, kit, magic
 from ..model import strings
 
-GENERATOR = "sky130_fd_pr__res_high_po_0p69"
-WIDTH = 0.69
-PITCH = 2.2         # rpm.2 holds between neighbours, so their markers never need merging
 WIRE = 0.3
 TRACK = 0.6
 CLEARANCE = 0.5
 TIE_GAP = 1.5       # from the outer dummy's marker to the substrate tie
 TIE_WIDTH = 0.41
 TIE_MARGIN = 1.0    # from the lowest track and the hop level to the ends of the substrate tie
-HEAD_REACH = 2.05   # from the body's end to the outer edge of the generator's metal 1 terminal
+
+# Spacing of each layer of a device to the same layer of its neighbour in the row
+NEIGHBOUR_SPACES = {
+    "rpm": (kit.RPM_SPACE, "rpm.2"),
+    "npc": (kit.NPC_SPACE, "npc.2"),
+    "psdm": (kit.IMPLANT_SPACE, "psd.2"),
+    "poly": (kit.POLY_SPACE, "poly.2"),
+    "li": (kit.LI_SPACE, "li.3"),
+    "met1": (kit.MET1_SPACE, "m1.2"),
+}
 
 
 class StringError(ValueError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Generator:
+    """Magic's generator of one of the kit's fixed widths, with two sizes measured on the devices that it draws.
+
+    outline is the width of the device's resistor marker, its outermost layer, and head_reach the distance from
+    the body's end to the outer edge of the metal 1 terminal. draw() stops if Magic draws either otherwise.
+    """
+
+    name: str
+    outline: float
+    head_reach: float
+
+    @property
+    def pitch(self):
+        """Least device pitch of the row, with rpm.2 between the markers and each half on the grid."""
+        step = 2 * kit.GRID
+        return kit.snap(math.ceil(round((self.outline + kit.RPM_SPACE) / step, 6)) * step)
+
+
+# Kit's fixed widths that the string draws
+GENERATORS = {
+    0.69: Generator("sky130_fd_pr__res_high_po_0p69", 1.27, 2.05),
+    1.41: Generator("sky130_fd_pr__res_high_po_1p41", 1.81, 2.05),
+}
+
+
+def generator(width):
+    """The generator that draws res_high_po at this width; stop on any width but the kit's fixed ones that it draws."""
+    widths = " or ".join(f"{key} um" for key in GENERATORS)
+    names = " or ".join(found.name for found in GENERATORS.values())
+    if isinstance(width, bool) or not isinstance(width, (int, float)):
+        raise StringError(f"a res_high_po string is drawn {widths} wide, not {width!r}")
+    for key, found in GENERATORS.items():
+        if abs(width - key) < 1e-9:
+            return found
+    raise StringError(f"a res_high_po string is drawn {widths} wide ({names}), not {width} um")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -45,15 +89,17 @@ class ResistorString:
     With start = "centre" the first node is at the innermost column; with "outside" at the outermost.
     """
 
-    def __init__(self, ratios, unit_resistance, width=WIDTH, kit_name="sky130", start="centre", resistor=None, lengths=None):
+    def __init__(self, ratios, unit_resistance, width, kit_name="sky130", start="centre", resistor=None, lengths=None):
         kit.check_kit(kit_name)
-        if width != WIDTH:
-            raise StringError(f"{GENERATOR} is drawn {WIDTH} um wide, not {width}")
+        self.generator = generator(width)
         if start not in ("centre", "outside"):
             raise StringError(f"start is 'centre' or 'outside', not {start!r}")
+        if resistor is not None and abs(resistor.width - width) > 1e-9:
+            raise StringError(f"the resistor law is read for {resistor.width} um, and the string is drawn {width} um wide")
         try:
             strings.check_ratios(ratios)
-            self.lengths = strings.drawn_lengths(list(ratios), unit_resistance, width, devices=2, resistor=resistor)
+            self.resistor = resistor or strings.PolyResistor.from_kit(width, kit_name=kit_name)
+            self.lengths = strings.drawn_lengths(list(ratios), unit_resistance, width, devices=2, resistor=self.resistor)
         except strings.ModelError as error:
             raise StringError(str(error)) from None
 
@@ -64,10 +110,11 @@ class ResistorString:
         self.ratios = tuple(ratios)
         self.unit_resistance = unit_resistance
         self.width = width
+        self.pitch = self.generator.pitch
         self.start = start
         count = len(self.ratios)
         self.columns = [index + 1 for index in range(count)] if start == "centre" else [count - index for index in range(count)]
-        self.name = "concord_string_" + hashlib.sha1(repr((self.lengths, start)).encode()).hexdigest()[:10]
+        self.name = "concord_string_" + hashlib.sha1(repr((self.generator.name, self.lengths, start)).encode()).hexdigest()[:10]
 
     @property
     def segments(self):
@@ -81,15 +128,15 @@ class ResistorString:
         placed = []
         for index, column in enumerate(self.columns, start=1):
             for side in (-1, 1):
-                placed.append(Placed(index, side, column, side * (column - 0.5) * PITCH, self.lengths[index - 1]))
+                placed.append(Placed(index, side, column, side * (column - 0.5) * self.pitch, self.lengths[index - 1]))
         outer = self.segments + 1
         for side in (-1, 1):
-            placed.append(Placed(0, side, outer, side * (outer - 0.5) * PITCH, self.length_at(self.segments)))
+            placed.append(Placed(0, side, outer, side * (outer - 0.5) * self.pitch, self.length_at(self.segments)))
         return placed
 
     def bottom(self):
         """Lowest y of the drawn row, the implant of its substrate ties, worked out without Magic; draw() holds Magic to it."""
-        lowest = -(max(self.lengths) / 2 + HEAD_REACH)
+        lowest = -(max(self.lengths) / 2 + self.generator.head_reach)
         return kit.snap(self._tie_bottom(lowest) - kit.PSDM_TAP_ENCLOSURE)
 
     def _tie_bottom(self, lowest):
@@ -97,7 +144,7 @@ class ResistorString:
 
     def devices(self):
         """The (generator, parameters) that Magic must draw."""
-        return [(GENERATOR, {"l": length}) for length in sorted(set(self.lengths))]
+        return [(self.generator.name, {"l": length}) for length in sorted(set(self.lengths))]
 
     def chain(self):
         """The path through the string: for segment i, the side it enters on, then leaves on."""
@@ -111,6 +158,10 @@ class ResistorString:
 
     def draw(self, layout, drawn):
         """Draw the row into a new cell of layout from Magic's devices; return the cell and the node boxes in um."""
+        drawn = {name: device for name, device in drawn.items() if device.generator == self.generator.name}
+        by_length = {dict(device.parameters)["l"]: device for device in drawn.values()}
+        if missing := [length for length in self.lengths if length not in by_length]:
+            raise StringError(f"Magic drew no {self.generator.name} {missing[0]} um long")
         cells = {}
         for name, device in drawn.items():
             if layout.has_cell(name):
@@ -121,12 +172,19 @@ class ResistorString:
             target = layout.create_cell(name)
             target.copy_tree(source.cell(name))
             cells[name] = target
-        by_length = {dict(device.parameters)["l"]: device for device in drawn.values()}
+
+        # Check the generator's outline, which sets the pitch, and every spacing between neighbours
         widest = max(device.box[2] - device.box[0] for device in drawn.values())
-        if kit.snap(PITCH - widest) < kit.RPM_SPACE or kit.snap(TRACK - WIRE) < kit.MET1_SPACE or CLEARANCE < kit.MET1_SPACE:
-            raise StringError(f"a pitch of {PITCH} um leaves less than rpm.2 or m1.2 asks between devices {widest:.3f} um wide")
-        if missing := [length for length in self.lengths if length not in by_length]:
-            raise StringError(f"Magic drew no device {missing[0]} um long")
+        if abs(widest - self.generator.outline) > kit.GRID / 2:
+            raise StringError(f"Magic drew {self.generator.name} {widest:.3f} um wide, and the row's pitch takes {self.generator.outline} um")
+        for layer, (space, rule) in NEIGHBOUR_SPACES.items():
+            index = layout.find_layer(*kit.LAYERS[layer])
+            boxes = [cells[name].dbbox_per_layer(index) for name in drawn] if index is not None else []
+            width = max((box.width() for box in boxes if not box.empty()), default=0.0)
+            if width and kit.snap(self.pitch - width) < space:
+                raise StringError(f"a pitch of {self.pitch} um leaves less than {rule} asks between {layer} {width:.3f} um wide")
+        if kit.snap(TRACK - WIRE) < kit.MET1_SPACE or CLEARANCE < kit.MET1_SPACE:
+            raise StringError(f"tracks {TRACK} um apart with wires {WIRE} um wide, {CLEARANCE} um from the heads, leave less than m1.2 asks")
         if layout.has_cell(self.name):
             raise StringError(f"the layout already holds a cell {self.name}")
         top = layout.create_cell(self.name)
@@ -142,7 +200,7 @@ class ResistorString:
         nodes = {}
 
         def column_x(segment, side):
-            return side * (self.columns[segment - 1] - 0.5) * PITCH
+            return side * (self.columns[segment - 1] - 0.5) * self.pitch
 
         # Cross each segment under the row, innermost column on the highest track
         for segment, (enter, leave) in enumerate(self.chain(), start=1):
@@ -172,7 +230,7 @@ class ResistorString:
         nodes["first"] = _span(x, x, hop_y)
 
         # Tie the dummies to a substrate tap beyond each end of the row
-        dummy_x = (self.segments + 0.5) * PITCH
+        dummy_x = (self.segments + 0.5) * self.pitch
         half = max(device.box[2] for device in drawn.values())
         tie_inner = dummy_x + half + TIE_GAP
         bottom, height = self._tie_bottom(lowest), hop_y + WIRE + TIE_MARGIN
@@ -187,7 +245,8 @@ class ResistorString:
         # Check that the row reaches as low as bottom() says, since cells place rows by it
         reach = top.dbbox().bottom
         if abs(reach - self.bottom()) > kit.GRID / 2:
-            raise StringError(f"the row reaches down to {reach:.3f} um, not to the {self.bottom():.3f} um that a head reach of {HEAD_REACH} um gives")
+            raise StringError(f"the row reaches down to {reach:.3f} um, not to the {self.bottom():.3f} um that "
+                              f"a head reach of {self.generator.head_reach} um gives")
         return top, nodes
 
     def ports(self):
@@ -227,10 +286,10 @@ class ResistorString:
         for segment, length in enumerate(self.lengths, start=1):
             middle = f"{prefix}_s{segment}"
             for half, (a, b) in zip("ab", ((nodes[segment - 1], middle), (middle, nodes[segment]))):
-                lines.append(f"X{prefix}{segment}{half} {a} {b} {substrate} {GENERATOR} l={length:.3f}")
+                lines.append(f"X{prefix}{segment}{half} {a} {b} {substrate} {self.generator.name} l={length:.3f}")
         dummy = self.length_at(self.segments)
         for side in "lr":
-            lines.append(f"X{prefix}dummy{side} {substrate} {substrate} {substrate} {GENERATOR} l={dummy:.3f}")
+            lines.append(f"X{prefix}dummy{side} {substrate} {substrate} {substrate} {self.generator.name} l={dummy:.3f}")
         return lines
 
 

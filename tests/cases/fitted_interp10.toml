@@ -4,9 +4,9 @@ kit = "sky130"
 [strings]
 segments = 10
 step_deg = 9.0
-unit_resistance = 8000.0
-width = 0.69
+unit_resistance = 5500.0
+width = 1.41
 
 [strings.fitted]
-S = [13.61, 10.52, 8.78, 7.81, 7.38, 7.38, 7.81, 8.78, 10.52, 13.55]
-C = [13.55, 10.52, 8.78, 7.81, 7.38, 7.38, 7.81, 8.78, 10.52, 13.47]
+S = [19.47, 15.15, 12.71, 11.35, 10.73, 10.73, 11.35, 12.71, 15.15, 19.41]
+C = [19.41, 15.15, 12.71, 11.35, 10.73, 10.73, 11.35, 12.71, 15.15, 19.35]

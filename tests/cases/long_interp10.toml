@@ -5,4 +5,4 @@ kit = "sky130"
 segments = 10
 step_deg = 9.0
 unit_resistance = 1e12
-width = 0.69
+width = 1.41

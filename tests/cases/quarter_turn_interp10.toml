@@ -4,5 +4,5 @@ kit = "sky130"
 [strings]
 segments = 5
 step_deg = 9.0
-unit_resistance = 8000.0
-width = 0.69
+unit_resistance = 5500.0
+width = 1.41

@@ -4,5 +4,5 @@ kit = "sky130"
 [strings]
 segments = 10
 step_deg = 9.0
-unit_resistance = 1000.0
-width = 0.69
+unit_resistance = 600.0
+width = 1.41

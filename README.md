@@ -2,7 +2,7 @@
 
 concord-taps is a Python library of SKY130 layout primitives and of the analog blocks built from them. Every cell gives two views from the same sizes, a GDS layout and a SPICE schematic netlist. The netlist is written without reading the layout, so LVS compares two independent descriptions.
 
-The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). Two ratioed strings of res_high_po_0p69 resistors shift the quadrature inputs. String S runs from SIN to COS and string C runs from COS to SINB, and their taps carry copies of the inputs shifted in steps of 9 degrees. Twenty comparators with hysteresis, one on each tap, mark the zero crossings against VREF. The comparators sit in one deep n-well island, and a p+ guard ring surrounds the island and both strings. The bank's own bias, a beta multiplier with a start-up branch, sits in the island beside the comparators, so the block takes nothing from outside but its supplies, VREF and its three inputs. The comparator is also signed off as a cell of its own, and its user guide is `doc/comparator.rst`. The bias has its page in `doc/bias.rst`, and `doc/interp10.rst` covers the block's edges at 300 kHz.
+The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). Two ratioed strings of res_high_po_1p41 resistors shift the quadrature inputs. String S runs from SIN to COS and string C runs from COS to SINB, and their taps carry copies of the inputs shifted in steps of 9 degrees. Twenty comparators with hysteresis, one on each tap, mark the zero crossings against VREF. The comparators sit in one deep n-well island, and a p+ guard ring surrounds the island and both strings. The bank's own bias, a beta multiplier with a start-up branch, sits in the island beside the comparators, so the block takes nothing from outside but its supplies, VREF and its three inputs. The comparator is also signed off as a cell of its own, and its user guide is `doc/comparator.rst`. The bias has its page in `doc/bias.rst`, and `doc/interp10.rst` covers the block's edges at 300 kHz.
 
 ## What you need
 
@@ -80,16 +80,16 @@ The comparator's sizes, and the bias's resistor and reference that follow them, 
 
 ## The string primitive and its model
 
-`concord_taps.primitives.resistor_string.ResistorString` draws one string from its segment ratios and the resistance of a ratio of 1. Each segment is two res_high_po_0p69 devices, one on each side of the row's centre, so a linear gradient of sheet resistance changes every segment alike. The drawn lengths include the heads' resistance, read from the kit's model files under `PDK_ROOT`, and are rounded to 10 nm, so that each half of a body lands on the 5 nm grid when Magic's generator centres it. A dummy device stands at each end of the row.
+`concord_taps.primitives.resistor_string.ResistorString` draws one string from its segment ratios, the resistance of a ratio of 1 and the width of its devices. It draws the kit's two fixed widths that Magic's generators draw, 0.69 um with sky130_fd_pr__res_high_po_0p69 and 1.41 um with sky130_fd_pr__res_high_po_1p41, and the netlist names the same generator as the layout. Each segment is two devices, one on each side of the row's centre, so a linear gradient of sheet resistance changes every segment alike. The devices stand at the generator's outline plus rpm.2 apart, 2.11 um at 0.69 um and 2.65 um at 1.41 um. The drawn lengths include the heads' resistance, read from the kit's model files under `PDK_ROOT`, and are rounded to 10 nm, so that each half of a body lands on the 5 nm grid when Magic's generator centres it. A dummy device stands at each end of the row.
 
     from concord_taps.model import strings
     from concord_taps.primitives.resistor_string import ResistorString
 
-    row = ResistorString(strings.ratios(), 8000.0)
+    row = ResistorString(strings.ratios(), 5500.0, 1.41)
     row.layout("build/run/mine").write("mine.gds")
     open("mine.spice", "w").write(row.netlist())
 
-The layout labels every node on metal 1 in its top cell, and the netlist is written from the sizes alone. Input that can't be drawn stops with a clear error before anything is written, such as fewer than two ratios, a ratio that is not a positive finite number, a device shorter than the kit's minimum or longer than Magic can draw, or a kit other than sky130.
+The layout labels every node on metal 1 in its top cell, and the netlist is written from the sizes alone. Input that can't be drawn stops with a clear error before anything is written, such as fewer than two ratios, a ratio that is not a positive finite number, a width other than 0.69 um or 1.41 um, a device shorter than the kit's minimum or longer than Magic can draw, or a kit other than sky130.
 
 The hand model in `concord_taps.model.strings` recomputes the ratios from the phase equation and predicts each tap's phase from a list of segment resistances. To print its figures for the sized strings of interp10, with the rows placed as its layout places them, you run
 
