@@ -56,11 +56,13 @@ The cell must stay within the height of the comparator's row, which the plan set
      - Width
      - Height
    * - 2 um by 4 um, the design before the sizing step
-     - 38.87 um
+     - 38.42 um
      - 31.99 um
    * - 2 um by 1 um, the design and ``tests/cases/short_reference_bias.toml``
-     - 36.68 um
+     - 36.23 um
      - 31.99 um
+
+The widths are those at commit 3b244f5, where the resistor's devices stand at the generator's outline plus rpm.2, 2.11 um apart. At 2.2 um apart the cell was 0.45 um wider.
 
 ``tests/test_bias.py::test_layout_fits_the_comparator_row`` draws both and holds their height to the plan's 35 um. Built into interp10 with a comparator whose tail unit is 2 um by 1 um (``tests/cases/short_tail_comparator.toml``), the short reference passed signoff's DRC and LVS at commit 6ed5d7f, as the design does. Before this layout the bias was 43.23 um wide and 68.27 um high, with K = 8 and a core of 16 um by 1 um.
 

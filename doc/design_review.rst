@@ -99,7 +99,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
      - met in CI. The first hand sizes missed it, and moving both load widths into one bin of the pfet model mended it
    * - S3
      - The COS output of the transimpedance amplifier drives two strings, while its bench loads it with one
-     - The amplifier's benches load it as COS is loaded, with two strings and 2 pF, and check the single-string load too. Each string is now 101 kohm, as ``python -m concord_taps.cells.interp10 --figures`` prints, so COS carries at most 2 A / R, or 7.9 uA, and SIN at most 5.6 uA.
+     - The amplifier's benches load it as COS is loaded, with two strings and 2 pF, and check the single-string load too. Each string is now 69.4 kohm, as ``python -m concord_taps.cells.interp10 --figures`` prints, so COS carries at most 2 A / R, or 11.5 uA, and SIN at most 8.1 uA.
      - not built yet, listed under ``concord:cell:tia``
    * - C1
      - A 1 mV/us ramp overstates the hysteresis, so the sweep takes it from a second, slower pass

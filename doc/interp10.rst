@@ -1,7 +1,72 @@
 interp10
 ========
 
-interp10 is the analog front end of the ten-fold interpolator. Two resistor strings shift the quadrature inputs into twenty taps 9 degrees apart, and twenty comparators with hysteresis mark each tap's crossings of VREF, so one input period gives forty edges. The README describes its ports and its layout, ``doc/comparator.rst`` the comparator and ``doc/bias.rst`` the bias. This page covers the edges at 300 kHz, the highest input frequency of the specification, and the chatter test at 12 Hz, the slowest.
+interp10 is the analog front end of the ten-fold interpolator. Two resistor strings shift the quadrature inputs into twenty taps 9 degrees apart, and twenty comparators with hysteresis mark each tap's crossings of VREF, so one input period gives forty edges. The README describes its ports and its layout, ``doc/comparator.rst`` the comparator and ``doc/bias.rst`` the bias. This page covers the resistor strings, the edges at 300 kHz, the highest input frequency of the specification, and the chatter test at 12 Hz, the slowest.
+
+The strings
+-----------
+
+Each string is ten segments of two sky130_fd_pr__res_high_po_1p41 devices, one on each side of the row's centre, with a dummy device at each end of the row. ``design/interp10.toml`` sets the width of every device and the unit resistance, the resistance of the middle segment with its heads. The layout, both netlists and the hand model all follow that file, so the schematic's cards name the generator that the layout draws. The primitive draws the kit's two fixed widths, 0.69 um and 1.41 um, and stops on any other.
+
+The table compares the wide strings with the narrow ones that they replace. The model's figures are what ``python -m concord_taps.cells.interp10 --figures`` prints. The narrow strings' runs were made on branch strings-cell at commit 23912b9 and the wide strings' runs at commit 3b244f5, each with ``signoff sim`` on the extracted ``strings`` cell, which has wire resistance, and on the extracted block for ``phase``. Every phase figure is in degrees, and a range is the least and the greatest error over all eighteen taps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 0.69 um, 8 kohm (23912b9)
+     - 1.41 um, 5.5 kohm (3b244f5)
+   * - longest device
+     - 13.55 um
+     - 19.41 um
+   * - string resistance, hand model
+     - 101.0 kohm
+     - 69.4 kohm
+   * - sigma of a tap's phase from mismatch, hand model
+     - 0.1228
+     - 0.0707
+   * - ``strings_phase`` without mismatch, tt
+     - -0.060 to 0.096
+     - -0.078 to 0.129
+   * - ``strings_phase`` without mismatch, ss_hot
+     - -0.035 to 0.069
+     - -0.050 to 0.106
+   * - ``strings_phase`` without mismatch, ff_cold
+     - -0.088 to 0.123
+     - -0.107 to 0.163
+   * - ``strings_phase`` worst of 40 samples, tt
+     - 0.364
+     - 0.302
+   * - ``strings_phase`` worst of 40 samples, ss_hot
+     - 0.349
+     - 0.271
+   * - ``strings_phase`` worst of 40 samples, ff_cold
+     - 0.395
+     - 0.336
+   * - ``phase`` on the block without mismatch, tt
+     - -0.004 to 0.004
+     - -0.002 to 0.002
+   * - ``phase`` on the block without mismatch, ss_hot
+     - -0.025 to 0.025
+     - -0.018 to 0.018
+   * - ``phase`` on the block without mismatch, ff_cold
+     - -0.017 to 0.017
+     - -0.015 to 0.015
+   * - largest lag of a tap at 300 kHz against 1 Hz, tt
+     - 0.075
+     - 0.092
+   * - largest lag of a tap at 300 kHz against 1 Hz, ss_hot
+     - 0.095
+     - 0.121
+   * - largest lag of a tap at 300 kHz against 1 Hz, ff_cold
+     - 0.060
+     - 0.070
+   * - block area as drawn
+     - 77,917 um2
+     - 82,523 um2
+
+The wide devices cut the worst of 40 samples by 15 % to 22 %, and every corner keeps more than 0.6 degree of margin to the 1.0 degree limit of rows ``strings_phase`` and ``tap_phase``. The wiring in the strings' current path takes a larger share of a string of lower resistance, so the spread without mismatch has grown by a third to a half. These strings are drawn from the hand model's lengths, and fitted lengths in ``strings.fitted`` of ``design/interp10.toml`` can take that share out. Each lag comes from the ``strings_phase`` deck with its analysis at 300 kHz in place of 1 Hz, run on the same extracted netlist, and is largest at TC5 at every corner. The long_segment fault still fails row ``tap_phase``. With it applied at commit 3b244f5, the ``phase`` bench gave 1.145 degree at TS3 at tt, where the hand model predicts 1.146 degree. The strings are taller, so the block is 11.7 um higher.
 
 The edges at 300 kHz
 --------------------
