@@ -90,8 +90,8 @@ def test_model_against_the_bench(project_copy, sized, law):
     sizes, rows = sized
     printed = phase_run(project_copy, interp10.spice(sizes, bias_sizes()))
     ideal = [9.0 * k for k in range(1, 10)] + [90.0 + 9.0 * k for k in range(1, 10)]
-    resistances = strings.segment_resistances(rows["S"].lengths, 2, law)
-    model = strings.tap_phases(resistances, "S") + strings.tap_phases(resistances, "C")
+    model = (strings.tap_phases(strings.segment_resistances(rows["S"].lengths, 2, law), "S")
+             + strings.tap_phases(strings.segment_resistances(rows["C"].lengths, 2, law), "C"))
     names = [f"TS{k}" for k in range(1, 10)] + [f"TC{k}" for k in range(1, 10)]
     for name, error, place, hand in zip(names, printed, ideal, model):
         print(f"{name}: bench {place + error:9.5f} deg, model {hand:9.5f} deg")
@@ -113,7 +113,7 @@ def test_drawn_fault_against_the_bench(project_copy, sized, law):
     print(f"long_segment: bench {bench_worst[1]:.4f} deg at TS{bench_worst[0] + 1}, model {model_worst[1]:.4f} deg at TS{model_worst[0] + 1}")
     assert bench_worst[0] == model_worst[0] == 2
     assert bench_worst[1] == pytest.approx(model_worst[1], abs=TOLERANCE)
-    assert printed[9:] == pytest.approx(strings.phase_errors(strings.segment_resistances(lengths, 2, law), "C"), abs=TOLERANCE)
+    assert printed[9:] == pytest.approx(strings.phase_errors(strings.segment_resistances(rows["C"].lengths, 2, law), "C"), abs=TOLERANCE)
 
 
 def test_temperature_drift_against_the_bench(project_copy, sized, law):

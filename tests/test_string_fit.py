@@ -18,6 +18,7 @@ sys.path.insert(0, str(CASES))
 import standin_strings  # noqa: E402
 
 STANDIN = CASES / "standin_strings.spice"
+STANDIN_SIZES = CASES / "standin_interp10.toml"
 
 
 @pytest.fixture(scope="module")
@@ -27,7 +28,7 @@ def corners():
 
 @pytest.fixture(scope="module")
 def design():
-    return string_fit.read_design()
+    return string_fit.read_design(STANDIN_SIZES)
 
 
 @pytest.fixture(scope="module")
@@ -289,7 +290,7 @@ def test_failing_step_stops():
 
 def test_write_keeps_every_other_line(tmp_path, fitted):
     path = tmp_path / "interp10.toml"
-    shutil.copy(ROOT / "design/interp10.toml", path)
+    shutil.copy(STANDIN_SIZES, path)
     before = path.read_text().splitlines()
     path.write_text("\n".join(before + ["", "[after]", "kept = 1"]) + "\n")
     string_fit.write_lengths(path, fitted.lengths)
@@ -324,8 +325,8 @@ def test_write_to_a_file_that_cannot_take_it_fails(tmp_path, fitted):
 
 def test_command_line_fits_one_netlist(tmp_path, fitted):
     sizes = tmp_path / "interp10.toml"
-    shutil.copy(ROOT / "design/interp10.toml", sizes)
-    found = run_python("-m", "concord_taps.sizing.strings", "--netlist", str(STANDIN), "--write", str(sizes))
+    shutil.copy(STANDIN_SIZES, sizes)
+    found = run_python("-m", "concord_taps.sizing.strings", "--netlist", str(STANDIN), "--design", str(sizes), "--write", str(sizes))
     print(found.stdout)
     assert found.returncode == 0, found.stderr
     assert "| TS1 |" in found.stdout and "| TC9 |" in found.stdout and "strings: worst tt" in found.stdout
@@ -343,7 +344,7 @@ def test_draw_and_extract_run_their_commands(monkeypatch, tmp_path, fitted):
     ran = []
     monkeypatch.setattr(string_fit, "run_step", lambda command, what: ran.append((what, list(command))))
     sizes = tmp_path / "sizes.toml"
-    string_fit.draw_strings(fitted.lengths, ROOT / "design/interp10.toml", sizes)
+    string_fit.draw_strings(fitted.lengths, STANDIN_SIZES, sizes)
     assert string_fit.extract_strings() == ROOT / "build/extracted/strings.spice"
     print(ran)
     assert ran == [
@@ -359,7 +360,7 @@ def test_command_line_goes_round(monkeypatch, tmp_path, capsys, fitted):
     monkeypatch.setattr(string_fit, "draw_strings", lambda lengths, design: cell.draw(lengths))
     monkeypatch.setattr(string_fit, "extract_strings", cell.extract)
     sizes = tmp_path / "interp10.toml"
-    shutil.copy(ROOT / "design/interp10.toml", sizes)
+    shutil.copy(STANDIN_SIZES, sizes)
     assert string_fit.main(["--rounds", "3", "--design", str(sizes), "--write", str(sizes)]) == 0
     printed = capsys.readouterr().out
     print(printed)
@@ -392,7 +393,8 @@ def test_prediction_against_the_bench(project_copy, tmp_path):
     assert len(netlists) == 1
     design = string_fit.read_design(project_copy / "design/interp10.toml")
     network = string_fit.Network(string_fit.read_extraction(netlists[0], width=design.width, segments=design.segments))
-    tt = next(corner for corner in string_fit.read_corners(project_copy / "signoff/taps.limits.toml") if corner.name == "tt")
+    corners = string_fit.read_corners(project_copy / "signoff/taps.limits.toml", width=design.width)
+    tt = next(corner for corner in corners if corner.name == "tt")
     predicted = network.errors(design.start(), tt)
     for tap, (mine, theirs) in enumerate(zip(predicted, bench)):
         print(f"{network.taps[tap]}: fit {mine:+.5f} deg, bench {theirs:+.5f} deg")

@@ -19,7 +19,9 @@ SIGMA_TARGET = 0.075
 
 @pytest.fixture(scope="module")
 def sized():
+    """The design's strings at the hand model's lengths, without the lengths that the string fit set for the wiring."""
     sizes = interp10.read_sizes(ROOT / "design/interp10.toml")
+    sizes.pop("fitted", None)
     return sizes, interp10.build_strings(sizes)
 
 

@@ -15,7 +15,7 @@ TRACK = 0.6
 CLEARANCE = 0.5
 TIE_GAP = 1.5       # from the outer dummy's marker to the substrate tie
 TIE_WIDTH = 0.41
-TIE_MARGIN = 1.0    # from the lowest track and the hop level to the ends of the substrate tie
+TIE_MARGIN = 0.3    # from the lowest track and the hop level to the ends of the substrate tie
 
 # Spacing of each layer of a device to the same layer of its neighbour in the row
 NEIGHBOUR_SPACES = {

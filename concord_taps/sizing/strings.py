@@ -32,6 +32,9 @@ DRAW = (".venv/bin/python", "-m", "concord_taps.cells.strings", "--sizes", "{siz
 EXTRACT = ("signoff", "extract", "signoff/taps.toml", "strings")
 EXTRACTED = ROOT / "build/extracted/strings.spice"
 
+# Say in the sizes file what wrote the table
+NOTE = "# Written by python -m concord_taps.sizing.strings, the string fit, from the strings' extraction. Run it again rather than edit."
+
 # Rounds stop once no length moves by more than one step of the generator
 MOVE = kit.RES_LENGTH_STEP
 MOVE_SLACK = 1e-6
@@ -561,7 +564,7 @@ def write_lengths(path, lengths):
         raise FitError(f"{path}: no such sizes file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise FitError(f"{path}: can't be read: {error}") from None
-    table = ["[strings.fitted]", *(f"{name} = [{', '.join(repr(kit.snap(value, kit.RES_LENGTH_STEP)) for value in lengths[name])}]"
+    table = ["[strings.fitted]", NOTE, *(f"{name} = [{', '.join(repr(kit.snap(value, kit.RES_LENGTH_STEP)) for value in lengths[name])}]"
                                    for name in NAMES)]
 
     # Replace the old table where it stands, or add one at the end

@@ -16,8 +16,8 @@ ENDS = {"S": ("SIN", "COS"), "C": ("COS", "SINB")}
 
 
 def hand_lengths(segments=strings.SEGMENTS):
-    """The hand model's lengths of the design's strings, two devices a segment."""
-    lengths = strings.drawn_lengths(strings.ratios(segments), 8000.0, devices=2)
+    """The hand model's lengths of strings 0.69 um wide at 8 kohm, two devices a segment, as tests/cases/standin_interp10.toml sizes them."""
+    lengths = strings.drawn_lengths(strings.ratios(segments), 8000.0, 0.69, devices=2)
     return {"S": list(lengths), "C": list(lengths)}
 
 
