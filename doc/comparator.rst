@@ -10,7 +10,7 @@ The first stage is an nfet input pair in weak inversion with a tail current from
 
 OUT is high while INP is above INN by more than the upper threshold, and low once INP falls below the lower one.
 
-The table lists the schematic by groups of devices. Each group is one primitive, and each finger is one device in the netlist. A dummy finger stands at each end of each row of a primitive, with all its terminals on the body net, VSUB for an nfet and VDD for a pfet.
+The table lists the schematic by groups of devices. Each group is one primitive, and each finger is one device in the netlist. A dummy poly stripe stands at each end of each row of a primitive, tied to the body, VSUB for an nfet and VDD for a pfet. It forms no transistor and has no card in the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ The floorplan gives each comparator 30 um by 35 um. The table gives the outline 
      - 35.21 by 33.97
      - no
 
-The finger-ratio loads do not fit, and their case is a listed miss of the test. Every finger stands on its own diffusion, so the cross load's row of 16 fingers and 2 dummies at 1.0 um is 35.21 um long. Turned, it would be as tall. Two rows of each load would add dummies to the netlist, and by a count of their tracks the cell would still stand about 44 um high.
+The finger-ratio loads do not fit, and their case is a listed miss of the test. Every finger stands on its own diffusion, so the cross load's row of 16 fingers and 2 dummy stripes at 1.0 um is 35.21 um long. Turned, it would be as tall. Two rows of each load would be shorter, but by a count of their tracks the cell would still stand about 44 um high.
 
 The committed sizes give 2,136.8 um2, the figure ``comparator.area_um2``, against the budget's 1,050 um2. Their loads and tail are each wider than 30 um on their own.
 

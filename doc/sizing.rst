@@ -79,7 +79,7 @@ A constraint is met at or below zero, and the record of each trial gives its val
    * - ``delay``
      - delay at most 400 ns at ff_cold_high, where the bias is least
 
-The objectives are the worst delay spread over the three corners, the cell's area as drawn by ``comparator.layout``, and its transistors, dummies included. A trial whose layout can't be drawn is still simulated, so that the sampler learns from it, but it can't become a finalist.
+The objectives are the worst delay spread over the three corners, the cell's area as drawn by ``comparator.layout``, and its transistors, one for each card of its netlist. The record below was taken while each row ended in two dummy transistors, and counts them. The rows now end in dummy poly stripes, so a new search counts two transistors fewer for each row. A trial whose layout can't be drawn is still simulated, so that the sampler learns from it, but it can't become a finalist.
 
 The finalists are the drawn trials that meet every constraint. Those that fit 30 um by 35 um come first, then those with the fewest transistors, the least spread and the least area. Transistors rank before spread and area because every block bench's time grows with them. When no trial meets every constraint, the trials that miss only the window's margins stand in, in the same order.
 

@@ -214,7 +214,7 @@ def test_netlist_devices_by_role(tmp_path, sizes, variant):
     if variant == "variant":
         sizes = bias.read_sizes(write_sizes(tmp_path, "variant.toml", VARIANT))
     found = cards(bias.spice(sizes))
-    counted = {role: count for role, count in roles(found).items() if "dummy" not in role}
+    counted = {role: count for role, count in roles(found).items() if role != "Rdummy"}
     core, mirror, reference, startup = (sizes[group] for group in ("core", "mirror", "reference", "startup"))
     wanted = {"Ndegenerated": core["diode"] * core["ratio"], "Ndiode": core["diode"], "Nkill": 1, "Ninject": 1,
               "Pref": 1, "Pout1": 1, "Pout2": mirror["reference"], "Bref": 1, "Bout1": reference["units"] - 1,

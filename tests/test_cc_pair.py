@@ -63,11 +63,10 @@ def test_one_card_a_finger():
     cards = pair.spice("in", nets)
     for line in cards:
         print(line)
-    assert len(cards) == 12
+    assert len(cards) == 8
     assert "XinA1 d1 inp tail vsub sky130_fd_pr__nfet_01v8 w=4.000 l=2.000" in cards
     assert sum(1 for line in cards if line.split()[1:5] == ["d2", "inn", "tail", "vsub"]) == 4
-    dummies = [line for line in cards if line.startswith("Xindummy")]
-    assert len(dummies) == 4 and all(line.split()[1:5] == ["vsub"] * 4 for line in dummies)
+    assert not any("dummy" in line for line in cards)
     assert not any(" m=" in line or " nf=" in line for line in cards)
 
 
@@ -114,6 +113,66 @@ def test_layout_labels_every_port_on_metal(tmp_path, device, pattern):
     assert sorted(labels) == sorted(PORTS)
     assert all(on_metal for _, on_metal in labels.values())
     assert labels["BODY"][0] == "met1" and all(labels[port][0] == "met2" for port in PORTS[:-1])
+
+
+def layer_region(cell, name):
+    layout = cell.layout()
+    index = layout.find_layer(*kit.LAYERS[name])
+    return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+
+
+def check_dummy_stripes(primitive, run_folder):
+    """Draw a primitive and check that each dummy is a poly stripe tied to the body, with no diffusion; return the cell."""
+    from concord_taps import magic
+    drawn = magic.generate(primitive.devices(), run_folder)
+    layout = db.Layout()
+    cell, nodes = primitive.draw(layout, drawn)
+    poly, diffusion, contacts, metal = (layer_region(cell, name) for name in ("poly", "diff", "licon", "met1"))
+    body = db.Region(db.DBox(*nodes["BODY"][1]).to_itype(layout.dbu))
+    connected = metal.merged().interacting(body)
+    placement = primitive.placement()
+    fingers = [finger for finger in placement if finger.role != "dummy"]
+    dummies = [finger for finger in placement if finger.role == "dummy"]
+    assert dummies
+    for finger in dummies:
+        twin = min(fingers, key=lambda other: (other.row != finger.row, abs(other.x - finger.x)))
+
+        # Take the piece of poly that crosses each place's centre
+        def gate_at(x, y):
+            spot = db.Region(db.DBox(x - kit.GRID, y - kit.GRID, x + kit.GRID, y + kit.GRID).to_itype(layout.dbu))
+            return poly.merged().interacting(spot)
+
+        stripe, gate = gate_at(finger.x, finger.y), gate_at(twin.x, twin.y)
+        box, twin_box = stripe.bbox().to_dtype(layout.dbu), gate.bbox().to_dtype(layout.dbu)
+        print(f"{finger.name}: poly {box} at x {finger.x}, the next finger's {twin_box} at x {twin.x}")
+        assert box.width() == pytest.approx(primitive.length, abs=kit.GRID)
+        assert box.center().x == pytest.approx(finger.x, abs=kit.GRID)
+        assert (box.bottom, box.top) == (pytest.approx(twin_box.bottom, abs=kit.GRID), pytest.approx(twin_box.top, abs=kit.GRID))
+        assert (stripe & diffusion).is_empty()
+
+        # Check that the stripe's gate contact reaches the body tap in metal 1
+        head = metal & stripe
+        assert not (contacts & stripe).is_empty()
+        assert not head.is_empty() and not (head & connected).is_empty()
+
+    # Check that the pitch is kept: every dummy stands one pitch beyond its row's outer finger
+    for row in {finger.row for finger in placement}:
+        xs = sorted(finger.x for finger in fingers if finger.row == row)
+        ends = sorted(finger.x for finger in dummies if finger.row == row)
+        pitch = primitive.rows().pitch
+        assert ends[0] == pytest.approx(xs[0] - pitch, abs=kit.GRID)
+        assert ends[-1] >= xs[-1] + pitch - kit.GRID
+    return cell
+
+
+@pytest.mark.parametrize("device, pattern", [("nfet_01v8", "abba"), ("pfet_01v8", "cross"), ("nfet_01v8", "cross")])
+def test_dummies_are_poly_stripes(tmp_path, device, pattern):
+    need("magic")
+    pair = CommonCentroidPair(device, 1.0, 0.5, 4, pattern)
+    check_dummy_stripes(pair, tmp_path / "run")
+    cards = pair.spice("x", {port: port for port in PORTS})
+    print(f"{device} {pattern}: {len(cards)} cards")
+    assert len(cards) == 8 and not any("dummy" in line for line in cards)
 
 
 def test_draw_reuses_an_equal_cell(tmp_path):

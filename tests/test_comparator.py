@@ -63,10 +63,10 @@ def test_netlist_ports_and_fingers(sizes):
     assert header.split()[1:] == ["comparator", *PORTS]
     assert " m=" not in text.lower() and " nf=" not in text.lower()
 
-    # Count one card a finger in each group, dummies aside
+    # Count one card a finger in each group
     found = cards(text)
     for group, prefix in comparator.PREFIXES.items():
-        mine = [card for card in found if card[0].startswith(f"X{prefix}") and "dummy" not in card[0]]
+        mine = [card for card in found if card[0].startswith(f"X{prefix}")]
         kind = comparator.GROUPS[group][0]
         wanted = {"pair": 2 * sizes[group].get("fingers", 0), "outputs": sizes[group].get("units", 0),
                   "mirror": 1 + sizes[group].get("ratio", 0)}[kind]
@@ -75,11 +75,13 @@ def test_netlist_ports_and_fingers(sizes):
         assert all(card[6] == f"w={sizes[group]['width']:.3f}" and card[7] == f"l={sizes[group]['length']:.3f}" for card in mine)
 
 
-def test_dummies_sit_on_the_body(sizes):
-    for card in cards(comparator.spice(sizes)):
-        if "dummy" in card[0]:
-            body = "VSUB" if "nfet" in card[5] else "VDD"
-            assert card[1:5] == [body] * 4 and card[5].startswith("sky130_fd_pr__")
+def test_dummies_have_no_card(sizes):
+    found = cards(comparator.spice(sizes))
+    wanted = sum(2 * sizes[group]["fingers"] for group in ("input_pair", "load_diode", "load_cross", "second_pair"))
+    wanted += sizes["tail"]["units"] + 1 + sizes["second_mirror"]["ratio"] + 2 * len(comparator.INVERTERS)
+    print(f"{len(found)} transistor cards, {wanted} by the sizes")
+    assert not any("dummy" in card[0] for card in found)
+    assert len(found) == wanted
 
 
 def test_load_and_sense_nets(sizes):
@@ -159,7 +161,7 @@ BUDGET = (30.0, 35.0)
     "compact_comparator.toml",
     "compact_comparator_cross.toml",
     pytest.param("compact_comparator_fingers.toml", marks=pytest.mark.xfail(strict=True, reason=(
-        "each finger stands on its own diffusion, so the cross load's row of 16 fingers and 2 dummies at 1 um is "
+        "each finger stands on its own diffusion, so the cross load's row of 16 fingers and 2 dummy stripes at 1 um is "
         "35.2 um long, wider than the budget and, turned, taller than it"))),
 ])
 def test_compact_sizes_fit_the_budget(tmp_path, case):

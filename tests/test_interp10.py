@@ -1,5 +1,6 @@
 """interp10 layout and netlist"""
 
+import re
 import shutil
 import subprocess
 import tomllib
@@ -142,13 +143,25 @@ def test_island_pwell_is_its_own_net(tmp_path):
     print("extracting interp10 with signoff")
     done = subprocess.run(["signoff", "extract", "signoff/taps.toml", "interp10"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    bodies = {}
+    bodies, shorted = {}, []
     for line in (tmp_path / "build/extracted/interp10.spice").read_text().split("\n"):
         words = line.split()
         model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
         if words and words[0].startswith("X") and model is not None:
             bodies.setdefault(words[model], []).append(words[model - 1])
+            if "fet" in words[model] and len(set(words[1:model])) == 1:
+                shorted.append(line)
     print("bodies:", {model: sorted(set(found)) for model, found in bodies.items()})
+
+    # Check that the rows' dummy stripes give no transistor: the block holds the schematic's transistors and no more
+    def transistors(text):
+        return len(re.findall(r"(?m)^X\S+ .* sky130_fd_pr__[np]fet_01v8 ", text))
+
+    wanted = 20 * transistors(comparator.spice(comparator.read_sizes(ROOT / "design/comparator.toml")))
+    wanted += transistors(bias.spice(bias.read_sizes(ROOT / "design/bias.toml")))
+    extracted = sum(len(bodies.get(f"sky130_fd_pr__{kind}_01v8", [])) for kind in ("nfet", "pfet"))
+    print(f"{extracted} transistors extracted, {wanted} in the schematic, {len(shorted)} with every terminal on one net")
+    assert extracted == wanted and not shorted
 
     # Check that the nfets and the bias's resistor sit in the island's p-well, tied to VSS, apart from the substrate under the strings
     assert set(bodies["sky130_fd_pr__nfet_01v8"]) == {"VSS"}

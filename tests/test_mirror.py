@@ -7,7 +7,7 @@ from concord_taps.primitives.cc_pair import PrimitiveError
 from concord_taps.primitives.mirror import Mirror
 
 from conftest import need
-from test_cc_pair import centroid, labels_on_metal
+from test_cc_pair import centroid, check_dummy_stripes, labels_on_metal
 
 
 @pytest.mark.parametrize("outputs", [[1], [4], [4, 2], [3, 1, 2], [16]])
@@ -25,8 +25,9 @@ def test_units_equal_ratios(outputs, reference):
         assert mirror.gate_area(f"D{index}") == pytest.approx(ratio * 2.0 * 4.0)
     gate = "ref" if reference else "g"
     assert sum(1 for line in cards if line.split()[1:3] == ["ref", "ref"]) == (1 if reference else 0)
-    assert all(line.split()[2] == gate for line in cards if "dummy" not in line)
+    assert all(line.split()[2] == gate for line in cards)
     assert sum(1 for finger in placement if finger.role == "dummy") == 2
+    assert len(cards) == (1 if reference else 0) + sum(outputs)
     assert not any(" m=" in line or " nf=" in line for line in cards)
 
 
@@ -87,6 +88,16 @@ def test_layout_labels_every_port_on_metal(tmp_path, device, outputs, reference)
     print(f"labels {labels}")
     assert sorted(labels) == sorted(mirror.ports())
     assert all(on_metal for _, on_metal in labels.values())
+
+
+@pytest.mark.parametrize("device, outputs, reference", [("nfet_01v8", [1, 2], True), ("pfet_01v8", [3], False)])
+def test_dummies_are_poly_stripes(tmp_path, device, outputs, reference):
+    need("magic")
+    mirror = Mirror(device, 1.0, 0.5, outputs, reference)
+    check_dummy_stripes(mirror, tmp_path / "run")
+    text = mirror.netlist()
+    print(text)
+    assert "dummy" not in text
 
 
 def test_width_past_the_latchup_reach_stops(tmp_path):

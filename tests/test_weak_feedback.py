@@ -76,7 +76,7 @@ def test_block_with_the_fault_passes_lvs(tmp_path):
     print(done.stdout)
     assert done.returncode == 0, done.stdout + done.stderr
 
-    # Count the cross fingers in the extracted block, the dummies aside, and the bias's pull-up devices of their size
+    # Count the cross fingers in the extracted block and the bias's pull-up devices of their size
     cross = comparator.read_sizes(CASE)["load_cross"]
     fingers, length = cross["fingers"], cross["length"]
     pullups = [line for line in bias.spice(bias.read_sizes(ROOT / "design/bias.toml")).split("\n")
@@ -85,8 +85,7 @@ def test_block_with_the_fault_passes_lvs(tmp_path):
     for line in (tmp_path / "build/extracted/interp10.spice").read_text().split("\n"):
         words = line.split()
         if words[:1] and words[0].startswith("X") and "sky130_fd_pr__pfet_01v8" in words:
-            terminals = words[1:words.index("sky130_fd_pr__pfet_01v8")]
-            found += "w=0.42" in words and f"l={length:g}" in words and set(terminals) != {"VDD"}
+            found += "w=0.42" in words and f"l={length:g}" in words
     print(f"{found} pfets of 0.42 um by {length:g} um, {len(pullups)} of them in the bias's pull-up")
     assert found == 20 * 2 * fingers + len(pullups)
 

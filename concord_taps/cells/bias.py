@@ -91,18 +91,15 @@ class Fingers(FingerPrimitive):
         return self.rows().draw(layout, drawn, self.name, "BODY")
 
     def spice(self, prefix, nets):
-        """One card a finger, written from the sizes alone; the dummies have every terminal on the body."""
+        """One card a finger, written from the sizes alone; the dummy stripes are no devices and have no card."""
         check_nets(self.ports(), nets)
         body = nets["BODY"]
         by_name = {name: (gate, drain, source) for _, name, gate, drain, source in self.rows().rows[0]}
         lines = []
         for finger in self.card_order():
-            if finger.role == "dummy":
-                lines.append(card(prefix + finger.name, body, body, body, body, self.generator, self.width, self.length))
-            else:
-                gate, drain, source = by_name[finger.name]
-                lines.append(card(prefix + finger.name, nets[drain], nets[gate.removesuffix(".gate")], nets[source], body,
-                                  self.generator, self.width, self.length))
+            gate, drain, source = by_name[finger.name]
+            lines.append(card(prefix + finger.name, nets[drain], nets[gate.removesuffix(".gate")], nets[source], body,
+                              self.generator, self.width, self.length))
         return lines
 
 

@@ -62,17 +62,13 @@ class CommonCentroidPair(FingerPrimitive):
     # Netlist
 
     def spice(self, prefix, nets):
-        """One card a finger, written from the sizes alone; the dummies have every terminal on the body."""
+        """One card a finger, written from the sizes alone; the dummy stripes are no devices and have no card."""
         check_nets(self.ports(), nets)
         lines = []
         for finger in self.card_order():
-            if finger.role == "dummy":
-                body = nets["BODY"]
-                lines.append(card(prefix + finger.name, body, body, body, body, self.generator, self.width, self.length))
-            else:
-                role = finger.role
-                lines.append(card(prefix + finger.name, nets[f"D{role}"], nets[f"G{role}"], nets["S"], nets["BODY"],
-                                  self.generator, self.width, self.length))
+            role = finger.role
+            lines.append(card(prefix + finger.name, nets[f"D{role}"], nets[f"G{role}"], nets["S"], nets["BODY"],
+                              self.generator, self.width, self.length))
         return lines
 
     def netlist(self, name="cc_pair"):

@@ -21,13 +21,17 @@ TRACK_PITCH = 0.6
 FIRST_TRACK = 0.6       # from the diffusion edge, or from the gate contact's outer edge, to the first track's centre
 DENSE_PITCH = 0.5       # the tracks of a dense primitive, 0.18 um apart for m2.2
 DENSE_FIRST = 0.5
-DUMMY_BAR = 0.35        # from the diffusion edge to the bar that ties a dummy's diffusion strips
 LINK_GAP = 1.0          # diffusion gap that leaves room for a metal 1 link between two fingers
 TAP_GAP = 0.5
 TAP_WIDTH = 0.41
 TAP_REACH = 0.3
 LINK_CLEARANCE = 0.5
 GATE_REACH = 0.5        # at least the generator's gate contact beyond the diffusion
+
+
+# A dummy stripe keeps these layers of the generated finger: its poly, and the gate contact's head
+STRIPE_LAYERS = ("poly", "npc")
+HEAD_LAYERS = ("licon", "li", "mcon", "met1")
 
 
 class PrimitiveError(ValueError):
@@ -82,7 +86,11 @@ def check_nets(ports, nets):
 
 
 class Rows:
-    """Rows of one-finger devices, each finger on its own diffusion, with a dummy at each end of each row.
+    """Rows of one-finger devices, each finger on its own diffusion, with a dummy poly stripe at each end of each row.
+
+    A stripe is the finger's poly with its gate contact and no diffusion, so it forms no transistor. It stands at
+    the dummy's place in the row and is tied to the body tap beyond it in metal 1. The taps are placed from the
+    diffusion that a whole dummy would have, so the outline is the same as with one.
 
     Each row is a list of (role, name, gate net, drain net, source net), and the first diffusion net is
     the shared source. A one-row primitive has its gate tracks above the row and its diffusion tracks
@@ -126,7 +134,7 @@ class Rows:
         return kit.snap(self.row_pitch / 2 if row == 0 else -self.row_pitch / 2)
 
     def fingers(self):
-        """Every finger and dummy with its gate centre; the dummies are named dummy1, dummy2 ... row by row."""
+        """Every finger and dummy stripe with its gate centre; the dummies are named dummy1, dummy2 ... row by row."""
         placed, dummies = [], 0
         for row, members in enumerate(self.rows):
             y, count = self.row_y(row), len(members)
@@ -149,9 +157,10 @@ class Rows:
             copied.read(str(device.gds))
             source = layout.create_cell(device.name)
             source.copy_tree(copied.cell(device.name))
+        stripe = self._stripe(layout, source, device)
         reused = layout.has_cell(cell_name)
         top = layout.create_cell(cell_name + "_scratch" if reused else cell_name)
-        placed = [item for row, _ in enumerate(self.rows) for item in self._draw_row(top, source, device, row)]
+        placed = [item for row, _ in enumerate(self.rows) for item in self._draw_row(top, source, stripe, device, row)]
         nodes = self._route(top, placed, body_net)
         if reused:
             layout.delete_cell(top.cell_index())
@@ -170,8 +179,29 @@ class Rows:
                                  f"{self.length + 2 * CONTACT_REACH:.3f} um")
         return device
 
-    def _draw_row(self, top, source, device, row):
-        """Place the row's fingers; return each one's terminals in um, and its nets (None for a dummy)."""
+    @staticmethod
+    def _stripe(layout, source, device):
+        """The dummy stripe of a finger: a copy of its cell with only the poly and the gate contact's head."""
+        name = device.name + "_stripe"
+        if layout.has_cell(name):
+            return layout.cell(name)
+        stripe = layout.create_cell(name)
+        channel_top = device.diffusion[3]
+        for layer_name in STRIPE_LAYERS + HEAD_LAYERS:
+            index = layout.find_layer(*kit.LAYERS[layer_name])
+            if index is None:
+                continue
+            for shape in source.shapes(index).each():
+                if layer_name in STRIPE_LAYERS or shape.dbox.bottom > channel_top:
+                    stripe.shapes(index).insert(shape)
+        return stripe
+
+    def _draw_row(self, top, source, stripe, device, row):
+        """Place the row's fingers and stripes; return each one's nominal terminals in um, and its nets (None for a dummy).
+
+        A stripe's diffusion, strips and cell box are those of the finger that it replaces, so that the taps and the
+        implant are placed as with a whole dummy.
+        """
         flipped = row == 1
         side = -1 if flipped else 1
         centre_x = (device.diffusion[0] + device.diffusion[2]) / 2
@@ -183,7 +213,8 @@ class Rows:
                 trans = db.DTrans(db.DTrans.M0, db.DVector(kit.snap(finger.x - centre_x), kit.snap(finger.y + centre_y)))
             else:
                 trans = db.DTrans(kit.snap(finger.x - centre_x), kit.snap(finger.y - centre_y))
-            top.insert(db.DCellInstArray(source.cell_index(), trans))
+            drawn = stripe if finger.role == "dummy" else source
+            top.insert(db.DCellInstArray(drawn.cell_index(), trans))
             drain, source_strip, gate = (trans * db.DBox(*box) for box in device.terminals)
             if flipped:
                 drain, source_strip = source_strip, drain
@@ -223,21 +254,15 @@ class Rows:
             drop(item["drain"].center().x, item["drain"].center().y, drain_net, 2 * item["row"], item["drain"].width())
             drop(item["source"].center().x, item["source"].center().y, source_net, 0, item["source"].width())
 
-        # Tie each dummy's gate and diffusion to the body tap beyond it
+        # Tie each dummy stripe's gate contact to the body tap beyond it
         bodies = [item for item in placed if item["nets"] is None]
         lowest = min(item["cell"].bottom for item in placed)
         highest = max(item["cell"].top for item in placed)
         for item in bodies:
             outward = -1 if item["finger"].x < 0 else 1
-            gate, side, diffusion = item["gate"], item["side"], item["diffusion"]
-            tap_x = item["diffusion"].left - TAP_GAP - TAP_WIDTH / 2 if outward < 0 else item["diffusion"].right + TAP_GAP + TAP_WIDTH / 2
+            gate, diffusion = item["gate"], item["diffusion"]
+            tap_x = diffusion.left - TAP_GAP - TAP_WIDTH / 2 if outward < 0 else diffusion.right + TAP_GAP + TAP_WIDTH / 2
             geometry.box(top, "met1", gate.center().x, gate.bottom, tap_x, gate.top)
-            bar = diffusion.bottom - DUMMY_BAR if side == 1 else diffusion.top + DUMMY_BAR
-            strips = sorted((item["drain"], item["source"]), key=lambda strip: outward * strip.center().x)
-            for strip in strips:
-                geometry.box(top, "met1", strip.left, strip.center().y, strip.right, bar - side * WIRE / 2)
-            geometry.box(top, "met1", strips[0].center().x, bar - WIRE / 2, tap_x, bar + WIRE / 2)
-            lowest, highest = min(lowest, bar - WIRE), max(highest, bar + WIRE)
         left_tap = kit.snap(min(item["diffusion"].left for item in bodies) - TAP_GAP - TAP_WIDTH)
         right_tap = kit.snap(max(item["diffusion"].right for item in bodies) + TAP_GAP + TAP_WIDTH)
 
@@ -317,7 +342,7 @@ class FingerPrimitive:
     """
 
     def placement(self):
-        """Every finger with its role and its gate's centre in um; dummies have the role "dummy"."""
+        """Every finger with its role and its gate's centre in um; dummy stripes have the role "dummy"."""
         return self.rows().fingers()
 
     def gate_area(self, role):
@@ -328,11 +353,11 @@ class FingerPrimitive:
         return [(self.generator, {"w": self.width, "l": self.length})]
 
     def card_order(self):
-        """Fingers in the order of their cards: by role and number, the dummies last."""
+        """Fingers in the order of their cards, by role and number. A dummy stripe is no transistor and has no card."""
         def key(finger):
             digits = "".join(character for character in finger.name if character.isdigit())
-            return (finger.role == "dummy", finger.name.rstrip("0123456789"), int(digits or 0), finger.name)
-        return sorted(self.placement(), key=key)
+            return (finger.name.rstrip("0123456789"), int(digits or 0), finger.name)
+        return sorted((finger for finger in self.placement() if finger.role != "dummy"), key=key)
 
     def layout(self, run_folder, name):
         """The primitive on its own: Magic draws the device in run_folder, and every port is labelled on metal in the top cell."""

@@ -91,17 +91,14 @@ class Mirror(FingerPrimitive):
     # Netlist
 
     def spice(self, prefix, nets):
-        """One card a unit finger, written from the sizes alone; the dummies have every terminal on the body."""
+        """One card a unit finger, written from the sizes alone; the dummy stripes are no devices and have no card."""
         check_nets(self.ports(), nets)
         gate = nets["REF" if self.reference else "G"]
         body = nets["BODY"]
         lines = []
         for finger in self.card_order():
-            if finger.role == "dummy":
-                lines.append(card(prefix + finger.name, body, body, body, body, self.generator, self.width, self.length))
-            else:
-                lines.append(card(prefix + finger.name, nets[finger.role], gate, nets["S"], body,
-                                  self.generator, self.width, self.length))
+            lines.append(card(prefix + finger.name, nets[finger.role], gate, nets["S"], body,
+                              self.generator, self.width, self.length))
         return lines
 
     def netlist(self, name="mirror"):

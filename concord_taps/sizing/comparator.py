@@ -192,7 +192,7 @@ def candidate(pair_fingers, pair_width, pair_length, tail_units, tail_length, re
 
 
 def transistors(sizes):
-    """Transistors of one comparator as drawn, dummies included: one card a finger in its netlist."""
+    """Transistors of one comparator as drawn: one card a finger in its netlist, the dummy stripes none."""
     return len(re.findall(r"(?m)^X\S+ .* sky130_fd_pr__[np]fet_01v8 ", comparator.spice(sizes)))
 
 

@@ -97,9 +97,9 @@ The hand model in `concord_taps.model.strings` recomputes the ratios from the ph
 
 ## The transistor primitives
 
-`concord_taps.primitives.cc_pair.CommonCentroidPair` draws two matched devices A and B of nfet_01v8 or pfet_01v8, each of an even number of equal fingers. With the pattern `abba` the fingers stand in one row, and with `cross` they form a cross-quad in two rows, so in both the centroids of A and B coincide. A dummy finger stands at each end of each row, the source is shared, and the gates and drains of A and B come out on metal 2 tracks. A ring of taps ties the body, p+ for the nfet and n+ in one n-well for the pfet.
+`concord_taps.primitives.cc_pair.CommonCentroidPair` draws two matched devices A and B of nfet_01v8 or pfet_01v8, each of an even number of equal fingers. With the pattern `abba` the fingers stand in one row, and with `cross` they form a cross-quad in two rows, so in both the centroids of A and B coincide. A dummy poly stripe stands at each end of each row, the source is shared, and the gates and drains of A and B come out on metal 2 tracks. A ring of taps ties the body, p+ for the nfet and n+ in one n-well for the pfet.
 
-`concord_taps.primitives.mirror.Mirror` draws a current mirror from equal unit fingers in one row, with a dummy at each end. It has one diode-connected reference unit and outputs of whole-number ratios, and each ratio is made of that many unit fingers. With `reference=False` the row holds only the outputs and the gate is a port of its own, for a tail whose reference lives in a bias elsewhere.
+`concord_taps.primitives.mirror.Mirror` draws a current mirror from equal unit fingers in one row, with a dummy poly stripe at each end. It has one diode-connected reference unit and outputs of whole-number ratios, and each ratio is made of that many unit fingers. With `reference=False` the row holds only the outputs and the gate is a port of its own, for a tail whose reference lives in a bias elsewhere.
 
     from concord_taps.primitives.cc_pair import CommonCentroidPair
     from concord_taps.primitives.mirror import Mirror
@@ -111,7 +111,7 @@ The hand model in `concord_taps.model.strings` recomputes the ratios from the ph
 
 With `dense=True` either primitive sets its metal 2 tracks at 0.5 um pitch instead of 0.6 um, which makes the cell lower and leaves its netlist as it was. The comparator draws all its primitives so.
 
-Magic's generator draws every finger as its own device, so each finger is one card in the netlist and no card carries m= or nf. Each dummy has all its terminals on the body net. Input that can't be drawn stops with a clear error before anything is drawn, such as an odd finger count, a width or length below the kit's minimum or off the 10 nm step, an unknown device, a ratio that is not a positive whole number, or a kit other than sky130.
+Magic's generator draws every finger as its own device, so each finger is one card in the netlist and no card carries m= or nf. Each dummy is the poly gate of a finger with its gate contact and without diffusion, tied to the body tap in metal 1. It keeps the poly pitch of the end fingers and forms no transistor, so it has no card in the netlist, and the taps stand where a whole dummy would put them. Input that can't be drawn stops with a clear error before anything is drawn, such as an odd finger count, a width or length below the kit's minimum or off the 10 nm step, an unknown device, a ratio that is not a positive whole number, or a kit other than sky130.
 
 ## The guard ring and the island
 
