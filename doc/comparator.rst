@@ -173,6 +173,33 @@ Magic's generators draw every finger, and klayout.db places the primitives in th
 
 The two inverters stand at the right of the first band, or at the right of the loads in their n-well. The layout works out both places, each with the tail turned and with the tail under the pair, and draws the smallest of these plans that it can wire. Cells of one kind stand ring to ring, so their taps merge, and the loads' drain and source tracks run straight across both loads. Where the cross pair's links stand beyond its ring, the tail keeps clear of them and a tap under the links joins the two rings. The primitives are drawn with the option ``dense``, which sets their metal 2 tracks at 0.5 um pitch.
 
+Each end of every row of fingers carries a dummy poly stripe. Every finger stands on its own diffusion, which sets its diffusion length, so the stripe only has to keep the poly pitch and surroundings of the row's end fingers. It is the poly gate of a finger with its gate contact, at the row's pitch and over field, and metal 1 ties the contact to the body tap beyond it. It forms no transistor, so it adds no device to the schematic or to the extracted netlist, and the taps stand where a whole dummy would put them. The table gives a 20 us run of the extracted interp10 at tt with the chatter bench's noise and supply square, in ngspice on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 18 18 18
+
+   * - Dummies
+     - Commit
+     - Transistors
+     - Accepted time points
+     - Transient load time (s)
+     - Run time (s)
+   * - whole transistors
+     - c228d4a
+     - 763
+     - 21,205
+     - 67.1
+     - 110.8
+   * - poly stripes
+     - b4fba6a
+     - 515
+     - 20,841
+     - 34.9
+     - 56.9
+
+The two runs followed each other on one core of a shared machine. The time of a run varies with the machine's load, and another run of the older layout took 81.5 s.
+
 X and Y run on metal 2 through the rows of the second band, where neither primitive has metal 2, and in a channel under the band when the two rows leave too little room. Other vertical wires run on metal 3. Each port rises to a short metal 4 stub that ends on the cell's edge and carries the port's label. INP and VDD end on the top edge, and INN, VBN, VSS, VSUB and OUT on the bottom edge, so interp10 joins each comparator to its buses at the edges without reaching into the cell.
 
 Every size in the range of the comparator search draws, though large sizes give a cell well beyond the budget below, which the search records as its outline. Where no riser reaches all the landings of X, the inverters' input gets a riser of its own to the wire of X. Where the mirror stands beyond the tail or the inverters, VSS runs from the tail to the inverters' rail, or along the mirror's source track past its ring. Where the second-stage pair stands over the inverters, their n-wells merge, and where it ends just short of them, the inverters move right until the two wells keep their spacing.
