@@ -36,7 +36,7 @@ Vsinb SINB SINB_NOISE dc 0 trnoise({noise * trnoise_rms} {trnoise_step} 0 0)
 
 * Solver and tolerance
 * KLU and reltol 1e-4 as in the sweep, whose thresholds move by up to 0.3 mV with the time step at 1e-3.
-* bypass skips the devices whose voltages stand still.
+* The windows run at 1e-3, set in the control section. bypass skips the devices whose voltages stand still.
 .option klu reltol=1e-4 noinit bypass=1
 .param max_step_us = 2
 .csparam max_step = {max_step_us * 1e-6}
@@ -280,6 +280,11 @@ else
     stop when v($out) > $&half
   end
   stop when time = $&t_end_up
+
+  * Run the windows at reltol 1e-3, which saves a fifth of their time. The windows count edges, and a latched
+  * comparator sits 18 mV from its other threshold. On the extracted block at ss_hot the first flips moved by
+  * up to 0.22 mV against 1e-4, with the same forty edges.
+  option reltol=1e-3
   tran $&noise_step $&t_end_down
   while running gt 0
     let n = length(time)
