@@ -6,67 +6,133 @@ interp10 is the analog front end of the ten-fold interpolator. Two resistor stri
 The strings
 -----------
 
-Each string is ten segments of two sky130_fd_pr__res_high_po_1p41 devices, one on each side of the row's centre, with a dummy device at each end of the row. ``design/interp10.toml`` sets the width of every device and the unit resistance, the resistance of the middle segment with its heads. The layout, both netlists and the hand model all follow that file, so the schematic's cards name the generator that the layout draws. The primitive draws the kit's two fixed widths, 0.69 um and 1.41 um, and stops on any other.
+Each string is ten segments of two sky130_fd_pr__res_high_po_1p41 devices, one on each side of the row's centre, with a dummy device at each end of the row. ``design/interp10.toml`` sets the width of every device, the unit resistance (the resistance of the middle segment with its heads) and the fitted length of every segment of each string. The layout, both netlists and the hand model all follow that file, so the schematic's cards name the generator that the layout draws. The primitive draws the kit's two fixed widths, 0.69 um and 1.41 um, and stops on any other.
 
-The table compares the wide strings with the narrow ones that they replace. The model's figures are what ``python -m concord_taps.cells.interp10 --figures`` prints. The narrow strings' runs were made on branch strings-cell at commit 23912b9 and the wide strings' runs at commit 3b244f5, each with ``signoff sim`` on the extracted ``strings`` cell, which has wire resistance, and on the extracted block for ``phase``. Every phase figure is in degrees, and a range is the least and the greatest error over all eighteen taps.
+Both strings with the metal of their current path form the cell ``strings``, which signoff extracts with wire resistance. Its own binding row ``strings_phase`` holds every inner tap within 1.0 degree over 40 mismatch samples at the three corners. interp10 is extracted with capacitance alone, so row ``tap_phase`` sees the fitted lengths without the wiring that they make up for, and its error without mismatch is the fit's correction, up to 0.14 degree.
+
+Sizes
+~~~~~
+
+A width of 1.41 um and a unit resistance of 5.5 kohm bring the hand model's sigma of a tap's phase from mismatch to 0.0707 degree, under the 0.075 degree that the sizing asks. Each string is then 69.4 kohm, so COS, which drives both strings, sees 34.7 kohm to SIN and SINB in place of 50.5 kohm. The transimpedance amplifier's benches load COS with these strings.
+
+The string fit
+~~~~~~~~~~~~~~
+
+The fit, ``python -m concord_taps.sizing.strings``, draws the ``strings`` cell, extracts it with ``signoff extract`` and fits the 20 drawn lengths to the wiring with SciPy's least squares, until no length moves by more than 10 nm. The README gives its options. It solves the extracted network at DC with each device's resistance from the kit's law at every corner, and its prediction agrees with the ``strings_phase`` bench to 1e-4 degree at tt (``tests/test_string_fit.py::test_prediction_against_the_bench``). From the hand model's lengths it converged in two rounds, and you run it again after any change to the floorplan that moves the strings or their wiring.
+
+Results
+~~~~~~~
+
+The table compares the narrow strings, the wide strings at the hand model's lengths, and the wide strings at the fitted lengths. The model's figures are what ``python -m concord_taps.cells.interp10 --figures`` prints. The runs were made with ``signoff sim`` on the extracted ``strings`` cell and on the extracted block for ``phase``, on branch strings-cell at commit 23912b9, on branch wide-strings at commit 3b244f5 and on branch strings-cell at commit 6211f7c. Every phase figure is in degrees, and a range is the least and the greatest error over all eighteen taps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Figure
-     - 0.69 um, 8 kohm (23912b9)
-     - 1.41 um, 5.5 kohm (3b244f5)
+     - 0.69 um, 8 kohm, hand lengths (23912b9)
+     - 1.41 um, 5.5 kohm, hand lengths (3b244f5)
+     - 1.41 um, 5.5 kohm, fitted (6211f7c)
    * - longest device
      - 13.55 um
      - 19.41 um
+     - 19.33 um
    * - string resistance, hand model
      - 101.0 kohm
+     - 69.4 kohm
      - 69.4 kohm
    * - sigma of a tap's phase from mismatch, hand model
      - 0.1228
      - 0.0707
+     - 0.0707
    * - ``strings_phase`` without mismatch, tt
      - -0.060 to 0.096
      - -0.078 to 0.129
+     - -0.003 to 0.002
    * - ``strings_phase`` without mismatch, ss_hot
      - -0.035 to 0.069
      - -0.050 to 0.106
+     - -0.036 to 0.028
    * - ``strings_phase`` without mismatch, ff_cold
      - -0.088 to 0.123
      - -0.107 to 0.163
+     - -0.032 to 0.040
    * - ``strings_phase`` worst of 40 samples, tt
      - 0.364
      - 0.302
+     - -0.195
    * - ``strings_phase`` worst of 40 samples, ss_hot
      - 0.349
      - 0.271
+     - -0.223
    * - ``strings_phase`` worst of 40 samples, ff_cold
      - 0.395
      - 0.336
+     - 0.220
    * - ``phase`` on the block without mismatch, tt
      - -0.004 to 0.004
      - -0.002 to 0.002
+     - -0.133 to 0.077
    * - ``phase`` on the block without mismatch, ss_hot
      - -0.025 to 0.025
      - -0.018 to 0.018
+     - -0.144 to 0.095
    * - ``phase`` on the block without mismatch, ff_cold
      - -0.017 to 0.017
      - -0.015 to 0.015
+     - -0.130 to 0.065
    * - largest lag of a tap at 300 kHz against 1 Hz, tt
      - 0.075
      - 0.092
+     - not run
    * - largest lag of a tap at 300 kHz against 1 Hz, ss_hot
      - 0.095
      - 0.121
+     - not run
    * - largest lag of a tap at 300 kHz against 1 Hz, ff_cold
      - 0.060
      - 0.070
+     - not run
    * - block area as drawn
      - 77,917 um2
      - 82,523 um2
+     - 81,402 um2
 
-The wide devices cut the worst of 40 samples by 15 % to 22 %, and every corner keeps more than 0.6 degree of margin to the 1.0 degree limit of rows ``strings_phase`` and ``tap_phase``. The wiring in the strings' current path takes a larger share of a string of lower resistance, so the spread without mismatch has grown by a third to a half. These strings are drawn from the hand model's lengths, and fitted lengths in ``strings.fitted`` of ``design/interp10.toml`` can take that share out. Each lag comes from the ``strings_phase`` deck with its analysis at 300 kHz in place of 1 Hz, run on the same extracted netlist, and is largest at TC5 at every corner. The long_segment fault still fails row ``tap_phase``. With it applied at commit 3b244f5, the ``phase`` bench gave 1.145 degree at TS3 at tt, where the hand model predicts 1.146 degree. The strings are taller, so the block is 11.7 um higher.
+The wide devices and the fit bring the worst of 40 samples to 0.195 to 0.223 degree. Each lag comes from the ``strings_phase`` deck with its analysis at 300 kHz in place of 1 Hz, run on the same extracted netlist, and is largest at TC5 at every corner. It is up to 0.121 degree against about 0.07 degree in the plan, because the wide devices carry more capacitance, and the edges bench at 300 kHz sees it with the rest of each edge's lag. The fit moves no length by more than 0.32 um, so the lag of the fitted strings was not measured apart. The substrate ties at the rows' ends reach 0.3 um past the crossings and the hop level, where they reached 1.0 um, so the block with the plan's 30 um by 35 um comparator keeps the 60,000 um2 of the ``area`` row.
+
+The long_segment fault still fails row ``tap_phase``. With it applied at commit 6211f7c, the ``phase`` bench gave 1.222 degree at TS3 at tt.
+
+The error that the fit leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fit nulls tt to 0.003 degree, but it leaves 0.036 degree at ss_hot and 0.040 degree at ff_cold, against the 0.02 degree that the sizing asks at each corner. The heads and the wiring keep their resistance from corner to corner, while the bodies move with the resistor corner and the temperature. So their share of each segment, and the error that it gives, differs between corners, and at TC7 it has opposite signs at ss_hot and ff_cold. A length moves both corners alike, so no lengths bring both within 0.02 degree. The table gives the fit's worst predicted error at each corner for each attempt, from ``concord_taps.sizing.strings`` on the extraction named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Attempt
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0.69 um, 8 kohm, fitted to the extraction at 23912b9
+     - 0.007
+     - 0.029
+     - 0.040
+   * - 1.41 um, 5.5 kohm, fitted to the extraction at 6211f7c
+     - 0.003
+     - 0.036
+     - 0.040
+   * - 1.41 um, 5.5 kohm, the extraction at f90edc5 with every wiring resistor divided by 3
+     - 0.005
+     - 0.021
+     - 0.025
+   * - 1.41 um, 5.5 kohm, hand model of string S without wiring
+     - 0.001
+     - 0.017
+     - 0.016
+
+Even without wiring, the kit's law leaves 0.017 degree on string S at ss_hot, so a string that reaches 0.02 degree at every corner needs a larger unit resistance or wider devices, and much less resistance in its wiring. The miss is listed under ``concord:sizing:strings``.
 
 The edges at 300 kHz
 --------------------
