@@ -174,12 +174,12 @@ Tap 0 of string S is SIN and tap 0 of string C is COS. The taps and RBIAS are pr
 
 String S lies above the island and string C below it, both inside the guard ring. In the island, QS0 to QS9 stand in the upper row and QC0 to QC9 in the lower row, mirrored, so that both rows turn their tails to the channel between them. The bias stands at the left end of the upper row. The channel carries VSS, the tails' gate VBN from the bias, and VREF in metal 3, and each comparator's outputs end there in metal 4, where they are labelled. Each comparator brings its ports to its top or bottom edge on metal 4, and the taps reach their comparators through metal 3 tracks between each string and the island. COS runs from string S to string C in metal 4 over the island's left n-well ring. Each row's VDD bus runs in metal 3 just beyond the row's tallest cell. The upper row holds the bias too, so when the comparators are lower than the bias, as they are with narrow loads, the upper bus and the island's upper edge pass above the bias and the comparators' VDD stubs reach up to the bus.
 
-The block's width and height follow the comparator's outline and the bias's, and `concord_taps.cells.interp10.block_outline()` gives them from both. `python -m concord_taps.cells.interp10 --figures` prints the block's outline as drawn and its area with a comparator of the plan's 30 um by 35 um. At commit 3b244f5, with the strings at 1.41 um, it gives these figures.
+The block's width and height follow the comparator's outline and the bias's, and `concord_taps.cells.interp10.block_outline()` gives them from both. `python -m concord_taps.cells.interp10 --figures` prints the block's outline as drawn and its area with a comparator of the plan's 30 um by 35 um. At commit f95bb1a, with the strings at 1.41 um and the comparator's rows ending in dummy poly stripes, it gives these figures.
 
 | Comparator | Bias | Block | Area |
 |---|---|---|---|
-| 33.94 um by 53.98 um, as drawn | 36.23 um by 31.99 um | 400.50 um by 206.05 um | 82,523 um2 |
-| 30 um by 35 um, the plan's budget | 36.23 um by 31.99 um | 361.10 um by 168.09 um | 60,697 um2 |
+| 33.94 um by 53.98 um, as drawn | 36.23 um by 31.99 um | 400.50 um by 203.09 um | 81,338 um2 |
+| 30 um by 35 um, the plan's budget | 36.23 um by 31.99 um | 361.10 um by 165.13 um | 59,628 um2 |
 
 The stretch row `area` allows 60,000 um2. `tests/test_interp10.py::test_block_outline_follows_the_comparator` draws the block around a second comparator of another outline, checks the function against it, and holds the area with the plan's comparator to that row.
 
