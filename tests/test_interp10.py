@@ -22,6 +22,7 @@ PORTS = ["VDD", "VSS", "VSUB", "VREF", "SIN", "COS", "SINB", *(f"QS{k}" for k in
     ("garbled_interp10.toml", "not valid TOML"),
     ("nokit_interp10.toml", "unknown kit 'nokit'"),
     ("short_interp10.toml", "below the kit's minimum"),
+    ("odd_width_interp10.toml", "drawn 0.69 um or 1.41 um wide"),
     ("long_interp10.toml", "above the greatest length that Magic draws"),
     ("wrong_values_interp10.toml", "whole number"),
     ("quarter_turn_interp10.toml", "make 90 degrees"),
@@ -102,7 +103,8 @@ def test_every_port_is_labelled_on_metal(tmp_path):
     sizes = interp10.read_sizes(ROOT / "design/interp10.toml")
     _, rows = interp10.layout(sizes, comparator.read_sizes(ROOT / "design/comparator.toml"), bias.read_sizes(ROOT / "design/bias.toml"),
                               tmp_path / "again")
-    strings = [instance for instance in top.each_inst() if instance.cell.name.startswith("concord_string_")]
+    cell = next(instance.cell for instance in top.each_inst() if instance.cell.name == "strings")
+    strings = [instance for instance in cell.each_inst() if instance.cell.name.startswith("concord_string_")]
     found = sorted((round(instance.dcplx_trans.disp.y, 3), instance.dcplx_trans.is_mirror()) for instance in strings)
     assert found == sorted([(round(rows["C"], 3), False), (round(rows["S"], 3), True)])
     assert sum(instance.cell.name == "comparator" for instance in top.each_inst()) == 20
@@ -166,8 +168,11 @@ def test_island_pwell_is_its_own_net(tmp_path):
     # Check that the nfets and the bias's resistor sit in the island's p-well, tied to VSS, apart from the substrate under the strings
     assert set(bodies["sky130_fd_pr__nfet_01v8"]) == {"VSS"}
     assert set(bodies["sky130_fd_pr__pfet_01v8"]) == {"VDD"}
-    resistors = bodies["sky130_fd_pr__res_high_po_0p69"]
+    string = interp10.build_strings(interp10.read_sizes(ROOT / "design/interp10.toml"))["S"].generator.name
+    resistor = bias.build(bias.read_sizes(ROOT / "design/bias.toml"))["resistor"].generator.name
+    resistors = [*bodies[string], *(bodies[resistor] if resistor != string else [])]
     assert (resistors.count("VSUB"), resistors.count("VSS")) == (2 * (2 * 10 + 2), 4 + 2)
+    assert bodies[string].count("VSUB") == 2 * (2 * 10 + 2)
 
 
 # Outline against the comparator's

@@ -2,7 +2,7 @@
 
 concord-taps is a Python library of SKY130 layout primitives and of the analog blocks built from them. Every cell gives two views from the same sizes, a GDS layout and a SPICE schematic netlist. The netlist is written without reading the layout, so LVS compares two independent descriptions.
 
-The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). Two ratioed strings of res_high_po_0p69 resistors shift the quadrature inputs. String S runs from SIN to COS and string C runs from COS to SINB, and their taps carry copies of the inputs shifted in steps of 9 degrees. Twenty comparators with hysteresis, one on each tap, mark the zero crossings against VREF. The comparators sit in one deep n-well island, and a p+ guard ring surrounds the island and both strings. The bank's own bias, a beta multiplier with a start-up branch, sits in the island beside the comparators, so the block takes nothing from outside but its supplies, VREF and its three inputs. The comparator is also signed off as a cell of its own, and its user guide is `doc/comparator.rst`. The bias has its page in `doc/bias.rst`, and `doc/interp10.rst` covers the block's edges at 300 kHz.
+The first block, interp10, is the analog front end of a ten-fold interpolator for incremental optical encoders. It follows "ASIC with Interpolator for Incremental Optical Encoders" (sections 4 and 5). Two ratioed strings of res_high_po_1p41 resistors shift the quadrature inputs. String S runs from SIN to COS and string C runs from COS to SINB, and their taps carry copies of the inputs shifted in steps of 9 degrees. Twenty comparators with hysteresis, one on each tap, mark the zero crossings against VREF. The comparators sit in one deep n-well island, and a p+ guard ring surrounds the island and both strings. The bank's own bias, a beta multiplier with a start-up branch, sits in the island beside the comparators, so the block takes nothing from outside but its supplies, VREF and its three inputs. The comparator is also signed off as a cell of its own, and its user guide is `doc/comparator.rst`. The bias has its page in `doc/bias.rst`, and `doc/interp10.rst` covers the block's edges at 300 kHz.
 
 ## What you need
 
@@ -26,9 +26,9 @@ The project uses these Python packages from PyPI.
 | pytest | the tests | `make` |
 | Optuna | the comparator search of the sizing step | `make` |
 | numpy | Optuna's arrays | `make`, with Optuna |
-| SciPy | the string fit of the sizing step | the extra `sizing` |
+| SciPy | the string fit of the sizing step | `make` |
 
-`make` installs klayout, Optuna, numpy and pytest into `.venv`. The string fit is not built yet, so nothing imports SciPy, and `make` installs it only once that fit does. PyPI serves every package that the specification names, so the project uses no substitute.
+`make` installs klayout, Optuna, numpy, SciPy and pytest into `.venv`. PyPI serves every package that the specification names, so the project uses no substitute.
 
 ## Setting up and running
 
@@ -54,8 +54,8 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 | `concord_taps/model/` | the hand model of the strings |
 | `concord_taps/primitives/` | one primitive in each file: `resistor_string.py`, `cc_pair.py`, `mirror.py`, `guard_ring.py` and `dnw_island.py` |
 | `concord_taps/rules/` | the project's own layout rules, run by `make check-rules` |
-| `concord_taps/sizing/` | the batch ngspice runner, the comparator's seeded search and the extracted check of its finalists |
-| `concord_taps/cells/` | one cell in each file: `interp10.py`, `comparator.py` and `bias.py` |
+| `concord_taps/sizing/` | the batch ngspice runner, the comparator's seeded search, the extracted check of its finalists, and the string fit |
+| `concord_taps/cells/` | one cell in each file: `interp10.py`, `strings.py`, `comparator.py` and `bias.py` |
 | `design/` | the chosen sizes of every cell, in TOML |
 | `benches/` | ngspice decks of the specification, and `chatter.py`, which counts the edges of each chatter run for signoff |
 | `signoff/` | `taps.toml`, the locked `taps.limits.toml`, the open list `pending`, and the configurations of runs outside CI, `crossings.toml` for the crossings study and `chatter_long.toml` for the chatter bench's long form |
@@ -80,20 +80,43 @@ The comparator's sizes, and the bias's resistor and reference that follow them, 
 
 ## The string primitive and its model
 
-`concord_taps.primitives.resistor_string.ResistorString` draws one string from its segment ratios and the resistance of a ratio of 1. Each segment is two res_high_po_0p69 devices, one on each side of the row's centre, so a linear gradient of sheet resistance changes every segment alike. The drawn lengths include the heads' resistance, read from the kit's model files under `PDK_ROOT`, and are rounded to 10 nm, so that each half of a body lands on the 5 nm grid when Magic's generator centres it. A dummy device stands at each end of the row.
+`concord_taps.primitives.resistor_string.ResistorString` draws one string from its segment ratios, the resistance of a ratio of 1 and the width of its devices. It draws the kit's two fixed widths that Magic's generators draw, 0.69 um with sky130_fd_pr__res_high_po_0p69 and 1.41 um with sky130_fd_pr__res_high_po_1p41, and the netlist names the same generator as the layout. Each segment is two devices, one on each side of the row's centre, so a linear gradient of sheet resistance changes every segment alike. The devices stand at the generator's outline plus rpm.2 apart, 2.11 um at 0.69 um and 2.65 um at 1.41 um. The drawn lengths include the heads' resistance, read from the kit's model files under `PDK_ROOT`, and are rounded to 10 nm, so that each half of a body lands on the 5 nm grid when Magic's generator centres it. A dummy device stands at each end of the row.
 
     from concord_taps.model import strings
     from concord_taps.primitives.resistor_string import ResistorString
 
-    row = ResistorString(strings.ratios(), 8000.0)
+    row = ResistorString(strings.ratios(), 5500.0, 1.41)
     row.layout("build/run/mine").write("mine.gds")
     open("mine.spice", "w").write(row.netlist())
 
-The layout labels every node on metal 1 in its top cell, and the netlist is written from the sizes alone. Input that can't be drawn stops with a clear error before anything is written, such as fewer than two ratios, a ratio that is not a positive finite number, a device shorter than the kit's minimum or longer than Magic can draw, or a kit other than sky130.
+The layout labels every node on metal 1 in its top cell, and the netlist is written from the sizes alone. Input that can't be drawn stops with a clear error before anything is written, such as fewer than two ratios, a ratio that is not a positive finite number, a width other than 0.69 um or 1.41 um, a device shorter than the kit's minimum or longer than Magic can draw, or a kit other than sky130.
 
 The hand model in `concord_taps.model.strings` recomputes the ratios from the phase equation and predicts each tap's phase from a list of segment resistances. To print its figures for the sized strings of interp10, with the rows placed as its layout places them, you run
 
     python -m concord_taps.cells.interp10 --figures
+
+## The string fit
+
+`concord_taps.sizing.strings` fits the drawn lengths of both strings to the wiring of the `strings` cell, as its extraction with wire resistance gives it. Each segment keeps two devices of one length, and the fit finds the 20 lengths, ten for each string.
+
+The fit reads the extracted netlist, joins the nodes that wiring resistors connect, and walks each string from SIN to COS and from COS to SINB, two devices a segment, each segment ending on its tap port. Dummies, whose terminals all lie on VSUB, are skipped. It then solves the network at DC with every wiring resistor in its place and each device's resistance from the kit's law, drives SIN, COS and SINB at 0, 90 and 180 degrees as `benches/phase.sp` does, and takes each tap's phase error. SciPy's least squares moves the lengths until the errors vanish at every corner of `signoff/taps.limits.toml` together, while each string's total at tt is held to the hand model's total for the unit resistance of `design/interp10.toml`. The lengths stay between the kit's least length and the greatest that Magic draws, and are rounded to the generator's 10 nm step.
+
+The heads and the wiring take a different share of a segment at each corner, so no lengths null all three corners at once. The fit leaves the spread that remains, about 0.03 degree on the tests' stand-in wiring, and rounding adds a few thousandths of a degree.
+
+To fit one extraction and print its lengths and predicted errors, you run
+
+    python -m concord_taps.sizing.strings --netlist build/extracted/strings.spice
+
+Without `--netlist` the fit goes round by round. Each round writes the lengths into `build/sizing/strings/sizes.toml`, a copy of interp10's sizes file, builds the cell with `python -m concord_taps.cells.strings`, extracts it with `signoff extract signoff/taps.toml strings`, and fits again. It stops after the round in which no length moved by more than 10 nm.
+
+| Option | Default | Effect |
+|---|---|---|
+| `--netlist FILE` | none | fit this extraction only, without drawing |
+| `--rounds N` | 5 | the most rounds, after which a fit still moving stops with an error |
+| `--design FILE` | `design/interp10.toml` | the sizes file that gives the unit resistance, the width and the first lengths |
+| `--write FILE` | none | put the lengths into FILE as its `[strings.fitted]` table, with keys S and C, every other line kept |
+
+Each round prints its largest change and the worst predicted tap of each corner. The fit stops with an error, and leaves the file of `--write` as it was, when the netlist is missing or garbled, a port or the subcircuit is missing, a device is of another width, a chain breaks or branches or has other than two devices a segment, a length would fall outside the bounds, the least squares does not converge, or a residual stays above the module's `RESIDUAL_BOUND`.
 
 ## The transistor primitives
 
@@ -151,12 +174,25 @@ Tap 0 of string S is SIN and tap 0 of string C is COS. The taps and RBIAS are pr
 
 String S lies above the island and string C below it, both inside the guard ring. In the island, QS0 to QS9 stand in the upper row and QC0 to QC9 in the lower row, mirrored, so that both rows turn their tails to the channel between them. The bias stands at the left end of the upper row. The channel carries VSS, the tails' gate VBN from the bias, and VREF in metal 3, and each comparator's outputs end there in metal 4, where they are labelled. Each comparator brings its ports to its top or bottom edge on metal 4, and the taps reach their comparators through metal 3 tracks between each string and the island. COS runs from string S to string C in metal 4 over the island's left n-well ring. Each row's VDD bus runs in metal 3 just beyond the row's tallest cell. The upper row holds the bias too, so when the comparators are lower than the bias, as they are with narrow loads, the upper bus and the island's upper edge pass above the bias and the comparators' VDD stubs reach up to the bus.
 
-The block's width and height follow the comparator's outline and the bias's, and `concord_taps.cells.interp10.block_outline()` gives them from both. `python -m concord_taps.cells.interp10 --figures` prints the block's outline as drawn and its area with a comparator of the plan's 30 um by 35 um.
+The block's width and height follow the comparator's outline and the bias's, and `concord_taps.cells.interp10.block_outline()` gives them from both. `python -m concord_taps.cells.interp10 --figures` prints the block's outline as drawn and its area with a comparator of the plan's 30 um by 35 um. At commit f95bb1a, with the strings at 1.41 um and the comparator's rows ending in dummy poly stripes, it gives these figures.
 
 | Comparator | Bias | Block | Area |
 |---|---|---|---|
-| 33.54 um by 71.72 um, as drawn | 38.87 um by 31.99 um | 399.14 um by 229.81 um | 91,726 um2 |
-| 30 um by 35 um, the plan's budget | 38.87 um by 31.99 um | 363.74 um by 156.37 um | 56,878 um2 |
-| 30 um by 35 um, with a tail unit of 2 um by 1 um | 36.68 um by 31.99 um | 361.55 um by 156.37 um | 56,536 um2 |
+| 33.94 um by 53.98 um, as drawn | 36.23 um by 31.99 um | 400.50 um by 203.09 um | 81,338 um2 |
+| 30 um by 35 um, the plan's budget | 36.23 um by 31.99 um | 361.10 um by 165.13 um | 59,628 um2 |
 
 The stretch row `area` allows 60,000 um2. `tests/test_interp10.py::test_block_outline_follows_the_comparator` draws the block around a second comparator of another outline, checks the function against it, and holds the area with the plan's comparator to that row.
+
+## The strings cell
+
+Both strings with the metal of their current path form a cell of their own, `strings`, which interp10 places unmoved. It holds string S above the island, string C below it, and the COS link from the end of string S along its own track, down the island's left side in metal 4 and along string C's first track. The tap wires from the strings to the comparators carry no current and stay in interp10. The cell is drawn where interp10 draws it, so `python -m concord_taps.cells.strings` draws interp10 first and takes the cell out of it, and it reads the comparator's and the bias's sizes as well as interp10's.
+
+    python -m concord_taps.cells.strings --gds build/gds/strings.gds --spice build/spice/strings.spice
+
+| Port | Description |
+|---|---|
+| SIN, COS, SINB | the inputs, labelled where interp10 labels them: SIN and COS at the ends of string S, SINB at the end of string C |
+| TS1 to TS9, TC1 to TC9 | the inner taps, on the metal that joins the two heads of each tap |
+| VSUB | the substrate ties of the strings |
+
+signoff extracts interp10 with capacitance alone and the strings cell with wire resistance. The project's own binding row `strings_phase` holds every inner tap within 1.0 degree at the three corners over 40 mismatch samples, so the wiring that interp10's extraction leaves out is still signed off.
