@@ -104,7 +104,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - C1
      - A 1 mV/us ramp overstates the hysteresis, so the sweep takes it from a second, slower pass
      - the slow pass of the block's sweep and of the comparator's sweep, ``tests/test_comparator_bench.py::test_slow_pass_against_its_slope``, and ``tests/test_sweep_bench.py::test_fast_offset_near_slow_offset_with_mismatch``
-     - in part. The block's sweep takes the hysteresis from the slow pass at the three corners. Its mismatch samples run the fast pass alone, and on the schematic a fast-pass offset lies up to 0.28 mV from the slow pass's, over the 0.2 mV allowed. That test is a listed miss, under ``concord:block:interp10``
+     - met. The block's sweep takes the hysteresis from the slow pass at the three corners, and its mismatch samples run the fast pass alone. With the sized comparator a fast-pass offset lies at most 0.169 mV from the slow pass's on the schematic, in two mismatch samples at tt, within the 0.2 mV allowed
    * - C2
      - A two-period edges bench loses the last edges, so it runs three periods
      - the edges bench, which runs three periods and judges the forty edges from the first rising edge of QS0 in the second, at the three corners and at the crossings

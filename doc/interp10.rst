@@ -476,6 +476,8 @@ The comparator's sizing of the sizing report, "Sizing of the comparator", change
 
 The largest edge error at 300 kHz falls from 8.56 degrees to 8.06 degrees at ss_hot. The comparator's delay spread between the slopes of tap 0 and tap 5 is 23.4 ns at tt, 26.1 ns at ss_hot and 21.5 ns at ff_cold on its extracted cell, from ``signoff sim signoff/taps.toml comparator_delay --corner tt,ss_hot,ff_cold --samples 0`` at the same commit, against the 10 ns of the stretch row ``comparator_delay_spread``. The block is 400.95 um by 194.33 um, 77,917 um2, and holds 763 transistors, against 98,773 um2 and 1,076 transistors at step 5.
 
+The rows of fingers then lost their dummy transistors to dummy poly stripes (the comparator's page, "Layout"), which leaves the block 515 transistors. The wide strings of section "The strings" make it 400.50 um by 203.09 um. In the run of ``.ci/run`` at commit 5bfe6a9, with the stripes and the narrow strings, every binding row stayed met, with the hysteresis at 18.35 mV to 29.59 mV, the block current at 87.9 uA to 93.4 uA, and the comparator's delay spread at 21.5 ns to 26.4 ns.
+
 Why the edges lag
 -----------------
 
@@ -564,6 +566,34 @@ The sign-off run of ``.ci/run`` at commit 1883c8f gave these figures on the extr
      - 121 us and 118 us
 
 Every comparator flipped once in each window, and its first flip came at most 0.46 mV before its static threshold. The comparator's delay of about 260 ns filters the noise. Unfiltered, the noise would flip a comparator 4 mV to 6 mV early, by the estimate in the plan's section "Verification". The three corners show nearly the same first flips, because the noise waveform is the same under the fixed seed and the comparator filters it alike.
+
+Run time
+~~~~~~~~
+
+The windows' run time sets the cost of the bench, since the threshold passes take about 20 s. The table gives the time of ngspice alone, one run a corner on a core of its own, from the run folder's deck to its log. The poly stripes of commit 5bfe6a9 took 248 dummy transistors out of the block, and commit d639fe6 runs the windows at reltol 1e-3 in place of 1e-4. At ss_hot the looser tolerance gave the same forty edges, first flips within 0.22 mV of those at 1e-4, and a lead of 1.70 mV against 1.63 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Chatter run, one core
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 763 transistors, reltol 1e-4 (c228d4a)
+     - 910 s
+     - not run
+     - not run
+   * - 515 transistors, reltol 1e-4 (5bfe6a9)
+     - 539 s
+     - 591 s
+     - 568 s
+   * - 515 transistors, windows at reltol 1e-3 (d639fe6)
+     - 499 s
+     - 475 s
+     - 497 s
+
+The machine ran other jobs on its other cores, so each time may vary by a tenth. The plan asks for under 10 minutes a corner.
 
 The long form ran at commit 02ea4a1 with the commands above, four runs side by side, each taking about 95 minutes. It found no chatter outside the short form's windows either.
 

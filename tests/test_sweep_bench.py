@@ -85,8 +85,6 @@ def test_every_comparator_near_the_cell(block_typical, typical):
         assert abs(entry["vos"]) < 1, (name, entry)
 
 
-@pytest.mark.xfail(reason="listed miss: with mismatch a fast-pass offset lies up to 0.28 mV from the slow pass's, "
-                          "over the plan's 0.2 mV, and the mismatch samples still run the fast pass alone", strict=False)
 def test_fast_offset_near_slow_offset_with_mismatch(tmp_path, block_netlist, sizes):
     copy = copy_of_project(tmp_path)
 
