@@ -136,4 +136,4 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - D5
      - An alpha of 3 to 4 can't be drawn, so 6 to 8 fingers is the smallest ratio of counts that fits the window
      - the sizing report's record of the chosen loads and the block's transistor count
-     - weighed by the search. Loads of 6 and 8 fingers spread the hysteresis by only 1.63 to 1.71 over the points, but their 18-finger row is 35.2 um long and their comparators have 56 to 66 transistors. The chosen loads are two fingers a side of 7.78 um and 10.49 um, in the pfet model's bin above 7 um, and the comparator has 37 transistors (the sizing report, First searches)
+     - weighed by the search. Loads of 6 and 8 fingers spread the hysteresis by only 1.63 to 1.71 over the points, but their 18-finger row is 35.2 um long and their comparators have 56 to 66 transistors. The chosen loads are two fingers a side of 7.78 um and 10.49 um, in the pfet model's bin above 7 um, and the comparator had 37 transistors (the sizing report, First searches), 25 since each row ends in dummy poly stripes

@@ -394,11 +394,6 @@ def outline_figures(drawn, count):
     ]
 
 
-def _moved(trans, box):
-    moved = db.DBox(*box).transformed(trans)
-    return (moved.left, moved.bottom, moved.right, moved.top)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m concord_taps.cells.interp10", description="Build the layout or the netlist of interp10, or print the hand model's figures of its strings.")
     parser.add_argument("--sizes", default="design/interp10.toml")
