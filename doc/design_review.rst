@@ -20,7 +20,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - B2
      - Offset sigma at most 1.2 mV and systematic offset at most 0.3 mV, so the worst of twenty offset rows passes
      - the ``offset_q*`` rows, each over 40 samples at tt on the extracted block, and the comparator search's objective later
-     - in part. The comparator search holds offset sigma at or below 1.2 mV and the systematic offset at or below 0.3 mV over 40 samples of its own seeds, and the chosen trial 7 predicts a sigma of 1.19 mV and 0.00 mV (the sizing report, Results). On its extracted cell a 200-sample draw with seed 3001 gave an offset sigma of 1.18 mV at ss_hot and ff_cold. The twenty rows on the block are judged by the sign-off run
+     - in part. The comparator search holds offset sigma at or below 1.2 mV and the systematic offset at or below 0.3 mV over 40 samples of its own seeds, and the chosen trial 7 predicts a sigma of 1.19 mV and 0.00 mV (the sizing report, Results). On its extracted cell a 200-sample draw with seed 3001 gave an offset sigma of 1.18 mV at ss_hot and ff_cold, and 1.08 mV once the rows ended in dummy poly stripes (commit 7463aa6). The twenty rows on the block are judged by the sign-off run
    * - B3
      - The whole CI run fits 110 core-minutes and 60 minutes on 2 cores
      - the step times of ``.ci/run`` and the core-minutes of each sign-off group, which ``.ci/core_minutes.py`` prints at the end of the CI log
