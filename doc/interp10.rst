@@ -478,6 +478,31 @@ The largest edge error at 300 kHz falls from 8.56 degrees to 8.06 degrees at ss_
 
 The rows of fingers then lost their dummy transistors to dummy poly stripes (the comparator's page, "Layout"), which leaves the block 515 transistors. The wide strings of section "The strings" make it 400.50 um by 203.09 um. In the run of ``.ci/run`` at commit 5bfe6a9, with the stripes and the narrow strings, every binding row stayed met, with the hysteresis at 18.35 mV to 29.59 mV, the block current at 87.9 uA to 93.4 uA, and the comparator's delay spread at 21.5 ns to 26.4 ns.
 
+In the run of ``.ci/run`` at commit 00c5ddf on 8 cores, with the stripes, the wide strings and their fitted lengths, the edges bench gave these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``in_order``
+     - 40
+     - 40
+     - 40
+   * - ``gap_min_deg``
+     - 7.20
+     - 6.89
+     - 7.46
+   * - largest ``edge_err_deg``
+     - 6.94
+     - 7.55
+     - 6.23
+
+The largest edge error at 300 kHz is now 7.55 degrees at ss_hot.
+
 Why the edges lag
 -----------------
 
