@@ -101,7 +101,7 @@ The hand model in `concord_taps.model.strings` recomputes the ratios from the ph
 
 The fit reads the extracted netlist, joins the nodes that wiring resistors connect, and walks each string from SIN to COS and from COS to SINB, two devices a segment, each segment ending on its tap port. Dummies, whose terminals all lie on VSUB, are skipped. It then solves the network at DC with every wiring resistor in its place and each device's resistance from the kit's law, drives SIN, COS and SINB at 0, 90 and 180 degrees as `benches/phase.sp` does, and takes each tap's phase error. SciPy's least squares moves the lengths until the errors vanish at every corner of `signoff/taps.limits.toml` together, while each string's total at tt is held to the hand model's total for the unit resistance of `design/interp10.toml`. The lengths stay between the kit's least length and the greatest that Magic draws, and are rounded to the generator's 10 nm step.
 
-The heads and the wiring take a different share of a segment at each corner, so no lengths null all three corners at once. The fit leaves the spread that remains, about 0.03 degree on the tests' stand-in wiring, and rounding adds a few thousandths of a degree.
+The heads and the wiring take a different share of a segment at each corner, so no lengths null all three corners at once. The fit leaves the spread that remains, about 0.03 degree on the tests' stand-in wiring and up to 0.040 degree on the strings of interp10 (`doc/interp10.rst`, "The error that the fit leaves"), and rounding adds a few thousandths of a degree.
 
 To fit one extraction and print its lengths and predicted errors, you run
 
@@ -115,6 +115,8 @@ Without `--netlist` the fit goes round by round. Each round writes the lengths i
 | `--rounds N` | 5 | the most rounds, after which a fit still moving stops with an error |
 | `--design FILE` | `design/interp10.toml` | the sizes file that gives the unit resistance, the width and the first lengths |
 | `--write FILE` | none | put the lengths into FILE as its `[strings.fitted]` table, with keys S and C, every other line kept |
+
+The lengths in `design/interp10.toml` come from `python -m concord_taps.sizing.strings --write design/interp10.toml`, which marks its table as written by the fit. Run it again after any change that moves the strings or their wiring, rather than edit the lengths by hand.
 
 Each round prints its largest change and the worst predicted tap of each corner. The fit stops with an error, and leaves the file of `--write` as it was, when the netlist is missing or garbled, a port or the subcircuit is missing, a device is of another width, a chain breaks or branches or has other than two devices a segment, a length would fall outside the bounds, the least squares does not converge, or a residual stays above the module's `RESIDUAL_BOUND`.
 
