@@ -34,6 +34,7 @@ def cards(made, segments):
 
 def spice(sizes):
     """The schematic netlist of both strings, from the sizes alone."""
+    # Import interp10 here, since it imports this module to draw the cell
     from .interp10 import build_strings
 
     lines = [
