@@ -120,7 +120,7 @@ Rows B1 to B5 come from the review's section "Budgets", rows L1 to L5 from "Limi
    * - D1
      - A cut of one third cannot bring the run back into its budget, so the sizing's target is in core-minutes, and the chatter row and its fault come into CI with their bench
      - the step times of ``.ci/run`` on 2 and 8 cores and the core-minutes that ``.ci/core_minutes.py`` prints
-     - met. The sized comparator cut the block to 763 transistors from 1,076, its rows' dummy poly stripes to 515, and the chatter windows run at reltol 1e-3, so each chatter run takes 475 s to 499 s on one core (interp10's page, Run time). .ci/run took 41.9 minutes on 2 cores at commit 5bfe6a9, with 84.5 core-minutes, 82.6 of them simulation, against about 145 of simulation at step 5, and 14.0 minutes on 8 cores at commit 00c5ddf
+     - met. The sized comparator cut the block to 763 transistors from 1,076, its rows' dummy poly stripes to 515, and the chatter windows run at reltol 1e-3, so each chatter run takes 475 s to 499 s on one core (interp10's page, Run time). .ci/run took 34.9 minutes on 2 cores at commit 55d0e2d, with 70.1 core-minutes, 68.3 of them simulation, against about 145 of simulation at step 5, and 14.0 minutes on 8 cores at commit 00c5ddf
    * - D2
      - weak_feedback's size drew a block that shorted VDD to VSS, and a window with no edge counted as an extra edge
      - ``tests/test_weak_feedback.py::test_block_with_the_fault_passes_lvs``, which builds interp10 with the fault's comparator and extracts it with signoff, ``tests/test_weak_feedback.py::test_upper_bus_clears_the_bias``, the weak_feedback ``[[fault]]``, and the own row ``chatter_missing``
