@@ -152,7 +152,7 @@ def _device(path, number, tokens, width):
     return Device(name, (tokens[1], tokens[2]), tokens[3], length, number)
 
 
-def read_extraction(path, cell=CELL, width=0.69, segments=strings.SEGMENTS):
+def read_extraction(path, width, cell=CELL, segments=strings.SEGMENTS):
     """The ports, wiring resistors and res_high_po devices of one subcircuit of an extracted netlist."""
     path = Path(path)
     try:
@@ -302,7 +302,7 @@ class Corner:
     resistor: strings.PolyResistor
 
 
-def read_corners(path=LIMITS, width=0.69):
+def read_corners(width, path=LIMITS):
     """The signed-off corners of the limits file, each with the kit's resistor law at its process and passives."""
     path = Path(path)
     try:
@@ -535,23 +535,15 @@ class Design:
 
 
 def read_design(path=DESIGN):
-    """The strings' values of interp10's sizes file, with its [strings.fitted] table where it has one."""
+    """The strings' values of interp10's sizes file, read by interp10's own reader, with its fitted lengths where it has them."""
+    from ..cells import interp10
+
     try:
-        table = views.read_toml(path)
-        views.check_kit(path, table)
-        found = table.get("strings")
-        if not isinstance(found, dict):
-            raise FitError(f"{path}: a [strings] table is needed")
-        values = [views.number(path, f"strings.{key}", found.get(key), whole=key == "segments")
-                  for key in ("segments", "step_deg", "unit_resistance", "width")]
+        sizes = interp10.read_sizes(path)
     except DesignError as error:
         raise FitError(str(error)) from None
-    fitted = found.get("fitted")
-    if fitted is not None:
-        if not isinstance(fitted, dict) or sorted(fitted) != sorted(NAMES):
-            raise FitError(f"{path}: strings.fitted holds the lists S and C, not {fitted!r}")
-        check_lengths(fitted, values[0])
-    return Design(values[0], float(values[1]), float(values[2]), float(values[3]), fitted)
+    return Design(sizes["segments"], float(sizes["step_deg"]), float(sizes["unit_resistance"]), float(sizes["width"]),
+                  sizes.get("fitted"))
 
 
 def write_lengths(path, lengths):
@@ -617,7 +609,7 @@ class Round:
 def iterate(draw, extract, start, rounds, design=None, corners=None):
     """Draw, extract and fit until no length moves by more than one generator step; return the rounds."""
     design = design or read_design()
-    corners = corners or read_corners(width=design.width)
+    corners = corners or read_corners(design.width)
     check_lengths(start, design.segments)
     if not (isinstance(rounds, int) and rounds >= 1):
         raise FitError(f"the rounds must be a whole number, one or more, not {rounds!r}")
@@ -626,7 +618,7 @@ def iterate(draw, extract, start, rounds, design=None, corners=None):
         print(f"strings: round {number}: drawing", flush=True)
         draw(lengths)
         path = extract()
-        network = Network(read_extraction(path, width=design.width, segments=design.segments), design.segments, design.step)
+        network = Network(read_extraction(path, design.width, segments=design.segments), design.segments, design.step)
 
         # Check that the extraction shows what was drawn, since a cell that kept its old sizes would seem to converge
         for name, chain in network.chains.items():
@@ -705,9 +697,9 @@ def main(argv=None):
         parser.error("--rounds must be at least 1")
     try:
         design = read_design(args.design)
-        corners = read_corners(width=design.width)
+        corners = read_corners(design.width)
         if args.netlist:
-            network = Network(read_extraction(args.netlist, width=design.width, segments=design.segments),
+            network = Network(read_extraction(args.netlist, design.width, segments=design.segments),
                               design.segments, design.step)
             print(f"strings: fitting {args.netlist} at {', '.join(corner.name for corner in corners)}", flush=True)
             result = fit(network, network.drawn(), corners, design.target)
