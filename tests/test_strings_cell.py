@@ -56,6 +56,7 @@ def test_cards_name_the_generator_of_the_width(case, generator):
 
 @pytest.mark.parametrize("case, words", [
     ("fitted_short_interp10.toml", "strings.fitted.S: segment 4 is 0.49 um long, outside"),
+    ("fitted_long_interp10.toml", "strings.fitted.S: segment 1 is 200000.01 um long, outside"),
     ("fitted_off_step_interp10.toml", "strings.fitted.C: segment 2 is 15.155 um long, off the generator's 10 nm step"),
     ("odd_width_interp10.toml", "a res_high_po string is drawn 0.69 um or 1.41 um wide"),
     ("fitted_nine_interp10.toml", "strings.fitted.C: a string of 10 segments needs 10 lengths"),
