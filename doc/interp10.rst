@@ -13,7 +13,7 @@ Both strings with the metal of their current path form the cell ``strings``, whi
 Sizes
 ~~~~~
 
-A width of 1.41 um and a unit resistance of 5.5 kohm bring the hand model's sigma of a tap's phase from mismatch to 0.0707 degree, under the 0.075 degree that the sizing asks. Each string is then 69.4 kohm, so COS, which drives both strings, sees 34.7 kohm to SIN and SINB in place of 50.5 kohm. The transimpedance amplifier's benches load COS with these strings.
+A width of 1.41 um and a unit resistance of 5.5 kohm bring the hand model's sigma of a tap's phase from mismatch to 0.0707 degree, under the 0.075 degree that the sizing asks. Each string is then 69.4 kohm, so COS, which drives both strings, sees 34.7 kohm to SIN and SINB in place of 50.5 kohm. Every phase figure of this page holds for ideal sources on SIN, COS and SINB, and a series resistance on the inputs turns SIN and SINB towards COS as the README's port table says, by 0.083 degree for each 100 ohm at tt and by about 0.1 degree at ff_cold, where the hand model's resistor law gives the fitted devices of each string 57.7 kohm. The transimpedance amplifier's benches load COS with these strings.
 
 The string fit
 ~~~~~~~~~~~~~~

@@ -163,7 +163,7 @@ Every port is labelled on metal in the top cell.
 | VSS | ground | ground of the comparators, tapped only inside the island |
 | VSUB | ground | substrate, tapped by the guard ring and under the strings |
 | VREF | input | 0.9 V reference of every comparator |
-| SIN, COS, SINB | inputs | quadrature inputs, 0.9 V plus or minus 0.4 V. SINB is SIN inverted about VREF. |
+| SIN, COS, SINB | inputs | quadrature inputs, 0.9 V plus or minus 0.4 V. SINB is SIN inverted about VREF. Drive them from low-impedance sources. Rows `tap_phase` and `strings_phase` are measured with ideal sources, and a series resistance on the inputs turns SIN and SINB towards COS by about its ratio to one string's resistance, in radians. |
 | QS0 to QS9 | outputs | comparators on taps 0 to 9 of string S, high while the tap is above VREF |
 | QC0 to QC9 | outputs | comparators on taps 0 to 9 of string C |
 | TS1 to TS9 | taps | inner taps of string S, from SIN towards COS |
